@@ -8,12 +8,12 @@ Vdd vdd 0 {vdd}
 Xfix out vdd 0 natis_fixture amp=1 amp2=1 tpulse=8n tclk=3n code=16
 
 .control
-save v(out) v(xfix.xdut.xinbuf.tail)
+save v(out) v(xfix.xdut.xcore.xinbuf.tail)
 tran 20p 65.2n 0 20p
 meas tran out_ped find v(out) at=15n
 meas tran out_first find v(out) at=40n
 meas tran out_second find v(out) at=65n
-meas tran tail_min min v(xfix.xdut.xinbuf.tail)
+meas tran tail_min min v(xfix.xdut.xcore.xinbuf.tail)
 let first = out_first-out_ped
 let second = out_second-out_ped
 let pileup = 100*abs(second-first)/first

@@ -9,15 +9,15 @@ Vdd vdd 0 {vdd}
 Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse=33n tclk=3n code=16
 
 .control
-save v(out) v(vdd) i(Vdd) v(xfix.xdut.xinbuf.cd) v(xfix.xdut.xinbuf.ed) v(xfix.xdut.xinbuf.cl) v(xfix.xdut.xinbuf.el)
+save v(out) v(vdd) i(Vdd) v(xfix.xdut.xcore.xinbuf.cd) v(xfix.xdut.xcore.xinbuf.ed) v(xfix.xdut.xcore.xinbuf.cl) v(xfix.xdut.xcore.xinbuf.el)
 tran 20p 90.2n 0 20p
 meas tran idle_a avg i(Vdd) from=3n to=28n
 meas tran supply_v avg v(vdd) from=3n to=28n
 meas tran out_ped find v(out) at=40n
 meas tran out_held find v(out) at=65n
 meas tran out_next find v(out) at=90n
-let vce_direct = v(xfix.xdut.xinbuf.cd)-v(xfix.xdut.xinbuf.ed)
-let vce_delayed = v(xfix.xdut.xinbuf.cl)-v(xfix.xdut.xinbuf.el)
+let vce_direct = v(xfix.xdut.xcore.xinbuf.cd)-v(xfix.xdut.xcore.xinbuf.ed)
+let vce_delayed = v(xfix.xdut.xcore.xinbuf.cl)-v(xfix.xdut.xcore.xinbuf.el)
 meas tran vce_direct_max max vce_direct
 meas tran vce_delayed_max max vce_delayed
 let power = -idle_a*supply_v*1000

@@ -9,7 +9,7 @@ Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
 Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse={tstart+8n} tclk={tstart+3n} code=16
 
 .control
-save v(out) v(xfix.xdut.x1) v(xfix.xdut.vo) v(xfix.xdut.vrdc)
+save v(out) v(xfix.xdut.xcore.x1) v(xfix.xdut.xcore.vo) v(xfix.xdut.xcore.vrdc)
 
 * settled output, from the operating point with the supply already up
 alterparam ramp = 0
@@ -27,9 +27,9 @@ tran 1n 510.0402u 0 10n
 let settle_error = abs(v(out)-$out_dc_text)
 meas tran error_end find settle_error at=505u
 meas tran t_settle when settle_error=0.01 cross=last from=0 to=505u
-meas tran x1_end find v(xfix.xdut.x1) at=505u
-meas tran vo_end find v(xfix.xdut.vo) at=505u
-meas tran vrdc_end find v(xfix.xdut.vrdc) at=505u
+meas tran x1_end find v(xfix.xdut.xcore.x1) at=505u
+meas tran vo_end find v(xfix.xdut.xcore.vo) at=505u
+meas tran vrdc_end find v(xfix.xdut.xcore.vrdc) at=505u
 meas tran out_ped find v(out) at=510.015u
 meas tran out_held find v(out) at=510.040u
 let settle = t_settle*1e6

@@ -1,11 +1,8 @@
-* The channel's own wiring with its loops opened at ports, for small-signal
-* benches. Each pair of nodes is joined by the bench (a 0 V source and a
-* current injection in the stability bench):
-*   vo -> vf         integrator loop, amplifier output to the top of Cf
-*   vo -> vo_dc      DC loop, integrator output to the transconductor input
-*   vload -> vload_in  x1 servo, servo output to the load's gate
-*   vrdc -> vrdc_fb  replica loop, amplifier output to the replica's gate
-*   vg_cc -> vg      Cc's bottom plate to the integrator's input
+* The channel's core on its board with its loops opened at ports, for
+* small-signal benches. The bench joins each pair (a 0 V source, and a
+* current injection in the stability bench): vo to vf, vo to vo_dc, vload
+* to vload_in, vrdc to vrdc_fb and vg_cc to vg.
+.include blocks/natis_channel.spice
 .include benches/parts/pm_source.spice
 .include benches/parts/lines.spice
 .include benches/parts/iref.spice
@@ -24,16 +21,6 @@ Vb2 b2 vss {vdd*(floor(code/4)-2*floor(code/8))}
 Vb3 b3 vss {vdd*(floor(code/8)-2*floor(code/16))}
 Vb4 b4 vss {vdd*(floor(code/16)-2*floor(code/32))}
 
-Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vdd vss nt_bias
-Xinbuf in_d in_l vbi x1 vload_in ib_inbuf vdd vss nt_inbuf
-Xcouple x1 vg_cc vload ib_couple vdd vss nt_couple
-Xinteg vg vref vo vf b0 b1 b2 b3 b4 ib_integ vdd vss nt_integ
-Xdcloop vo_dc vrdc vg ib_dcloop vdd vss nt_dcloop
-Xthclk clk trk trk_n vdd vss nt_thclk
-Xth vo trk trk_n vboot vped vrdc vrdc_fb out ib_th vdd vss nt_th
-
-* WIRE ESTIMATES, as in natis_channel
-Cw_x1 x1 vss 0.3p
-Cw_vg vg vss 0.3p
-Cw_vo vo vss 0.2p
+Xcore in_d in_l clk iref b0 b1 b2 b3 b4 out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vdd vss
++ natis_core
 .ends natis_probed
