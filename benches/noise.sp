@@ -9,6 +9,7 @@ Rclk clksrc clk 50
 Xch clk out vo vo vo vload vload vrdc vrdc x1 vg_cc vg vdd 0 natis_probed code=16
 Vcc vg vg_cc 0
 Ivg 0 vg dc 0 ac 0
+Ihold 0 xch.xcore.xth.hold dc 0 ac 0
 
 * ADC input in its tracking state, which band-limits the follower while the
 * channel holds
@@ -29,9 +30,8 @@ let gain = mag(v(out))/mag(v(vo))
 alter ivg acmag=0
 alter vclk acmag=1
 echo "follower_gain = $&gain" > noise_scalars.txt
-* Ch at its lowest cap corner, and the ADC's capacitor at its highest, so
-* that the ADC's own kT/C taken out of the held noise is never too much
-echo "ch_f = 1.8e-12" >> noise_scalars.txt
+* The ADC's capacitor at its highest cap corner, so that the ADC's own kT/C
+* taken out of the held noise is never too much
 echo "adc_f = 2.2e-12" >> noise_scalars.txt
 
 * everything up to vo, tracking; .noise wants an input source with an AC value
@@ -45,5 +45,12 @@ reset
 noise v(adc) vclk dec 20 1k 10g
 setplot noise3
 wrdata noise_hold.txt onoise_spectrum
+
+* hold node capacitance, switch open, from its admittance at 1 MHz
+alter vclk acmag=0
+alter ihold acmag=1
+ac lin 1 1meg 1meg
+let ch = imag(1/v(xch.xcore.xth.hold))/(2*pi*1e6)
+echo "ch_f = $&ch" >> noise_scalars.txt
 .endc
 .end

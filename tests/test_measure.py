@@ -215,15 +215,6 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
         measure.read_wrdata(str(path))
 
 
-def test_linearity_subcommand(tmp_path, capsys):
-    write_real(tmp_path / "linearity.txt", ["amp", "held"],
-               [[0.0, 0.0], [0.5, 0.53], [1.0, 1.0]])
-    assert measure.main(["linearity", "--dir", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.strip() == "inl_pct = 2"
-    (tmp_path / "linearity.txt").unlink()
-    assert measure.main(["linearity", "--dir", str(tmp_path)]) == 1
-
-
 def write_loop(folder, loop, a, zo, zl, frequencies):
     voltages = {"vdrv": [], "vload": []}
     currents = {"idrv": [], "iinj": []}
@@ -293,6 +284,21 @@ def test_noise_subcommand_and_missing_scalar(tmp_path, monkeypatch):
     (tmp_path / "noise_scalars.txt").write_text("follower_gain = 0.9\nch_f: 2e-12\nadc_f = 4e-12\n")
     with pytest.raises(MeasureError):
         measure.bench_noise(str(tmp_path))
+
+
+def test_noise_takes_the_measured_hold_capacitance(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_noise(tmp_path, 4000, "follower_gain = 0.9\nch_f = 1e-12\nadc_f = 4e-12\n")
+    small = measure.bench_noise(str(tmp_path))
+    assert small["hold_cap_pf"] == pytest.approx(1.0)
+    write_noise(tmp_path, 4000, "follower_gain = 0.9\nch_f = 4e-12\nadc_f = 4e-12\n")
+    large = measure.bench_noise(str(tmp_path))
+    assert large["hold_cap_pf"] == pytest.approx(4.0)
+    assert small["noise_ktc_uv"] == pytest.approx(2 * large["noise_ktc_uv"], rel=1e-9)
+    for wrong in ("-2e-12", "2e-15", "2"):
+        write_noise(tmp_path, 4000, f"follower_gain = 0.9\nch_f = {wrong}\nadc_f = 4e-12\n")
+        with pytest.raises(MeasureError):
+            measure.bench_noise(str(tmp_path))
 
 
 def test_noise_below_the_adc_ktc_fails(tmp_path, monkeypatch):

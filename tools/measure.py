@@ -233,12 +233,6 @@ def need(figures, name, path):
     return figures[name]
 
 
-def bench_linearity(folder):
-    path = os.path.join(folder, "linearity.txt")
-    scale, vectors = real_vectors(path, ["held"])
-    return {"inl_pct": inl_pct(scale, vectors["held"], 1.0)}
-
-
 def edge_shift_pct(shifts, helds):
     """Largest change of the held value against the unshifted edge, in %
     of the unshifted value."""
@@ -294,7 +288,8 @@ def bench_noise(folder):
     """Pedestal-subtracted noise of the held sample: the spectrum at vo
     while tracking, and the spectrum on the ADC's capacitor while holding
     less that capacitor's own kT/C, each weighted by the 25 ns
-    subtraction, plus 2 kT/Ch through the follower."""
+    subtraction, plus 2 kT/Ch through the follower, with Ch the hold
+    node's capacitance that the bench measured."""
     scalars = read_figures(os.path.join(folder, "noise_scalars.txt"))
     path = os.path.join(folder, "noise_track.txt")
     frequencies, track = real_vectors(path, ["onoise_spectrum"])
@@ -308,6 +303,8 @@ def bench_noise(folder):
     temperature = float(os.environ["SIGNOFF_TEMP"])
     if not 0.5 < gain < 1.2:
         raise MeasureError(f"follower gain {gain:g} is not a follower's")
+    if not 0.5e-12 < hold_cap < 10e-12:
+        raise MeasureError(f"hold node capacitance {hold_cap:g} F is not a hold capacitor's")
     ktc = ktc_variance(temperature, hold_cap)
     adc_ktc = ktc_variance(temperature, adc_cap)
     front = integrated_rms(frequencies, track["onoise_spectrum"], CDS_PERIOD)
@@ -324,10 +321,10 @@ def bench_noise(folder):
     raw = math.sqrt(gain ** 2 * (front_raw ** 2 + ktc) + follower_raw ** 2)
     return {"noise_uv": subtracted * 1e6, "noise_raw_uv": raw * 1e6,
             "noise_front_uv": gain * front * 1e6, "noise_follower_uv": follower * 1e6,
-            "noise_ktc_uv": gain * math.sqrt(2 * ktc) * 1e6}
+            "noise_ktc_uv": gain * math.sqrt(2 * ktc) * 1e6, "hold_cap_pf": hold_cap * 1e12}
 
 
-BENCHES = {"edge": bench_edge, "linearity": bench_linearity, "stability": bench_stability,
+BENCHES = {"edge": bench_edge, "stability": bench_stability,
            "lowfreq": bench_lowfreq, "noise": bench_noise}
 
 

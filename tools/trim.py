@@ -56,7 +56,7 @@ def predicted_gain(gain, code_from, code_to):
 
 # SIMULATION
 
-DECK = """* Natis trim point, code {code}
+DECK = """* Natis {name} points, code {code}
 .include {header}
 .include {netlist}
 .include {root}/benches/parts/fixture.spice
@@ -88,7 +88,7 @@ wrdata {table} held
 """
 
 
-def read_points(path):
+def read_points(path, count=len(REFERENCE_SHARES)):
     """(charge in pC, held in V) rows of the table that the deck writes."""
     if not os.path.isfile(path):
         raise TrimError(f"{path}: missing")
@@ -105,45 +105,57 @@ def read_points(path):
         except ValueError:
             raise TrimError(f"{path}:{number}: not a number")
         points.append((share * FULL_SCALE_PC, held))
-    if len(points) != len(REFERENCE_SHARES):
-        raise TrimError(f"{path}: {len(points)} points, expected {len(REFERENCE_SHARES)}")
+    if len(points) != count:
+        raise TrimError(f"{path}: {len(points)} points, expected {count}")
     return points
 
 
-def simulate(code, folder, environment, root):
-    table = f"trim_code{code}.txt"
-    deck = os.path.join(folder, f"trim_code{code}.sp")
+def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="trim"):
+    """Held values of the given shares of full scale at one code."""
+    table = f"{name}_code{code}.txt"
+    deck = os.path.join(folder, f"{name}_code{code}.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(
-            code=code, header=environment["SIGNOFF_HEADER"],
+            name=name, code=code, header=environment["SIGNOFF_HEADER"],
             netlist=environment["SIGNOFF_NETLIST"], root=root,
             vdd=environment["SIGNOFF_VDD"], table=table,
-            shares=" ".join(str(share) for share in REFERENCE_SHARES)))
+            shares=" ".join(str(share) for share in shares)))
     if os.path.exists(os.path.join(folder, table)):
         os.remove(os.path.join(folder, table))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"trim_code{code}.log"), "w") as handle:
+    with open(os.path.join(folder, f"{name}_code{code}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise TrimError(f"ngspice failed at code {code}: {errors[:3] or result.returncode}")
-    return read_points(os.path.join(folder, table))
+    return read_points(os.path.join(folder, table), len(shares))
+
+
+def signoff_folder():
+    """The run folder of a command bench, after checking that signoff set
+    what the decks need."""
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in needed if name not in os.environ]
+    if missing:
+        raise TrimError(f"not set: {' '.join(missing)}")
+    return os.environ["SIGNOFF_DIR"]
+
+
+def pick_code(folder, environment, root):
+    """The trim procedure: the gain at mid code from the two reference
+    charges, and the code that it calls for."""
+    gain_mid = gain_mv_per_pc(simulate(MID_CODE, folder, environment, root))
+    return gain_mid, choose_code(gain_mid)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args(argv)
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if name not in os.environ]
-    if missing:
-        print(f"trim: not set: {' '.join(missing)}", file=sys.stderr)
-        return 1
     root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
     try:
-        gain_mid = gain_mv_per_pc(simulate(MID_CODE, folder, os.environ, root))
-        code = choose_code(gain_mid)
+        folder = signoff_folder()
+        gain_mid, code = pick_code(folder, os.environ, root)
         gain_trimmed = gain_mv_per_pc(simulate(code, folder, os.environ, root))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
