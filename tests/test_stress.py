@@ -1,0 +1,95 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import stress  # noqa: E402
+from stress import StressError  # noqa: E402
+
+CELLS = os.path.join(os.path.dirname(__file__), "cases", "stress_cells.spice")
+
+
+@pytest.fixture
+def devices():
+    subcircuits = stress.parse_subcircuits([open(CELLS).read()])
+    return stress.flatten(subcircuits, "top", ["a_in", "a_out", "vdd", "0"], "xdut")
+
+
+def test_flatten_maps_ports_and_inner_nodes(devices):
+    found = {name: (cell, nodes) for name, cell, nodes in devices}
+    assert len(devices) == 6
+    assert found["xdut.xone.xmn"] == ("sg13_hv_nmos", ["a_in", "a_out", "xdut.xone.mid", "0"])
+    assert found["xdut.xtwo.xmn"] == ("sg13_hv_nmos", ["a_out", "a_in", "xdut.xtwo.mid", "0"])
+    assert found["xdut.xone.xmp"] == ("sg13_hv_pmos", ["xdut.xone.mid", "a_out", "vdd", "vdd"])
+    assert found["xdut.xtwo.xq"] == ("npn13g2", ["vdd", "a_out", "xdut.xtwo.mid", "0"])
+
+
+def test_probes_take_gate_drain_and_collector_in_place(devices):
+    probes = {(name, kind): expression for name, kind, expression in stress.device_probes(devices)}
+    assert probes[("xdut.xone.xmn", "vgs")] == "abs(v(a_out)-v(xdut.xone.mid))"
+    assert probes[("xdut.xone.xmn", "vds")] == "abs(v(a_in)-v(xdut.xone.mid))"
+    assert probes[("xdut.xone.xq", "vce")] == "v(vdd)-v(xdut.xone.mid)"
+    assert ("xdut.xone.xr", "vgs") not in probes
+
+
+def test_odd_node_names_and_port_counts_fail():
+    subcircuits = stress.parse_subcircuits([open(CELLS).read()])
+    with pytest.raises(StressError):
+        stress.flatten(subcircuits, "top", ["a", "b", "vdd"], "xdut")
+    odd = stress.flatten(subcircuits, "top", ["a#1", "b", "vdd", "0"], "xdut")
+    with pytest.raises(StressError):
+        stress.device_probes(odd)
+    with pytest.raises(StressError):
+        stress.parse_subcircuits([".subckt open a b\nXm a b a a sg13_hv_nmos\n"])
+
+
+def test_recovery_counts_the_last_crossing_off():
+    references = [1.0, 1.0, 1.0, 1.0, 1.0]
+    assert stress.recovery_crossings([0.9, 1.05, 1.005, 1.0, 0.995], references) == 2
+    assert stress.recovery_crossings([0.9, 1.0, 1.02, 1.0, 1.0], references) == 3
+    assert stress.recovery_crossings([0.9, 1.0, 1.0, 0.98, 1.0], references) == 4
+    assert stress.recovery_crossings([0.9, 1.0, 1.0, 1.0, 1.0], references) == 1
+    assert stress.recovery_crossings([0.9, 1.0, 1.0, 1.0, 1.02], references) is None
+    assert stress.recovery_crossings([0.9, 0.5, 0.5], [1.0, 0.5, 0.5]) == 1
+    assert stress.recovery_crossings([0.9, 0.5, 0.5], [1.0, 0.52, 0.5]) == 2
+
+
+def test_recovery_rejects_unequal_or_empty_trains():
+    with pytest.raises(StressError):
+        stress.recovery_crossings([1.0, 1.0], [1.0, 1.0, 1.0])
+    with pytest.raises(StressError):
+        stress.recovery_crossings([1.0], [1.0])
+    with pytest.raises(StressError):
+        stress.recovery_crossings([1.0, 1.0], [1.0, 0.0])
+
+
+def test_output_with_a_missing_or_garbled_line_fails():
+    probes = [("xdut.xone.xmn", "vgs", "e"), ("xdut.xone.xq", "vce", "e")]
+    text = "HELD 0 4.9\nHELD 1 1.0\nPROBE xdut.xone.xmn vgs 2.7\nPROBE xdut.xone.xq vce 1.1\n"
+    helds, maxima = stress.read_output(text, 1, probes)
+    assert helds == [4.9, 1.0]
+    assert maxima[("xdut.xone.xq", "vce")] == 1.1
+    assert stress.worst(maxima, "vgs") == (2.7, "xdut.xone.xmn")
+    with pytest.raises(StressError):
+        stress.read_output(text.replace("HELD 1 1.0\n", ""), 1, probes)
+    with pytest.raises(StressError):
+        stress.read_output(text.replace("vce 1.1", "vce nan?"), 1, probes)
+    with pytest.raises(StressError):
+        stress.read_output(text.replace("vce 1.1", "vce nan"), 1, probes)
+    with pytest.raises(StressError):
+        stress.read_output(text.replace("PROBE xdut.xone.xq vce 1.1\n", ""), 1, probes)
+
+
+def test_worst_picks_the_largest_in_either_order():
+    maxima = {("a", "vds"): 3.1, ("b", "vds"): 3.4}
+    assert stress.worst(maxima, "vds") == (3.4, "b")
+    maxima = {("a", "vds"): 3.4, ("b", "vds"): 3.1}
+    assert stress.worst(maxima, "vds") == (3.4, "a")
+    with pytest.raises(StressError):
+        stress.worst(maxima, "vce")
+
+
+def test_fails_without_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert stress.main([]) == 1
