@@ -140,9 +140,10 @@ DECK = """* Natis overload train, first crossing {first} full scales
 Vdd vdd 0 {{vdd}}
 Xfix out vdd 0 natis_fixture amp={first} amp2=1 tpulse={tpulse} tclk=3n code=16
 
-* later full-scale crossings, one every 25 ns, on both sources
-Itrain_d xfix.xsd.anode 0 PULSE(0 40m {train} 3n 7n 0 25n)
-Itrain_l xfix.xsl.anode 0 PULSE(0 40m {train} 3n 7n 0 25n)
+* later full-scale crossings, one every 25 ns, on both sources; ngspice
+* takes a pulse width of 0 as the whole run, so the top is 1 ps wide
+Itrain_d xfix.xsd.anode 0 PULSE(0 40m {train} 3n 7n 1p 25n)
+Itrain_l xfix.xsl.anode 0 PULSE(0 40m {train} 3n 7n 1p 25n)
 
 .control
 tran 20p {stop} 0 20p
