@@ -93,3 +93,18 @@ def test_worst_picks_the_largest_in_either_order():
 def test_fails_without_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert stress.main([]) == 1
+
+
+def test_deck_places_the_train_after_the_two_fixture_crossings(tmp_path):
+    environment = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "3.6"}
+    probes = [("xfix.xq", "vce", "v(a)-v(b)")]
+    deck = tmp_path / "stress.sp"
+    stress.write_deck(str(deck), 5.0, 3, environment, "/root", probes)
+    text = deck.read_text()
+    assert "natis_fixture amp=5.0 amp2=1 tpulse=3.3e-08" in text
+    assert "Itrain_d xfix.xsd.anode 0 PULSE(0 40m 8.3e-08 3n 7n 1p 25n)" in text
+    assert "Itrain_l xfix.xsl.anode 0 PULSE(0 40m 8.3e-08 3n 7n 1p 25n)" in text
+    assert "meas tran held_ped find v(out) at=4e-08" in text
+    assert "meas tran held_3 find v(out) at=1.4e-07" in text
+    assert "tran 20p 1.402e-07 0 20p" in text
+    assert "let probe_0 = vecmax(v(a)-v(b))" in text
