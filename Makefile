@@ -1,7 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test unit signoff pulse bench crossings clean
+CROSSING_CORNERS := ss_3v6_m20,ff_3v0_85,ss_3v0_m20_rcbcs,ff_3v6_85_rcwcs
+
+.PHONY: all test unit signoff pulse bench crossings stress clean
 
 all: test
 
@@ -12,6 +14,15 @@ pulse:
 # one bench at one corner: make bench BENCH=edge CORNER=ss_3v0_m20
 bench:
 	signoff sim signoff/natis.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# outside CI: each block's bench and the pulse bench at the crossings of the ranges
+crossings:
+	signoff sim benches/crossings.toml blk_frontend blk_integ blk_th pulse \
+		--corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+# outside CI: a 5x full-scale crossing at ff_3v6_85, then full-scale crossings
+stress:
+	signoff sim signoff/natis.toml stress --corner ff_3v6_85 --samples 0 --out build/stress
 
 unit:
 	python3 -m pytest -q tests
