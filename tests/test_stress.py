@@ -108,3 +108,52 @@ def test_deck_places_the_train_after_the_two_fixture_crossings(tmp_path):
     assert "meas tran held_3 find v(out) at=1.4e-07" in text
     assert "tran 20p 1.402e-07 0 20p" in text
     assert "let probe_0 = vecmax(v(a)-v(b))" in text
+
+
+def quiet_series(offset_of_time, stop):
+    """The held output of a quiet run sampled every 5 ns, 1.4 V before the
+    overload and offset after it."""
+    times = [index * 5e-9 for index in range(int(stop / 5e-9) + 1)]
+    outs = [1.4 + (offset_of_time(t) if t > 45e-9 else 0.0) for t in times]
+    return times, outs
+
+
+def test_quiet_recovery_reads_the_offset_at_the_crossings():
+    # the offset falls by 1 % of full scale a crossing from 10.5 % at the
+    # overload, so crossing 9 (1.5 %) is the last one off and 10 the first back
+    def offset(t):
+        return max(0.0, 0.105 - 0.01 * (t - 65e-9) / 25e-9)
+    times, outs = quiet_series(offset, 1e-6)
+    count, last = stress.quiet_recovery(times, outs, 1.0)
+    assert count == 10
+    assert last == pytest.approx(0.0)
+    count, _ = stress.quiet_recovery(times, [1.4 + 2 * (out - 1.4) for out in outs], 2.0)
+    assert count == 10
+    count, _ = stress.quiet_recovery(times, outs, 0.4)
+    assert count == 11
+
+
+def test_quiet_recovery_that_never_comes_and_one_with_the_sign_swapped():
+    times, outs = quiet_series(lambda t: -0.05, 1e-6)
+    count, last = stress.quiet_recovery(times, outs, 1.0)
+    assert count is None
+    assert last == pytest.approx(-0.05)
+    times, outs = quiet_series(lambda t: 0.02 if 300e-9 < t < 320e-9 else 0.0, 1e-6)
+    assert stress.quiet_recovery(times, outs, 1.0)[0] == 11
+
+
+def test_quiet_recovery_rejects_short_or_garbled_runs(tmp_path):
+    with pytest.raises(StressError):
+        stress.quiet_recovery([0.0, 1e-7], [1.0, 1.0], 1.0)
+    with pytest.raises(StressError):
+        stress.quiet_recovery([0.0, 2e-7, 1e-7, 3e-7], [1.0] * 4, 1.0)
+    with pytest.raises(StressError):
+        stress.quiet_recovery([0.0, 1e-6], [1.0, 1.0], 0.0)
+    path = tmp_path / "quiet.txt"
+    path.write_text("time v(out)\n0 1.4\n1e-9 x\n")
+    with pytest.raises(StressError):
+        stress.read_table(str(path))
+    path.write_text("time v(out)\n0 1.4\n1e-9 1.4\n")
+    assert stress.read_table(str(path)) == ([0.0, 1e-9], [1.4, 1.4])
+    with pytest.raises(StressError):
+        stress.read_table(str(tmp_path / "absent.txt"))

@@ -3,9 +3,11 @@
 
 A crossing of several full scales is followed by full-scale crossings every
 25 ns. The run prints the largest |V_GS| and |V_DS| of every hv MOS and the
-largest V_CE of every npn during the train, and how many crossings pass
-before the held value is back within 1 % of that of a train of full-scale
-crossings alone. Runs as a signoff command bench.
+largest V_CE of every npn during the train, and how the held values differ
+from those of a train of full-scale crossings alone. A third run holds the
+overload alone for tens of microseconds, and the offset that it leaves on
+the held output gives the number of crossings before a full-scale crossing
+is held within 1 % again. Runs as a signoff command bench.
 """
 import argparse
 import math
@@ -130,6 +132,59 @@ def recovery_crossings(helds, references, tolerance=TOLERANCE):
     return last_off + 2
 
 
+def interpolate(times, values, at):
+    """Linear interpolation in a rising time series."""
+    if not times or at < times[0] or at > times[-1]:
+        raise StressError(f"no sample around {at:g} s")
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            share = (at - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def quiet_recovery(times, outs, full_scale, tolerance=TOLERANCE):
+    """Crossings after the overload until the offset that it left on the
+    held output stays within tolerance of full scale, read where the train's
+    crossings would be read, and the offset at the last read. The overload
+    and its delayed copy take crossings 0 and 1, so counting starts at 2."""
+    if len(times) != len(outs) or len(times) < 2:
+        raise StressError("the quiet run needs two or more samples")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise StressError("the quiet run's times do not rise")
+    if full_scale <= 0:
+        raise StressError("the reference crossing held no positive value")
+    pedestal = interpolate(times, outs, FIRST_READ - PERIOD)
+    count = int((times[-1] - FIRST_READ) / PERIOD)
+    if count < 3:
+        raise StressError("the quiet run ends before the third crossing")
+    offsets = [interpolate(times, outs, FIRST_READ + PERIOD * index) - pedestal
+               for index in range(2, count + 1)]
+    off = [abs(offset) > tolerance * full_scale for offset in offsets]
+    if off[-1]:
+        return None, offsets[-1]
+    last_off = max((index for index, value in enumerate(off) if value), default=-1)
+    return last_off + 3, offsets[-1]
+
+
+def read_table(path):
+    """Time and one vector from a wrdata file with a header line."""
+    if not os.path.isfile(path):
+        raise StressError(f"{path}: missing")
+    times, values = [], []
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or len(lines[0]) != 2:
+        raise StressError(f"{path}: no two-column header")
+    for fields in lines[1:]:
+        line = " ".join(fields)
+        if len(fields) != 2:
+            raise StressError(f"{path}: not two columns: {line}")
+        times.append(number(fields[0], line))
+        values.append(number(fields[1], line))
+    return times, values
+
+
 # SIMULATION
 
 DECK = """* Natis overload train, first crossing {first} full scales
@@ -151,6 +206,47 @@ tran 20p {stop} 0 20p
 .endc
 .end
 """
+
+
+QUIET_DECK = """* Natis overload alone, {first} full scales
+.include {header}
+.include {netlist}
+.include {root}/benches/parts/fixture.spice
+.param vdd={vdd}
+Vdd vdd 0 {{vdd}}
+Xfix out vdd 0 natis_fixture amp={first} amp2=0 tpulse={tpulse} tclk=3n code=16
+
+.control
+save v(out)
+tran 20p {stop}
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(out)
+.endc
+.end
+"""
+
+
+def simulate_quiet(first, microseconds, folder, environment, root):
+    """The held output after the overload alone, as times and values."""
+    name = f"quiet_{first:g}x"
+    table = os.path.join(folder, f"{name}.txt")
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(QUIET_DECK.format(
+            first=first, header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
+            root=root, vdd=environment["SIGNOFF_VDD"], tpulse=f"{FIRST_PULSE:.4g}",
+            stop=f"{microseconds * 1e-6:.4g}", table=table))
+    if os.path.exists(table):
+        os.remove(table)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise StressError(f"ngspice failed for {name}: {errors[:3] or result.returncode}")
+    return read_table(table)
 
 
 def write_deck(path, first, crossings, environment, root, probes):
@@ -226,6 +322,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--first", type=float, default=5.0, help="first crossing in full scales")
     parser.add_argument("--crossings", type=int, default=12, help="full-scale crossings after it")
+    parser.add_argument("--quiet-us", type=float, default=60.0, help="length of the overload-alone run")
     arguments = parser.parse_args(argv)
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in needed if name not in os.environ]
@@ -245,6 +342,9 @@ def main(argv=None):
         helds, maxima = simulate(arguments.first, arguments.crossings, folder, os.environ, root, probes)
         references, _ = simulate(1.0, arguments.crossings, folder, os.environ, root, probes)
         recovered = recovery_crossings(helds, references)
+        times, outs = simulate_quiet(arguments.first, arguments.quiet_us, folder, os.environ, root)
+        full_scale = sum(references[1:]) / len(references[1:])
+        quiet_count, last_offset = quiet_recovery(times, outs, full_scale)
     except (OSError, StressError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -258,11 +358,18 @@ def main(argv=None):
     for index in range(1, len(helds)):
         print(f"crossing_{index}_error_pct = {100 * (helds[index] / references[index] - 1):.4g}")
     if recovered is None:
-        print(f"stress: not back within 1 % after {arguments.crossings} crossings", file=sys.stderr)
+        print(f"stress: train not back within 1 % after {arguments.crossings} crossings", file=sys.stderr)
+        print("train_recovered = 0")
+    else:
+        print("train_recovered = 1")
+        print(f"train_recovery_crossings = {recovered}")
+    print(f"quiet_offset_end_pct = {100 * last_offset / full_scale:.4g}")
+    if quiet_count is None:
+        print(f"stress: offset not within 1 % after {arguments.quiet_us:g} us", file=sys.stderr)
         print("recovered = 0")
     else:
         print("recovered = 1")
-        print(f"recovery_crossings = {recovered}")
+        print(f"recovery_crossings = {quiet_count}")
     return 0
 
 
