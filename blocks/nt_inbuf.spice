@@ -67,7 +67,10 @@ Xmcl x1 vcg cl cl sg13_hv_nmos w=800u l=0.5u ng=40
 * length error per instance, and at 0.5 um that alone moved x1 by 12 uA (one sigma).
 Xrpb vdd pbb vss rppd w=2u l=20u  ; splits the stack margin between mirror and cascode
 Xmpb vcp vcp pbb pbb sg13_hv_pmos w=25u l=1u
-Xcvcp vcp vdd cap_cmim w=40u l=40u
+* vcp needs 40 pF, because the two cascodes' gate capacitance drags it along with dd and dx
+* during a crossing. With 2.4 pF it rose 0.19 V on the delayed crossing at ff, which left the
+* mirror transistors at 0.07 V in triode and passed their mismatch on to the residue.
+Xcvcp vcp vdd cap_cmim w=163u l=163u
 Xrmd vdd sd vss rppd w=60u l=11.28u
 Xmpd1 dd pb sd sd sg13_hv_pmos w=400u l=0.5u ng=20
 Xmpd2 dd pb sd sd sg13_hv_pmos w=400u l=0.5u ng=20

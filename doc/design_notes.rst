@@ -48,6 +48,20 @@ Residue in mismatch up to 3.8 %
    transistor is 10 instances, and the OTA is built from large long devices (imbalance 10.6 uA, x1 within
    25 mV of its reference in every draw). The worst of the 20 samples is now 0.76 %.
 
+Residue in mismatch of 1.02 % at ff
+   The locked mismatch row runs its 20 samples at tt only. The same samples at ff_3v6_85 reached
+   1.016 % (sample 14, mean -0.32 %, sigma 0.33 %), against 0.755 % at tt. Current probes in a
+   hand-edited copy of the pulse run showed that the cascode gate vcp of the PMOS mirror followed the
+   cascodes' sources, because its 2.4 pF was small against their gate capacitance. At ff it fell 0.1 V on
+   the direct crossing and rose 0.19 V on the delayed one, where the direct side peaks near 3.1 mA, and
+   the mirror transistors were left with 0.07 V across them. In triode the mirror ratio no longer
+   followed its DC value, so the DC ratio error of a draw (-0.53 % in sample 14) acted on one crossing
+   and not on the other. The mirror's net output charge moved by 0.11 pC, 0.7 % of the held charge,
+   while the pair's collector charges moved by less than 0.04 pC. With 40 pF on vcp it moves by about
+   30 mV, and the mirror transistors keep 0.19 V. The 20 samples of the pulse bench now give at most
+   0.29, 0.43 and 0.19 % at tt, ss and ff (sigma 0.07 to 0.09 %). The nominal residue moved from -0.09,
+   +0.15 and -0.32 % to +0.17, +0.27 and +0.08 %, and the channel noise at ff fell from 296 to 286 uV.
+
 Deficit widened through the mirror ratio
    Weakening the mirror's output side by another 1 % to widen the servo's range moved the nominal
    residue from -0.09 % to -0.42 % (about -0.33 % per 1 % of PMOS width), so the ratio stays at 2 %.
