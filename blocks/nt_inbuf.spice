@@ -7,7 +7,7 @@ Xrtl in_l vbi vss rppd w=100u l=9.35u
 * INPUT PAIR
 * Each side is sixteen separate single-emitter HBTs, because the kit draws a 10 % Is error per
 * instance whatever its size. One device a side unbalanced x1 by some 25 uA (one sigma).
-* Re is drawn wide at the same 151 ohm to keep its own share near 2 uA.
+* Re is drawn wide at 150 ohm to keep its own share near 2 uA.
 Xqd1 cd in_d ed vss npn13G2 Nx=1
 Xqd2 cd in_d ed vss npn13G2 Nx=1
 Xqd3 cd in_d ed vss npn13G2 Nx=1
@@ -40,8 +40,8 @@ Xql13 cl in_l el vss npn13G2 Nx=1
 Xql14 cl in_l el vss npn13G2 Nx=1
 Xql15 cl in_l el vss npn13G2 Nx=1
 Xql16 cl in_l el vss npn13G2 Nx=1
-Xred ed tail vss rppd w=40u l=23u
-Xrel el tail vss rppd w=40u l=23u
+Xred ed tail vss rppd w=40u l=22.86u
+Xrel el tail vss rppd w=40u l=22.86u
 
 * TAIL AND BIAS
 Xmib ib ib vss vss sg13_hv_nmos w=12.5u l=0.5u

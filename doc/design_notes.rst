@@ -62,6 +62,13 @@ Residue in mismatch of 1.02 % at ff
    0.29, 0.43 and 0.19 % at tt, ss and ff (sigma 0.07 to 0.09 %). The nominal residue moved from -0.09,
    +0.15 and -0.32 % to +0.17, +0.27 and +0.08 %, and the channel noise at ff fell from 296 to 286 uV.
 
+Held amplitude at ss after the vcp decoupling
+   The stiffer cascode gate also lowered the held value of a full-scale crossing at mid code to 0.852,
+   0.985 and 1.132 V at ss, tt and ff, which left ss 2 mV inside the function row. Re was shortened
+   from 23 to 22.86 um (151 to 150 ohm), which gives 0.856, 0.990 and 1.138 V, about 0.7 and 1.0 % from
+   the two ends of the row. The residue moved by less than 0.01 % and the channel noise at ff is
+   286.5 uV.
+
 Deficit widened through the mirror ratio
    Weakening the mirror's output side by another 1 % to widen the servo's range moved the nominal
    residue from -0.09 % to -0.42 % (about -0.33 % per 1 % of PMOS width), so the ratio stays at 2 %.
