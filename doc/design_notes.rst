@@ -225,6 +225,9 @@ noise bench.
 4. The mismatch rework of the front end (16 separate npn a side, Re of 40 by 23 um, the mirror split into
    10 instances) also lowered the front end's noise. The channel now gives 241, 197 and 296 uV at tt, ss
    and ff, which meets the row with 1.3 % to spare at ff.
+5. The 40 pF on the mirror's cascode gate, added against the residue spread at ff (Front end), also
+   lowered the noise. With it and the 0.6 % shorter Re the channel gives 235, 193 and 287 uV at tt, ss
+   and ff.
 
 Start-up row
 ------------
