@@ -1,22 +1,30 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all test unit signoff pulse bench crossings clean
+.PHONY: all test unit signoff pulse bench crossings layout layout_png clean
 
 all: test
 
 # a full-scale crossing at typical, held value and residue
-pulse:
+pulse: layout
 	signoff sim signoff/natis.toml pulse --corner tt --samples 0
 
 # one bench at one corner: make bench BENCH=edge CORNER=ss_3v0_m20
-bench:
+bench: layout
 	signoff sim signoff/natis.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# nt_th drawn from the kit's PCells
+layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/nt_th.py
+
+layout_png: layout
+	$(PYTHON_EXE) layout/nt_th_png.py build/gds/nt_th.gds doc/nt_th_layout.png
 
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: unit signoff

@@ -7,8 +7,11 @@ XMpd pdiode pdiode vdd vdd sg13_hv_pmos w=64u l=1u ng=8    ; low overdrive for 0
 * The bias chain's noise reaches the output multiplied by the 8:1 mirror, and it was most of the
 * follower's noise. The RC below (0.25 MHz) takes it out of the band that the 25 ns subtraction passes.
 XRpf pdiode pbias vss rppd w=0.5u l=192u                   ; 100 kohm
-XMcs out pbias vdd vdd sg13_hv_pmos w=512u l=1u ng=64      ; 0.8 mA follower source, long for matching
-XMcr rep pbias vdd vdd sg13_hv_pmos w=512u l=1u ng=64      ; 0.8 mA replica source
+* The follower, the replica and their sources are drawn in halves, in one common-centroid group.
+XMcs1 out pbias vdd vdd sg13_hv_pmos w=256u l=1u ng=32     ; 0.8 mA follower source, long for matching
+XMcs2 out pbias vdd vdd sg13_hv_pmos w=256u l=1u ng=32
+XMcr1 rep pbias vdd vdd sg13_hv_pmos w=256u l=1u ng=32     ; 0.8 mA replica source
+XMcr2 rep pbias vdd vdd sg13_hv_pmos w=256u l=1u ng=32
 XMct tail pbias vdd vdd sg13_hv_pmos w=16u l=1u ng=2       ; 25 uA replica loop tail
 * The ADC load kicks pbias through the drain overlap of XMcs. The decoupling keeps the
 * kick out of the replica current.
@@ -40,8 +43,10 @@ XMpgd pgate trk bot vss sg13_hv_nmos w=2u l=0.45u
 XCh hold vss cap_cmim w=36.5u l=36.5u                      ; 2 pF
 
 * FOLLOWER AND REPLICA
-XMf vss hold out out sg13_hv_pmos w=288u l=0.5u ng=36      ; |V_GS| 0.9 V at tt, 1/gm near 150 ohm
-XMr vss vrdc_fb rep rep sg13_hv_pmos w=288u l=0.5u ng=36      ; same size and current as XMf
+XMf1 vss hold out out sg13_hv_pmos w=144u l=0.5u ng=18     ; |V_GS| 0.9 V at tt, 1/gm near 150 ohm
+XMf2 vss hold out out sg13_hv_pmos w=144u l=0.5u ng=18
+XMr1 vss vrdc_fb rep rep sg13_hv_pmos w=144u l=0.5u ng=18  ; same size and current as the follower
+XMr2 vss vrdc_fb rep rep sg13_hv_pmos w=144u l=0.5u ng=18
 
 * REPLICA LOOP
 * The loop holds rep at vped, so vrdc = vped - |V_GS| of the replica. The replica's gate has its
@@ -51,11 +56,5 @@ XM2 vrdc rep tail tail sg13_hv_pmos w=40u l=2u ng=4
 XM3 mir mir vss vss sg13_hv_nmos w=8u l=4u
 XM4 vrdc mir vss vss sg13_hv_nmos w=8u l=4u
 XCc vrdc vss cap_cmim w=18u l=18u                          ; 0.5 pF, dominant pole of the loop
-
-* WIRE ESTIMATES
-Chold hold vss 20f                                         ; wire estimate
-Cgate gate vss 15f                                         ; wire estimate
-Ctop top vss 15f                                           ; wire estimate
-Cout out vss 50f                                           ; wire estimate
 
 .ends nt_th
