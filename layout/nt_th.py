@@ -94,6 +94,11 @@ def via(x, y, bottom, top_layer):
     pcell("via_stack", {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 1, "vn_rows": 1}, x, y)
 
 
+def label(net, name, area):
+    top.shapes(layer(name, 2)).insert(area)
+    top.shapes(layer(name, 25)).insert(pya.DText(net, area.center().x, area.center().y))
+
+
 # DEVICES
 # Each drawing function takes the lower left corner of the device's outline and returns the outline's
 # size and the pins as (net, x, y) where a Metal2 stub can start.
@@ -219,16 +224,11 @@ for net, segments in tracks.items():
 # PORT LABELS
 # Every port is labelled on its lowest track, vss on a substrate tap.
 for net in PORTS:
-    if net == "vss":
-        continue
-    x1, _, track_y = tracks[net][0]
-    top.shapes(layer("Metal3", 2)).insert(pya.DBox(x1 - 0.3, track_y - TRACK / 2, x1 + 0.7, track_y + TRACK / 2))
-    top.shapes(layer("Metal3", 25)).insert(pya.DText(net, x1 + 0.2, track_y))
-
-ptaps = [inst for inst in top.each_inst() if inst.cell.name.startswith("ptap1")]
-tap_metal = shapes_of(ptaps[0].cell, "Metal1", ptaps[0].dcplx_trans)[0]
-top.shapes(layer("Metal1", 2)).insert(tap_metal)
-top.shapes(layer("Metal1", 25)).insert(pya.DText("vss", tap_metal.center().x, tap_metal.center().y))
+    if net != "vss":
+        x1, _, track_y = tracks[net][0]
+        label(net, "Metal3", pya.DBox(x1 - 0.3, track_y - TRACK / 2, x1 + 0.7, track_y + TRACK / 2))
+tap = next(inst for inst in top.each_inst() if inst.cell.name.startswith("ptap1"))
+label("vss", "Metal1", shapes_of(tap.cell, "Metal1", tap.dcplx_trans)[0])
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/nt_th.gds")
