@@ -48,12 +48,10 @@ DEVICES = {
 # Rows from the bottom. The follower, the replica and their sources form one common-centroid group.
 ROWS = [
     ["Rpf"],
-    ["Mbd", "Mbm", "Mpd", "Mct", "Cpb"],
+    ["Mbd", "Mbm", "Mpd", "Mct", "Cpb", "M3", "M1", "M2", "M4", "Cc"],
     ["Mcs1", "Mcr1", "Mcr2", "Mcs2"],
     ["Mf1", "Mr1", "Mr2", "Mf2"],
-    ["M3", "M1", "M2", "M4", "Cc"],
-    ["Mdn", "Mdp", "Msw", "Mdum", "Ch"],
-    ["Mpgu", "Mpgd", "Mpass", "Mchg", "Cb", "Min", "Mcas", "Moff", "Mbot"],
+    ["Mdn", "Mdp", "Ch", "Mdum", "Msw", "Min", "Mcas", "Moff", "Mbot", "Mpgd", "Mpgu", "Mpass", "Mchg", "Cb"],
 ]
 PORTS = "vo trk trk_n vboot vped vrdc vrdc_fb out ib vdd vss".split()
 
@@ -61,6 +59,9 @@ GAP = 3.0       # between device outlines
 TRACK = 0.4     # Metal3 track width
 PITCH = 1.0     # Metal3 track and Metal4 trunk pitch
 STUB = 0.3      # Metal2 stub width
+# The hold node keeps a free track on either side of its own, so that the switch gate and the clocks
+# couple as little as possible into Ch.
+SPACED = {"hold"}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -185,10 +186,9 @@ DRAW = {"nmosHV": mos, "pmosHV": mos, "cmim": cap, "rppd": resistor}
 
 # ROWS AND CHANNELS
 # Every pin has a Metal2 stub up into the channel above its row, where each net has one Metal3 track.
-# A net in several channels joins its tracks on its own Metal4 trunk at the right.
+# A net in several channels joins its tracks on its own Metal4 trunk at the left.
 y = 0.0
 tracks = {}
-right = 0.0
 for row in ROWS:
     x = 0.0
     height = 0.0
@@ -198,26 +198,28 @@ for row in ROWS:
         x += width + GAP
         height = max(height, tall)
         pins += device_pins
-    right = max(right, x)
-    nets = list(dict.fromkeys(net for net, _, _ in pins))
     base = y + height + 1.0
-    for index, net in enumerate(nets):
+    index = 0
+    for net in dict.fromkeys(net for net, _, _ in pins):
+        index += 1 if net in SPACED and index else 0
         track_y = base + index * PITCH
         xs = [px for n, px, _ in pins if n == net]
         tracks.setdefault(net, []).append([min(xs), max(max(xs), min(xs) + 2.0), track_y])
         for px, py in ((px, py) for n, px, py in pins if n == net):
             box("Metal2", px - STUB / 2, py - 0.1, px + STUB / 2, track_y + 0.15)
             via(px, track_y, "Metal2", "Metal3")
-    y = base + len(nets) * PITCH + 0.5
+        index += 2 if net in SPACED else 1
+    y = base + index * PITCH + 0.5
 
-trunk_x = right + 2.0
+trunk_x = -2.0
 for net, segments in tracks.items():
     if len(segments) > 1:
+        trunk_x -= PITCH if net in SPACED else 0
         for segment in segments:
-            segment[1] = trunk_x
+            segment[0] = trunk_x
             via(trunk_x, segment[2], "Metal3", "Metal4")
         box("Metal4", trunk_x - 0.2, segments[0][2] - 0.2, trunk_x + 0.2, segments[-1][2] + 0.2)
-        trunk_x += PITCH
+        trunk_x -= 2 * PITCH if net in SPACED else PITCH
     for x1, x2, track_y in segments:
         box("Metal3", x1 - 0.3, track_y - TRACK / 2, x2 + 0.3, track_y + TRACK / 2)
 
