@@ -66,7 +66,7 @@ SPACED = {"hold"}
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("nt_th")
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0)}
 
 
@@ -88,7 +88,8 @@ def pcell(name, params, x, y, rotation=0):
 
 def shapes_of(cell, name, trans=pya.DCplxTrans()):
     region = pya.Region(cell.begin_shapes_rec(layer(name)))
-    return sorted((p.bbox().to_dtype(layout.dbu).transformed(trans) for p in region.each()), key=lambda b: (b.left, b.bottom))
+    boxes = (polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each())
+    return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
 
 def via(x, y, bottom, top_layer):
@@ -100,7 +101,7 @@ def label(net, name, area):
     top.shapes(layer(name, 25)).insert(pya.DText(net, area.center().x, area.center().y))
 
 
-# DEVICES
+# DRAWING
 # Each drawing function takes the lower left corner of the device's outline and returns the outline's
 # size and the pins as (net, x, y) where a Metal2 stub can start.
 
@@ -161,13 +162,16 @@ def cap(name, x, y):
     size = float(w[:-1])
     cx, cy = x + 0.6, y + 0.6
     pcell("cmim", {"w": w, "l": l}, cx, cy)
-    via(cx + 1.0, cy + size + 0.3, "Metal2", "Metal5")
+    pins = [(bottom, cx + 1.0, cy + size + 0.3), (plate, cx + size - 2.0, cy + size + 3.0)]
+    via(*pins[0][1:], "Metal2", "Metal5")
     box("TopMetal1", cx + size - 3.0, cy + size - 2.0, cx + size - 1.0, cy + size + 4.0)
-    via(cx + size - 2.0, cy + size + 3.0, "Metal2", "TopMetal1")
-    for name, level in (("Metal3", 0.3), ("Metal3", 3.0), ("Metal4", 0.3), ("Metal4", 3.0)):
-        px = cx + 1.0 if level < 1 else cx + size - 2.0
-        box(name, px - 0.3, cy + size + level - 0.3, px + 0.3, cy + size + level + 0.3)
-    return size + 1.2, size + 5.0, [(bottom, cx + 1.0, cy + size + 0.3), (plate, cx + size - 2.0, cy + size + 3.0)]
+    via(*pins[1][1:], "Metal2", "TopMetal1")
+
+    # A lone via stack's Metal3 and Metal4 are under the minimum area, so both get pads.
+    for _, px, py in pins:
+        for metal in ("Metal3", "Metal4"):
+            box(metal, px - 0.3, py - 0.3, px + 0.3, py + 0.3)
+    return size + 1.2, size + 5.0, pins
 
 
 def resistor(name, x, y):
