@@ -26,7 +26,7 @@ The top level is `blocks/natis_channel.spice`, which only wires the leaves in `b
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's
+Every figure below is from the schematics, before nt_th was drawn, simulated in ngspice 45 with the kit's
 models by `signoff run signoff/natis.toml`, the run that `make test` makes, on the commit that changed this
 table. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff (3.6 V,
 85 C, bcs). Mismatch is 20 fixed-seed samples at tt.
@@ -60,14 +60,26 @@ The rows that are not met, and the parts of the specification that are not built
 ngspice has no periodic noise analysis. It is weighted by the 25 ns subtraction that the readout applies,
 and the raw sample's noise is printed beside it (`noise.noise_raw_uv`) without a limit.
 
+## Layout
+
+nt_th is drawn from the kit's PCells by `layout/nt_th.py`, which `make layout` runs into
+`build/gds/nt_th.gds`. Every channel bench now simulates nt_th from that layout, extracted with its wiring
+capacitance, and the other blocks from their schematics. `signoff/nt_th.toml` checks the block alone: DRC,
+LVS, extraction and the linearity of the held output over the 1 V range (`benches/th.sp`). The design notes
+(section nt_th layout) describe the floorplan and the figures before and after extraction.
+
+![nt_th layout](doc/nt_th_layout.png)
+
 ## Use
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest,
-and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the
-specification on the benches in `benches/`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+a Python with KLayout's module (`$PYTHON_EXE`, for the layout), and `signoff`, the sign-off command
+installed on this machine. `signoff` judges every row of the specification on the benches in `benches/`.
+Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`.
 
 ```
+make layout    # build/gds/nt_th.gds from the kit's PCells
 make pulse     # a full-scale crossing at typical: held value, residue, pedestal and power
 make test      # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 ```
@@ -82,10 +94,11 @@ and calls `make test`. On the 8-core machine here the whole `signoff run` took 1
 | blocks/ | One leaf subcircuit a file, and the top level natis_channel.spice |
 | benches/ | ngspice testbenches, one for each group of rows |
 | benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the channel on its board (fixture) and with its loops opened (probed) |
+| layout/ | nt_th.py (the nt_th layout), nt_th_png.py (its picture, `make layout_png`) |
 | tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure) |
-| tests/ | pytest tests of the measurement code and of the bench lines |
-| signoff/ | natis.toml, the locked natis.limits.toml copy, pending |
-| doc/ | design_review.rst, design_notes.rst |
+| tests/ | pytest tests of the measurement code and of the bench lines, planted faults (faults/) |
+| signoff/ | natis.toml and nt_th.toml, the locked natis.limits.toml and nt_th.limits.toml copies, pending |
+| doc/ | design_review.rst, design_notes.rst, nt_th_layout.png |
 
 ## Board requirements
 
