@@ -257,3 +257,90 @@ Temperature in a control block
    deck and returns to the corner's temperature. A hot transient that started from the cold solution
    gave NaN in the isolbox diodes at ss, so the pedestal bench resets before each temperature and sets
    it with ``option temp`` after the reset.
+
+nt_th layout
+------------
+
+nt_th is drawn by ``layout/nt_th.py`` from the kit's PCells in five rows. From the bottom they hold the
+bias filter resistor, the bias devices with Cpb and the replica loop with Cc, the sources of the follower
+and the replica, the follower and the replica, and last the switch with its dummy and Ch beside the
+bootstrap devices and Cb. XMf, XMr, XMcs and XMcr are drawn in halves of the same L and half the W, placed
+A B B A in their rows (sources below, followers above), so each pair shares one centroid.
+
+Every transistor has its tap in a strip along its lower edge. Where the body is the source, the tap's
+Metal1 is also the source strap. Gates are strapped in poly above the fingers and drains in Metal2 across
+their upper ends. Each pin has a Metal2 stub into the channel above its row, where each net has one Metal3
+track, and a net in more than one channel has a Metal4 trunk at the left edge. MIM top plates leave
+through TopMetal1.
+
+``signoff run signoff/nt_th.toml`` passes with the results below. DRC is the kit's KLayout deck, LVS is
+Magic and netgen, and th_linearity is the held output of nt_th alone over the 1 V range, clocked by
+nt_thclk and biased by nt_bias, with vo driven through 32 ohm and 5 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation
+   * - LVS
+     - match (40 devices after merging parallel fingers)
+   * - Area
+     - 34,809 um2
+   * - Wiring capacitance
+     - 911 fF, of which 74 fF on hold (40 fF to vss, 24 fF to out)
+   * - th_linearity, tt, ss, ff (% FS, at most 1)
+     - 0.036, 0.031, 0.066
+   * - Planted fault (replica one finger short)
+     - caught by LVS
+
+The 32 ohm is the integrator's output impedance with the channel's loops closed, from an AC run at tt
+that injected a current into vo of the probed channel (flat from 1 to 100 MHz). That deck is not
+committed.
+
+The pulse bench was run at each corner before the layout (schematic with its wire estimates) and after
+(extracted nt_th). The noise bench gave 241.0 uV before and 237.4 uV after at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - held_fs_v before, after
+     - residue_pct before, after
+     - pedestal_v before, after
+   * - tt
+     - 0.9916, 0.9946
+     - 0.094, 0.155
+     - 1.5722, 1.5691
+   * - ss_3v0_m20
+     - 0.8589, 0.8612
+     - 0.149, 0.085
+     - 1.6132, 1.6106
+   * - ff_3v6_85
+     - 1.1373, 1.1420
+     - 0.315, 0.380
+     - 1.4313, 1.4275
+
+Note that the held full scale at ff is now 8 mV under the function row's 1.15 V.
+
+Hold node coupled to the switch gate
+   The first floorplan had its trunks at the right edge, so the tracks of gate, vo and hold ran side by
+   side for about 200 um. Extraction gave 15 fF from gate to hold and 15 fF from vo to hold. At tt the
+   held full scale fell to 0.984 V and the pedestal by 17 mV, and the residue rose to 0.39 % (0.62 % at
+   ff). The trunks now stand at the left edge, where every row starts, and hold keeps a free track on
+   either side. Both couplings are 1.9 fF now.
+
+nBuLay beside small ntaps
+   A 1 um square ntap1 beside a device inside a drawn NWell failed NBL.a. The deck grows nBuLay inside
+   every NWell wider than 3 um, and that shape and the tap's own nBuLay left steps under 1 um wide. The
+   taps are now strips under the devices.
+
+Via stacks at the MIM plates
+   A single via stack from Metal2 to Metal5 or TopMetal1 leaves Metal3 and Metal4 pads under the minimum
+   area (M3.d, M4.d), so the script adds pads.
+
+Extracted netlist
+   Magic extracts every finger as its own device, and the th bench takes about 6 minutes a corner. The
+   rppd body of the bias filter comes out as a node of its own with 25 fF to vss, which signoff holds to
+   ground through 1e15 ohm.
