@@ -1,6 +1,8 @@
 import os
 import sys
 
+# Compiled kit modules go under build/, never into the kit.
+sys.pycache_prefix = os.path.abspath("build/pycache")
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 import pya
