@@ -300,7 +300,7 @@ that injected a current into vo of the probed channel (flat from 1 to 100 MHz). 
 committed.
 
 The pulse bench was run at each corner before the layout (schematic with its wire estimates) and after
-(extracted nt_th). The noise bench gave 241.0 uV before and 237.4 uV after at tt.
+(extracted nt_th).
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +323,44 @@ The pulse bench was run at each corner before the layout (schematic with its wir
      - 1.4313, 1.4275
 
 Note that the held full scale at ff is now 8 mV under the function row's 1.15 V.
+
+The other channel benches below were rerun on the extracted nt_th at the corners given. The figures
+before are those of the results table in the README, except noise, which was rerun on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - noise.noise_uv (uV)
+     - tt
+     - 241.0
+     - 237.4
+   * - stability.replica_pm_deg (deg)
+     - tt, ss, ff
+     - 69.2, 70.4, 68.0
+     - 69.0, 70.1, 67.9
+   * - linearity.inl_pct (% FS)
+     - tt
+     - 0.61
+     - 0.66
+   * - edge.edge_shift_pct (%)
+     - tt
+     - 0.25
+     - 0.30
+   * - pileup.pileup_pct (%)
+     - tt
+     - 0.05
+     - 0.008
+   * - pedestal.drift_mv (mV)
+     - tt
+     - 2.2
+     - 2.25
+
+The block bench blk_th at tt gave th_inl_pct 0.055 % on the extracted nt_th, with the switch's largest
+V_GS at 2.42 V and the pass device's at 2.58 V, both under the 3.3 V limit.
 
 Hold node coupled to the switch gate
    The first floorplan had its trunks at the right edge, so the tracks of gate, vo and hold ran side by
