@@ -44,9 +44,12 @@ Xred ed tail vss rppd w=40u l=22.86u
 Xrel el tail vss rppd w=40u l=22.86u
 
 * TAIL AND BIAS
-Xmib ib ib vss vss sg13_hv_nmos w=12.5u l=0.5u
-Xmtail tail ib vss vss sg13_hv_nmos w=1000u l=0.5u ng=50
-Xmbp vcp ib vss vss sg13_hv_nmos w=12.5u l=0.5u
+* The tail copies its diode finger for finger at L = 1 um. With 12.5 um against 20 um fingers at
+* 0.5 um it ran 17 % low at ss, where its drain sits 0.4 V below the diode's, and the pair then
+* compressed 3 % at full scale.
+Xmib ib ib vss vss sg13_hv_nmos w=20u l=1u
+Xmtail tail ib vss vss sg13_hv_nmos w=1680u l=1u ng=84   ; 4.2 mA at 50 uA
+Xmbp vcp ib vss vss sg13_hv_nmos w=20u l=1u
 
 * CASCODES
 * Gate divider from vdd to vbi, because vbi itself hangs a fixed drop below vdd

@@ -1,4 +1,4 @@
-.subckt nt_integ vg vref vo vf b0 b1 b2 b3 b4 ib vdd vss cnom=14.2p
+.subckt nt_integ vg vref vo vf b0 b1 b2 b3 b4 ib vdd vss cnom=14.38p
 * cnom is the mid-code feedback capacitance. The fixed part and the bank unit follow from it, so
 * Cf(code) = cnom * (0.8 + 0.4 * code / 31).
 .param cfix={0.8*cnom}
