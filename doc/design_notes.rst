@@ -69,6 +69,25 @@ Held amplitude at ss after the vcp decoupling
    the two ends of the row. The residue moved by less than 0.01 % and the channel noise at ff is
    286.5 uV.
 
+Compression of 1.2 % at ss
+   Over the 1 V range at the code that the trim procedure picks (code 6), the linearity bench gave
+   1.20 % of full scale at ss_3v0_m20 against the 1 % row. Hand-edited copies of that run showed vo and
+   the hold node compressing as much as out, and the pair's differential emitter current (the voltage
+   across the two Re) falling 3.25 % per unit charge from 20 to 100 % of full scale, while the voltage
+   between in_l and in_d stayed linear to 0.01 %. The tail ran at 3.52 mA at ss against 4.22 mA at tt and
+   4.71 mA at ff. Its diode was a 12.5 um finger against the tail's 20 um fingers, both at L = 0.5 um, and
+   at ss the tail's drain sits 0.4 V below the diode's, which channel-length modulation turned into
+   current. With less current the pair runs further into its tanh at full scale. The diode and the tail
+   now share 20 um fingers at L = 1 um (ratio 84), which gives 3.85, 4.33 and 4.57 mA, and the pair's
+   compression at ss falls to 1.87 %. Linearity at the trimmed code is now 0.35, 0.63 and 0.32 % at tt,
+   ss and ff on the schematic. A ratio of 100 (4.6 mA at ss) took the compression to 1.23 %, but it also
+   adds current at ff, where the noise row has the least room, so it was not kept.
+
+Held amplitude centred after the tail and the extraction
+   The stronger tail raised the gain by about 2 % at ss and the extracted nt_th by another 0.3 to 0.4 %,
+   which left ff 0.5 % under the top of the function row. cnom went from 14.2 to 14.38 pF, which centres
+   ss and ff in the row.
+
 Deficit widened through the mirror ratio
    Weakening the mirror's output side by another 1 % to widen the servo's range moved the nominal
    residue from -0.09 % to -0.42 % (about -0.33 % per 1 % of PMOS width), so the ratio stays at 2 %.
@@ -275,6 +294,16 @@ Start-up settling figure
    which also caught the jump when the clock starts (250.02 us whatever happened before). The band is
    now around the operating point with the supply already up, the search ends 5 us before the clock
    starts, and an output still outside the band there is reported as not settled.
+
+Hold capacitance in the noise bench
+   The bench took Ch as a typed 1.8 pF (the drawn 2 pF less 10 %), which a drawn hold node would not
+   follow. It now measures the hold node's capacitance from its admittance at 1 MHz with the switch open
+   in the same run (1.97 pF at ff on the schematic) and uses it for kT/C.
+
+Stress train stretched over the run
+   The first stress run held the output at the supply after a few crossings, in the reference train too.
+   The train's PULSE source had a pulse width of 0, which ngspice replaces by the length of the run, so
+   40 mA flowed from the third crossing on. The top is now 1 ps wide.
 
 Temperature in a control block
    ``set temp`` changes the analysis temperature for the following analyses, but ``reset`` re-reads the
