@@ -16,8 +16,11 @@ pulse: layout
 bench: layout
 	signoff sim signoff/natis.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# nt_th drawn from the kit's PCells
-layout:
+# nt_th drawn from the kit's PCells. Two imports of the kit's cells at once share build/pycache and
+# can read each other's half-written modules, so the GDS is only remade when its script changes.
+layout: build/gds/nt_th.gds
+
+build/gds/nt_th.gds: layout/nt_th.py
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/nt_th.py
 
 layout_png: layout
