@@ -9,15 +9,18 @@ Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
 Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse={tstart+8n} tclk={tstart+3n} code=16
 
 .control
-save v(out) v(xfix.xdut.xcore.x1) v(xfix.xdut.xcore.vo) v(xfix.xdut.xcore.vrdc)
+save v(out) v(xfix.xdut.x1) v(xfix.xdut.vo) v(xfix.xdut.vrdc) v(xfix.in_l) v(xfix.xdut.xcore.xinbuf.cl)
 
-* settled output, from the operating point with the supply already up
+* settled output and x1, from the operating point with the supply already up
 alterparam ramp = 0
 reset
 op
 let out_dc = v(out)
+let x1_dc = v(xfix.xdut.x1)
 set out_dc_text = "$&out_dc"
+set x1_dc_text = "$&x1_dc"
 echo "out_dc_v = $&out_dc"
+echo "x1_dc_v = $&x1_dc"
 
 * ramp
 alterparam ramp = 1
@@ -25,11 +28,16 @@ reset
 * The VBIC follower in nt_bias fails to converge when a long step is cut short at a sharp edge
 tran 1n 510.0402u 0 10n
 let settle_error = abs(v(out)-$out_dc_text)
+let x1_error = v(xfix.xdut.x1)-$x1_dc_text
+let vbc_delayed = v(xfix.in_l)-v(xfix.xdut.xcore.xinbuf.cl)
 meas tran error_end find settle_error at=505u
 meas tran t_settle when settle_error=0.01 cross=last from=0 to=505u
-meas tran x1_end find v(xfix.xdut.xcore.x1) at=505u
-meas tran vo_end find v(xfix.xdut.xcore.vo) at=505u
-meas tran vrdc_end find v(xfix.xdut.xcore.vrdc) at=505u
+meas tran x1_end find v(xfix.xdut.x1) at=505u
+meas tran x1_error_at find x1_error at=500u
+meas tran x1_slope_at deriv v(xfix.xdut.x1) at=500u
+meas tran vbc_max max vbc_delayed from=0 to=505u
+meas tran vo_end find v(xfix.xdut.vo) at=505u
+meas tran vrdc_end find v(xfix.xdut.vrdc) at=505u
 meas tran out_ped find v(out) at=510.015u
 meas tran out_held find v(out) at=510.040u
 let settle = t_settle*1e6
@@ -38,11 +46,16 @@ if error_end > 0.01
   let settle = 1000
 end
 let error_end_mv = 1000*error_end
+let x1_error_mv = 1000*x1_error_at
+let x1_slope = 1e-3*x1_slope_at
 let held = out_held-out_ped
 let vo_offset = 1000*(vo_end-vrdc_end)
 echo "settle_us = $&settle"
 echo "settle_error_end_mv = $&error_end_mv"
+echo "x1_error_mv = $&x1_error_mv"
+echo "x1_slope_mv_per_us = $&x1_slope"
 echo "x1_v = $&x1_end"
+echo "vbc_delayed_max_v = $&vbc_max"
 echo "vo_offset_mv = $&vo_offset"
 echo "start_held_v = $&held"
 .endc
