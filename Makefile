@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test unit signoff pulse bench crossings clean
+.PHONY: all test unit signoff pulse bench crossings startup-mismatch clean
 
 all: test
 
@@ -12,6 +12,10 @@ pulse:
 # one bench at one corner: make bench BENCH=edge CORNER=ss_3v0_m20
 bench:
 	signoff sim signoff/natis.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# start-up from a supply ramp on five fixed mismatch draws at typical, outside CI
+startup-mismatch:
+	signoff sim signoff/natis.toml startup --corner tt --samples 5 -j 3 --out build/startup_mismatch
 
 unit:
 	python3 -m pytest -q tests
