@@ -19,10 +19,12 @@ Xrf x1 xs vss rhigh w=0.5u l=367u
 Xcf xs vss cap_cmim w=60u l=60u
 
 * SERVO OTA
-* Degenerated pair and 60:1 output mirrors give about 12 nS, so that Cv stays near 120 pF.
-* Every device is large and long because the output mirrors run at some 8 nA, where a few
+* Degenerated pair and 30:1 output mirrors give about 24 nS into Cv. A weaker servo leaves x1
+* some 50 mV above xref, because vload carries a fixed leakage of about 0.6 nA, and that offset
+* moves when the start-up raises the gain.
+* Every device is large and long because the output mirrors run at some 20 nA, where a few
 * nA of mismatch would already move x1 by 0.1 V. The 60u sides are 60 fingers of 1u, so
-* that their narrow-width shift matches the 1u outputs.
+* that their narrow-width shift matches the 1u fingers of the outputs.
 Xm1 d1 xs n1 vss sg13_hv_nmos w=20u l=10u
 Xm2 d2 xref n2 vss sg13_hv_nmos w=20u l=10u
 Xrs n1 n2 vss rhigh w=0.5u l=610u
@@ -30,58 +32,71 @@ Xmt1 n1 ib vss vss sg13_hv_nmos w=4u l=40u
 Xmt2 n2 ib vss vss sg13_hv_nmos w=4u l=40u
 Xmp1 d1 d1 vdd vdd sg13_hv_pmos w=60u l=50u ng=60
 Xmp2 d2 d2 vdd vdd sg13_hv_pmos w=60u l=50u ng=60
-Xmpo vload d1 vdd vdd sg13_hv_pmos w=1u l=50u
+Xmpo vload d1 vdd vdd sg13_hv_pmos w=2u l=50u ng=2
 Xmpa na d2 vdd vdd sg13_hv_pmos w=60u l=50u ng=60
 Xmna na na vss vss sg13_hv_nmos w=60u l=80u ng=60
-Xmno vload na vss vss sg13_hv_nmos w=1u l=80u
+Xmno vload na vss vss sg13_hv_nmos w=2u l=80u ng=2
 Xcv vload vdd cap_cmim w=283u l=283u
 
 * START-UP TIMERS
-* Both timer capacitors ride up with the supply ramp and are drained by 1/400 copies of ib, so
-* the vg hold ends near 35 us and the x1 clamp near 200 us at tt. Both are off in a DC solution.
-Xmtd tmr ib vss vss sg13_hv_nmos w=1u l=40u
-Xct tmr vdd cap_cmim w=81u l=81u  ; 10 pF
-Xmrp run_n tmr vdd vdd sg13_hv_pmos w=1u l=4u  ; trips near 1.0 V
-Xmrn run_n tmr vss vss sg13_hv_nmos w=4u l=1u
-Xmrp2 run run_n vdd vdd sg13_hv_pmos w=2u l=1u
-Xmrn2 run run_n vss vss sg13_hv_nmos w=1u l=1u
-Xmrp3 run_off run vdd vdd sg13_hv_pmos w=2u l=1u
-Xmrn3 run_off run vss vss sg13_hv_nmos w=1u l=1u
+* Both releases are slowed by long pull-downs, because sharp release edges stopped the start-up
+* transient with "timestep too small" in the vbi follower of nt_bias.
 Xmtd2 tmh ib vss vss sg13_hv_nmos w=1u l=40u
 Xct2 tmh vdd cap_cmim w=45u l=45u  ; 3 pF
 Xmhp hold_n tmh vdd vdd sg13_hv_pmos w=8u l=1u  ; trips near 2.2 V
 Xmhn hold_n tmh vss vss sg13_hv_nmos w=1u l=4u
 Xmhp2 hold hold_n vdd vdd sg13_hv_pmos w=2u l=1u
-Xmhn2 hold hold_n vss vss sg13_hv_nmos w=1u l=1u
+Xmhn2 hold hold_n vss vss sg13_hv_nmos w=1u l=10u  ; slow release edge
 
-* START-UP CLAMP
-* While the timer runs, this OTA feeds x1 directly and holds it at xref, which sidesteps the
-* 70 us pole of Rx and Cc that keeps the servo slow. A half-size copy of its output moves vload
-* until the load alone carries the mirror deficit, so x1 stays put when the clamp lets go.
-* The tail follows the falling timer ramp, so the clamp fades out and its mirror errors, which
-* scale with the tail, are gone by the time it stops.
-Xmct cs ib vss vss sg13_hv_nmos w=4u l=1u  ; 20 uA
-Xmce ct tmr cs vss sg13_hv_nmos w=1u l=10u  ; long, so the fade spans some 100 us
-Xmca da xref ct vss sg13_hv_nmos w=20u l=1u
-Xmcb db x1 ct vss sg13_hv_nmos w=20u l=1u
-Xmpa1 da da vdd vdd sg13_hv_pmos w=8u l=2u
-Xmpb1 db db vdd vdd sg13_hv_pmos w=8u l=2u
-Xmpax x1 da vdd vdd sg13_hv_pmos w=8u l=2u
-Xmpbx nb db vdd vdd sg13_hv_pmos w=8u l=2u
-Xmnbd nb nb vss vss sg13_hv_nmos w=4u l=2u
-Xmnbx x1 nb vss vss sg13_hv_nmos w=4u l=2u
-Xmpav nv da vdd vdd sg13_hv_pmos w=4u l=2u  ; half size, so the vload loop stays inside the x1 loop
-Xmnvd nv nv vss vss sg13_hv_nmos w=2u l=2u
-Xmnvl vload nv vss vss sg13_hv_nmos w=2u l=2u
-Xmpbv vload db vdd vdd sg13_hv_pmos w=4u l=2u
+* The fast-state ramp starts at vss and is charged to vdd by a 31 nA copy of ib, so it sits at vdd
+* in a DC solution and after a supply dip.
+Xmfs fp ib vss vss sg13_hv_nmos w=1u l=40u
+Xmfp fp fp vdd vdd sg13_hv_pmos w=4u l=10u
+Xmfo ramp fp vdd vdd sg13_hv_pmos w=1u l=10u
+Xcr ramp vss cap_cmim w=55u l=55u  ; 4.5 pF, trips near 300 us
+Xmcp clr_n ramp vdd vdd sg13_hv_pmos w=4u l=1u  ; trips near vdd - 1.2 V
+Xmcn clr_n ramp vss vss sg13_hv_nmos w=1u l=4u
+Xmdp clr clr_n vdd vdd sg13_hv_pmos w=2u l=1u
+Xmdn clr clr_n vss vss sg13_hv_nmos w=1u l=1u
 
-* CLAMP TIE-OFFS
-* The NMOS tie-offs wait for run to fall. An early one leaves the vload source running alone
-* for several us and kicks vload by some 30 mV.
-Xmoa da run vdd vdd sg13_hv_pmos w=1u l=0.4u
-Xmob db run vdd vdd sg13_hv_pmos w=1u l=0.4u
-Xmonb nb run_off vss vss sg13_hv_nmos w=1u l=0.45u
-Xmonv nv run_off vss vss sg13_hv_nmos w=1u l=0.45u
+* FAST-STATE LATCH
+* fast is set only by the supply ramp through its 0.5 pF to vdd. A 31 nA source holds it against
+* leakage, which let it sag 0.8 V by 200 us at ff and 85 C and half opened the gate pull-ups.
+* The clear overrides that source, so a DC solution has the latch cleared and a supply dip in
+* operation cannot set it again. A cross-coupled pair here left the channel without an operating
+* point.
+Xcs fast vdd cap_cmim w=18u l=18u
+Xcn fast_n vss cap_cmim w=18u l=18u
+Xmlp fast_n fast vdd vdd sg13_hv_pmos w=1u l=2u
+Xmln fast_n fast vss vss sg13_hv_nmos w=1u l=2u
+Xmlk fast fast_n vss vss sg13_hv_nmos w=1u l=2u
+Xmlc fast clr vss vss sg13_hv_nmos w=1u l=10u  ; slow release edge
+Xmlh fast fp vdd vdd sg13_hv_pmos w=1u l=10u
+
+* FAST SERVO
+* During start-up extra output devices take both mirrors to 2:1 and Cl turns the load into a local
+* shunt on x1. The extra outputs match the normal ones in size and drain voltage, so leaving the
+* fast state changes no current into vload. They leave in one step, because every lower gain on
+* the way keeps Cl and integrates on it alone (43 pF at 0.24 uS is 180 us), which let x1 trail the
+* settling input stage by 70 to 150 mV.
+Xmsp gpx fast_n d1 vdd sg13_hv_pmos w=1u l=0.4u
+Xmsu gpx fast vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xmsn gnx fast na vss sg13_hv_nmos w=1u l=0.45u
+Xmsd gnx fast_n vss vss sg13_hv_nmos w=1u l=0.45u
+Xmpox vload gpx vdd vdd sg13_hv_pmos w=118u l=50u ng=118
+Xmnox vload gnx vss vss sg13_hv_nmos w=118u l=80u ng=118
+Xcl cl vload cap_cmim w=169u l=169u  ; 43 pF
+Xmsl x1 fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
+
+* VLOAD PRESET
+* A 1:4 replica of the load holds vload where the load carries the mirror deficit, because Cv
+* brings vload up with the supply and the servo alone would take up to 240 us to pull it back.
+* The replica stays biased in operation so that its open switch has no voltage across it and
+* leaks nothing into vload.
+Xrrp vdd srep vss rppd w=1u l=122u  ; 32 kohm
+Xmrp vrep vrep srep srep sg13_hv_pmos w=10u l=1u
+Xmrs vrep ib vss vss sg13_hv_nmos w=1.6u l=1u  ; 10 uA
+Xmrw vload hold_n vrep vdd sg13_hv_pmos w=2u l=0.4u
 
 * VG HOLD
 * Cc takes about 250 pC while x1 comes up, and the DC loop alone would need some 250 us to

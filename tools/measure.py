@@ -252,9 +252,6 @@ def bench_edge(folder):
     return {"edge_shift_pct": edge_shift_pct(shifts, vectors["held"])}
 
 
-SERVO_FADE_POINTS = (0, 50, 100)
-
-
 def loop_margin(folder, loop):
     """Phase margin and crossing of one loop from its two injection files."""
     path_v = os.path.join(folder, f"{loop}_v.txt")
@@ -273,20 +270,13 @@ def loop_margin(folder, loop):
 
 def bench_stability(folder):
     figures = {}
-    for loop in ("integ0", "integ31", "dcloop", "servo", "replica"):
+    for loop in ("integ0", "integ31", "dcloop", "servo", "servo_fast", "replica"):
         margin, crossing = loop_margin(folder, loop)
         figures[f"{loop}_pm_deg"] = margin
         figures[f"{loop}_fc_mhz"] = crossing / 1e6
     figures["integ_pm_deg"] = min(figures.pop("integ0_pm_deg"), figures.pop("integ31_pm_deg"))
     figures["dcloop_pm_deg"] = figures.pop("dcloop_pm_deg")
 
-    # x1 servo in its start-up state, worst over the fade
-    fast = []
-    for point in SERVO_FADE_POINTS:
-        margin, crossing = loop_margin(folder, f"servo_fast{point}")
-        figures[f"servo_fast{point}_fc_mhz"] = crossing / 1e6
-        fast.append(margin)
-    figures["servo_fast_pm_deg"] = min(fast)
     return figures
 
 
