@@ -34,7 +34,9 @@ meas tran error_end find settle_error at=505u
 meas tran t_settle when settle_error=0.01 cross=last from=0 to=505u
 meas tran x1_end find v(xfix.xdut.x1) at=505u
 meas tran x1_error_at find x1_error at=500u
-meas tran x1_slope_at deriv v(xfix.xdut.x1) at=500u
+* ngspice's meas has no deriv here, so the slope is taken over 495 to 505 us
+meas tran x1_before find v(xfix.xdut.x1) at=495u
+meas tran x1_after find v(xfix.xdut.x1) at=505u
 meas tran vbc_max max vbc_delayed from=0 to=505u
 meas tran vo_end find v(xfix.xdut.vo) at=505u
 meas tran vrdc_end find v(xfix.xdut.vrdc) at=505u
@@ -47,7 +49,7 @@ if error_end > 0.01
 end
 let error_end_mv = 1000*error_end
 let x1_error_mv = 1000*x1_error_at
-let x1_slope = 1e-3*x1_slope_at
+let x1_slope = 1e-3*(x1_after-x1_before)/10u
 let held = out_held-out_ped
 let vo_offset = 1000*(vo_end-vrdc_end)
 echo "settle_us = $&settle"
