@@ -1,6 +1,6 @@
 Natis stability bench: loop gains by double injection
 .include benches/parts/probed.spice
-.param vdd=3.3 code=16 fast=0
+.param vdd=3.3 code=16
 Vdd vdd 0 {vdd}
 
 * clock held low, so the switch tracks and vo sees its full load
@@ -18,12 +18,6 @@ Vbr_servo vload_in vload dc 0 ac 0
 Ibr_servo 0 vload_in dc 0 ac 0
 Vbr_rep vrdc_fb vrdc dc 0 ac 0
 Ibr_rep 0 vrdc_fb dc 0 ac 0
-
-* START-UP STATE
-* The x1 servo's start-up latch is cleared in every DC solution. This source holds it set for
-* the fast-state run and is open otherwise.
-Vset set 0 {vdd}
-Rset set xch.xcore.xcouple.fast {fast > 0.5 ? 1 : 1e15}
 
 .control
 set wr_singlescale
@@ -92,21 +86,5 @@ ac dec 20 1k 10g
 let idrv = -i(vbr_rep)
 let iinj = 1+0*idrv
 wrdata replica_i.txt idrv iinj
-alter ibr_rep acmag=0
-
-* x1 servo in its start-up state
-alterparam fast = 1
-reset
-alter vbr_servo acmag=1
-ac dec 20 0.01 100meg
-let vdrv = v(vload)
-let vload = v(vload_in)
-wrdata servo_fast_v.txt vdrv vload
-alter vbr_servo acmag=0
-alter ibr_servo acmag=1
-ac dec 20 0.01 100meg
-let idrv = -i(vbr_servo)
-let iinj = 1+0*idrv
-wrdata servo_fast_i.txt idrv iinj
 .endc
 .end

@@ -240,7 +240,6 @@ def test_stability_subcommand_takes_worst_code_in_either_order(tmp_path):
     write_loop(tmp_path, "replica", gain(1e7, 1e9), 1.0, 1e9, frequencies)
     write_loop(tmp_path, "integ0", gain(1e6 * math.sqrt(2), 1e6), 1.0, 1e9, frequencies)
     write_loop(tmp_path, "integ31", gain(1e5, 1e6), 1.0, 1e9, frequencies)
-    write_loop(tmp_path, "servo_fast", gain(1e3, 1e5), 1.0, 1e9, frequencies)
     figures = measure.bench_stability(str(tmp_path))
     assert figures["integ_pm_deg"] == pytest.approx(45, abs=0.5)
     write_loop(tmp_path, "integ0", gain(1e5, 1e6), 1.0, 1e9, frequencies)
@@ -250,24 +249,20 @@ def test_stability_subcommand_takes_worst_code_in_either_order(tmp_path):
     assert figures["dcloop_pm_deg"] == pytest.approx(90 - math.degrees(math.atan(0.01)), abs=0.5)
 
 
-def test_stability_servo_fast_state(tmp_path):
+def test_stability_fast_known_margin_and_missing_file(tmp_path):
     frequencies = log_sweep(1e-1, 1e9, 40)
 
-    def gain(unity, pole):
-        return lambda f: unity / (1j * f) / (1 + 1j * f / pole)
-
-    for loop in ("dcloop", "servo", "replica", "integ0", "integ31"):
-        write_loop(tmp_path, loop, gain(1e3, 1e5), 1.0, 1e9, frequencies)
     # crossing at the pole: 45 degrees at 1 kHz
-    write_loop(tmp_path, "servo_fast", gain(1e3 * math.sqrt(2), 1e3), 1.0, 1e9, frequencies)
-    figures = measure.bench_stability(str(tmp_path))
+    write_loop(tmp_path, "servo_fast", lambda f: 1e3 * math.sqrt(2) / (1j * f) / (1 + 1j * f / 1e3),
+               1.0, 1e9, frequencies)
+    figures = measure.bench_stability_fast(str(tmp_path))
     assert figures["servo_fast_pm_deg"] == pytest.approx(45, abs=0.5)
     assert figures["servo_fast_fc_mhz"] == pytest.approx(1e-3, rel=0.02)
-    assert figures["servo_pm_deg"] == pytest.approx(90 - math.degrees(math.atan(0.01)), abs=0.5)
 
     os.remove(tmp_path / "servo_fast_i.txt")
     with pytest.raises(MeasureError):
-        measure.bench_stability(str(tmp_path))
+        measure.bench_stability_fast(str(tmp_path))
+    assert measure.main(["stability_fast", "--dir", str(tmp_path)]) == 1
 
 
 def write_noise(folder, points, scalars):

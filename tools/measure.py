@@ -270,7 +270,7 @@ def loop_margin(folder, loop):
 
 def bench_stability(folder):
     figures = {}
-    for loop in ("integ0", "integ31", "dcloop", "servo", "servo_fast", "replica"):
+    for loop in ("integ0", "integ31", "dcloop", "servo", "replica"):
         margin, crossing = loop_margin(folder, loop)
         figures[f"{loop}_pm_deg"] = margin
         figures[f"{loop}_fc_mhz"] = crossing / 1e6
@@ -278,6 +278,11 @@ def bench_stability(folder):
     figures["dcloop_pm_deg"] = figures.pop("dcloop_pm_deg")
 
     return figures
+
+
+def bench_stability_fast(folder):
+    margin, crossing = loop_margin(folder, "servo_fast")
+    return {"servo_fast_pm_deg": margin, "servo_fast_fc_mhz": crossing / 1e6}
 
 
 def bench_lowfreq(folder):
@@ -331,6 +336,7 @@ def bench_noise(folder):
 
 
 BENCHES = {"edge": bench_edge, "stability": bench_stability,
+           "stability_fast": bench_stability_fast,
            "lowfreq": bench_lowfreq, "noise": bench_noise}
 
 
