@@ -74,8 +74,9 @@ Xmlc fast clr vss vss sg13_hv_nmos w=1u l=10u  ; slow release edge
 Xmlh fast fp vdd vdd sg13_hv_pmos w=1u l=10u
 
 * FAST SERVO
-* During start-up extra output devices take both mirrors to 2:1 and Cl turns the load into a local
-* shunt on x1. The extra outputs match the normal ones in size and drain voltage, so leaving the
+* During start-up extra output devices take both output mirrors from 2 to 100 units (the diodes are
+* 60) and Cl turns the load into a local shunt on x1. With 120 units the fast-state operating point
+* failed at ss. The extra outputs match the normal ones in size and drain voltage, so leaving the
 * fast state changes no current into vload. They leave in one step, because every lower gain on
 * the way keeps Cl and integrates on it alone (43 pF at 0.24 uS is 180 us), which let x1 trail the
 * settling input stage by 70 to 150 mV.
@@ -83,8 +84,8 @@ Xmsp gpx fast_n d1 vdd sg13_hv_pmos w=1u l=0.4u
 Xmsu gpx fast vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xmsn gnx fast na vss sg13_hv_nmos w=1u l=0.45u
 Xmsd gnx fast_n vss vss sg13_hv_nmos w=1u l=0.45u
-Xmpox vload gpx vdd vdd sg13_hv_pmos w=118u l=50u ng=118
-Xmnox vload gnx vss vss sg13_hv_nmos w=118u l=80u ng=118
+Xmpox vload gpx vdd vdd sg13_hv_pmos w=98u l=50u ng=98
+Xmnox vload gnx vss vss sg13_hv_nmos w=98u l=80u ng=98
 Xcl cl vload cap_cmim w=169u l=169u  ; 43 pF
 Xmsl x1 fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
 
