@@ -163,27 +163,107 @@ Pedestal mismatch of 8 mV
 Start-up
 --------
 
+A supply ramp (0 to vdd in 10 us, clock stopped) leaves three slow states to set: the charge on Cc,
+vload on Cv and x1 itself. nt_couple sets them as follows.
+
+- vg is held on a local copy of vref for the first 35 us, because raising x1 pushes about 250 pC
+  through Cc and the DC loop delivers about 1 uA.
+- During the same hold, a 1:4 replica of the servo load (10/1 um hv PMOS over 32 kohm, 10 uA from ib)
+  presets vload to where the load carries about the mirror deficit. Cv couples vload to vdd, so
+  without it vload starts at vdd with the load off.
+- From power-on the servo runs in a fast state. Extra output devices take both OTA output mirrors from
+  2 to 100 units against 60-unit diodes (about 1.2 uS instead of 24 nS), and Cl (43 pF cmim) from x1
+  to vload through an hv PMOS switch turns the load into a local shunt on x1 that moves its pole up
+  without carrying DC current. Cv stays the only integrator, so the servo's state carries over when
+  the fast state ends.
+- The fast state is held by a latch that only the supply ramp sets (0.5 pF from its node to vdd, held
+  by a 31 nA source). A ramp capacitor charged from vss by a 31 nA copy of ib clears it near 300 us at
+  tt, and the extra devices and Cl leave in one step.
+- In every DC solution the ramp sits at vdd and the latch is cleared, so the other benches see the run
+  state. A supply dip in operation cannot set the latch again.
+
+The run state has 2 output units (30:1, about 24 nS into Cv), which takes the crossover from 0.44 to
+0.88 kHz and the phase margin from 80 to 68 degrees at tt. The fast state's loop is opened at vload by
+the stability_fast bench with the latch held set by a source. It gives 88.5 and 77.1 degrees at tt and
+ff, and its operating point fails at ss (below).
+
+========================  ============  ==================================
+State                     Output units  x1 servo
+========================  ============  ==================================
+Hold (first 35 us)        100           vload preset by the replica, Cl on
+Fast (to about 300 us)    100           Cl on, crossover near 13 kHz
+Run                       2             Cl off, crossover near 0.9 kHz
+========================  ============  ==================================
+
 x1 collapsed after the supply ramp
    Cv (vload to vdd) carried vload up with the supply, which turned the servo's load off, and the
    servo OTA (8 nS into 120 pF) moves vload by a few mV per ms for a volt of error. x1 fell to 0.8 V
-   and saturated the delayed-side npn. A timed clamp now holds x1 at its reference during start-up,
-   feeds vload until the load carries the mirror's deficit, and fades out with a ramp so that its own
-   mirror errors leave with it. Timers made of capacitors to vdd drained by 1/400 copies of ib release
-   it near 200 us at tt. They are off in every DC solution, so the other benches see the normal circuit.
+   and saturated the delayed-side npn. The vload preset and the fast state above replaced a timed x1
+   clamp that handed its state to the servo's integrator.
 
 vo at the rail after the ramp
    Raising x1 pushes about 250 pC through Cc, and the DC loop delivers about 1 uA, so vo sat at a rail
    for about 250 us. vg is held on a local copy of vref for the first 35 us.
 
-Clamp release kicked vload
-   The clamp's NMOS tie-offs switched before its tail was off, which kicked vload by 30 mV. They now
-   wait for the tail.
-
 Timestep too small in the vbi follower
    The start-up transient stopped with "timestep too small" at the npn13G2v follower in nt_bias, always
    at a sharp edge elsewhere (the ramp corner, a timer, the track-and-hold reconnecting), also with
    self-heating turned off. Waveforms with a 10 ns maximum step are the same where both run, so the
-   start-up bench uses that step.
+   start-up bench uses that step. With the new start-up circuit it stopped again at ff_3v6_85 near the
+   end of the vg hold (44 us) in one of the hand-made runs, and at tt near 59 us in another. The hold
+   and latch release edges were slowed (l = 10 um pull-downs).
+
+x1 offset from leakage on vload
+   x1 sits 52 mV above xref at tt with the 60:1 servo, and only 2 mV above it in the fast state. The
+   difference is a fixed current of about 0.6 nA out of vload, most of it the simulator's 10 Gohm
+   shunt on every node (with ``rshunt=1e11`` the offset is 6 mV). An offset that scales with 1/gm
+   moves x1's target when the gain changes. The 30:1 run mirror halves it (26, 30 and 20 mV between
+   the fast and the run state at tt, ss and ff, from operating points), which is still above the
+   15 mV aimed for.
+
+Fade switch became a cascode
+   The planned fade put a PMOS switch, its gate on a slow ramp, between the extra outputs and vload.
+   The extra outputs' difference current then lifted their common drain until the switch conducted
+   from that side, so it never opened (x1's target moved by 4 mV from fully on to the gate at vload).
+   The gain now changes by switching the extra outputs' gates.
+
+Fade switch n-well on vload
+   With its n-well tied to vload and its drain near 0 V, the fade switch drew about 0.8 nA more out of
+   vload and moved x1 67 mV. Tying the well to vdd restored the operating point.
+
+No operating point with a cross-coupled latch
+   A cross-coupled latch with a clear transistor left the channel without an operating point (gmin
+   and source stepping both failed). The latch now has no pull-up of its own in DC.
+
+Latch sag at ff
+   The latch node, held only by its capacitor, sagged 0.8 V by 200 us at ff and 85 C, half opened the
+   gate pull-ups and took the OTA's output mirror with it (x1 260 mV high). A 31 nA source now holds it.
+
+Stepped gain kept x1 behind the input stage
+   Leaving the fast state in three steps (60, 20, 6 and 2 units) left Cl on at low gain, where the loop
+   integrates on Cl alone (43 pF at 0.24 uS is 180 us), and x1 trailed the settling input stage by
+   70 to 150 mV. The fast state now ends in one step.
+
+No fast-state operating point at ss
+   With the latch held set by a source, the operating point at ss_3v0_m20 failed in the vbi follower
+   of nt_bias (gmin and source stepping both failed) with 120 output units, and in the probed channel
+   also with 100. The fast-state loop is opened in a bench of its own (stability_fast), so that this
+   failure cannot void the other stability rows at ss.
+
+Input stage still settling after the fast state
+   After the servo is back in its run state, x1 keeps moving by 30 to 70 mV over the next 200 us
+   (hand-made runs at tt and ss), while vload moves the way that should raise it. vbi and the board's
+   1 uF blocking capacitors settle with a time constant near 110 us (vbi 68 mV short at 160 us and
+   29 mV at 255 us at ff), which changes the input stage's currents into x1. The run-state servo
+   (0.9 kHz) cannot follow it. The fast state now lasts to about 300 us, and x1 was then within 5 mV
+   of its settled value at 505 us at all three corners (attempt 7 below).
+
+vload preset
+   The replica's 10 uA follows ib, while the load current it stands for follows the input stage, so the
+   replica's own operating point sits 1, -77 and +68 mV from the settled vload at tt, ss and ff. At
+   35 us vload was still 71, 47 and 128 mV above its settled value (attempt 7), against the 30 mV
+   aimed for. The fast state takes up the rest. The delayed npn's V_BC stayed below 0.26 V throughout
+   (largest at the end of the run).
 
 Noise
 -----
@@ -220,8 +300,52 @@ the recorded attempts, each run with the start-up bench at tt, ss_3v0_m20 and ff
    (80 pF on vload), left x1 0.7 to 1.2 V low at 505 us and out 46 to 104 mV off, because the board's
    blocking capacitors and vbi are still moving when the clamp lets go. Not kept.
 
-The best figure stays that of attempt 1, and the row stays in ``signoff/pending``. A faster hand-over
-needs the servo's own state to be set while the clamp holds x1, which is later work.
+Attempts 4 to 8 are on the fast servo state that replaced the clamp. Attempts 4 to 7 were hand-made
+copies of the start-up bench, which took out's and x1's errors at 505 us and x1's slope from 495 to
+505 us. Attempt 8 is the start-up bench itself (x1's figures at 500 us). out did not settle in any of
+them (settle_us 1000).
+
+4. Three gain steps (60, 20, 6 and 2 output units, 30:1 run mirror) released near 130, 190 and 250 us,
+   a 1:10 load replica and a latch held only by its capacitor. out was 56 and 13 mV off at tt and ff
+   (ss not run). x1 was 34 mV low at tt, and 240 mV high at ff, where the latch had sagged and
+   disabled the OTA's PMOS outputs.
+5. A 31 nA hold on the latch, a 1:4 load replica and 120 units in the fast state (60, 18 and 2 after
+   the steps). out was 101, 93 and 46 mV off and x1 77, 129 and 31 mV low (tt, ss, ff), with slopes of
+   0.51, 0.37 and 0.33 mV/us. After the first step x1 trailed the input stage by 70 to 150 mV.
+   With 180 units the fast-state phase margin was 57 degrees at tt, and out was 125 mV off at tt.
+6. One step near 210 us. out was 90 and 67 mV off and x1 65 and 94 mV low at tt and ss, because
+   x1 kept moving for 200 us after the step. The ff run stopped at 44 us with "timestep too small".
+7. The step moved to near 300 us and the hold and latch releases slowed. out was 43, 36 and 14 mV
+   off, while x1 was within 5 mV of its settled value (-4.6, +2.6 and +0.7 mV) and moved by at most
+   0.04 mV/us, half the 0.08 mV/us that keeps out within 10 mV. What is left is vo, which was still 44 mV low at tt and
+   rising by 0.2 mV/us at 505 us. A snapshot of every node at 505 us in attempt 5 also showed
+   nt_integ's bias nodes still moving.
+8. 100 units in the fast state instead of 120, because with 120 the operating point with the latch
+   held set failed at ss. out was 36, 37 and 15 mV off at 505 us (tt, ss, ff). x1 was -10.2, -3.2
+   and -7.5 mV from its settled value at 500 us, moving by 0.035, -0.018 and 0.053 mV/us, and the
+   delayed npn's V_BC peaked at 0.23, 0.25 and 0.20 V. vo was 36, 37 and 14 mV below vrdc.
+
+The figures of attempt 8 and the rows that the change could move, from ``signoff sim`` at each corner:
+
+==========================  ========  ==========  =========
+Figure                      tt        ss_3v0_m20  ff_3v6_85
+==========================  ========  ==========  =========
+settle_us                   1000      1000        1000
+out error at 505 us (mV)    36.4      37.4        15.0
+x1_error_mv                 -10.2     -3.2        -7.5
+x1_slope_mv_per_us          0.035     -0.018      0.053
+vbc_delayed_max_v           0.23      0.25        0.20
+servo_pm_deg                68.4      70.0        70.9
+servo_fast_pm_deg           88.5      no op       77.1
+coupling_tau_us             86.0      106.6       56.4
+residue_pct                 0.11      0.13        0.34
+noise_uv                    239.6     194.6       295.7
+==========================  ========  ==========  =========
+
+The row stays in ``signoff/pending``. The x1 servo is no longer the limit, so the next step is to find
+what keeps vo moving after 300 us (nt_integ's bias and the DC loop), which is outside nt_couple.
+
+Five mismatch samples at tt (``make startup-mismatch``): MISMATCH_FIGURES
 
 Benches and measurements
 ------------------------
@@ -251,6 +375,10 @@ Start-up settling figure
    which also caught the jump when the clock starts (250.02 us whatever happened before). The band is
    now around the operating point with the supply already up, the search ends 5 us before the clock
    starts, and an output still outside the band there is reported as not settled.
+
+x1 slope in the start-up bench
+   ngspice's ``meas`` here does not support ``deriv``, which voided the first start-up runs with the x1
+   figures. The slope is taken from x1 at 495 and 505 us.
 
 Temperature in a control block
    ``set temp`` changes the analysis temperature for the following analyses, but ``reset`` re-reads the
