@@ -19,9 +19,9 @@ Xrf x1 xs vss rhigh w=0.5u l=367u
 Xcf xs vss cap_cmim w=60u l=60u
 
 * SERVO OTA
-* Degenerated pair and 30:1 output mirrors give about 24 nS into Cv. A weaker servo leaves x1
-* some 50 mV above xref, because vload carries a fixed leakage of about 0.6 nA, and that offset
-* moves when the start-up raises the gain.
+* Degenerated pair and 30:1 output mirrors give about 24 nS into Cv. At 60:1 x1 sat some 50 mV
+* above xref, because vload loses a fixed 0.6 nA in simulation (most of it the 10 Gohm shunt on
+* every node), and that offset moves x1's target when the start-up raises the gain.
 * Every device is large and long because the output mirrors run at some 20 nA, where a few
 * nA of mismatch would already move x1 by 0.1 V. The 60u sides are 60 fingers of 1u, so
 * that their narrow-width shift matches the 1u fingers of the outputs.

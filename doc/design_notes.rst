@@ -205,6 +205,10 @@ vo at the rail after the ramp
    Raising x1 pushes about 250 pC through Cc, and the DC loop delivers about 1 uA, so vo sat at a rail
    for about 250 us. vg is held on a local copy of vref for the first 35 us.
 
+Clamp release kicked vload
+   The former x1 clamp's NMOS tie-offs switched before its tail was off, which kicked vload by 30 mV.
+   They were made to wait for the tail, before the clamp itself was replaced.
+
 Timestep too small in the vbi follower
    The start-up transient stopped with "timestep too small" at the npn13G2v follower in nt_bias, always
    at a sharp edge elsewhere (the ramp corner, a timer, the track-and-hold reconnecting), also with
@@ -317,8 +321,8 @@ them (settle_us 1000).
    x1 kept moving for 200 us after the step. The ff run stopped at 44 us with "timestep too small".
 7. The step moved to near 300 us and the hold and latch releases slowed. out was 43, 36 and 14 mV
    off, while x1 was within 5 mV of its settled value (-4.6, +2.6 and +0.7 mV) and moved by at most
-   0.04 mV/us, half the 0.08 mV/us that keeps out within 10 mV. What is left is vo, which was still 44 mV low at tt and
-   rising by 0.2 mV/us at 505 us. A snapshot of every node at 505 us in attempt 5 also showed
+   0.04 mV/us, half the 0.08 mV/us that keeps out within 10 mV. What is left is vo, which was still
+   44 mV low at tt and rising by 0.2 mV/us at 505 us. A snapshot of every node at 505 us in attempt 5 also showed
    nt_integ's bias nodes still moving.
 8. 100 units in the fast state instead of 120, because with 120 the operating point with the latch
    held set failed at ss. out was 36, 37 and 15 mV off at 505 us (tt, ss, ff). x1 was -10.2, -3.2
