@@ -349,7 +349,22 @@ noise_uv                    239.6     194.6       295.7
 The row stays in ``signoff/pending``. The x1 servo is no longer the limit, so the next step is to find
 what keeps vo moving after 300 us (nt_integ's bias and the DC loop), which is outside nt_couple.
 
-Five mismatch samples at tt (``make startup-mismatch``): MISMATCH_FIGURES
+Five mismatch samples at tt with the design of attempt 8 (``make startup-mismatch``):
+
+======  =========  ===============  ===========  ==============  ===========  ==================================
+Sample  settle_us  out at 505 us    x1_error_mv  x1_slope        vbc_delayed  Note
+                   (mV)                          (mV/us)         max (V)
+======  =========  ===============  ===========  ==============  ===========  ==================================
+1       -          -                -            -               -            stopped at 49.5 us
+2       -          -                -            -               -            stopped at 416.6 us
+3       1000       27.6             -1.6         0.017           0.23
+4       1000       33.0             -35.5        0.084           0.23
+5       1000       27.8             -16.3        0.039           0.23
+======  =========  ===============  ===========  ==============  ===========  ==================================
+
+Two of the five runs stopped in the same npn13G2v follower of nt_bias that the 10 ns step was meant to
+keep running. Sample 4 ends with x1 36 mV low and moving at 0.084 mV/us, the most of any run, so under
+mismatch the x1 servo is again close to its 0.08 mV/us limit.
 
 Benches and measurements
 ------------------------
