@@ -92,8 +92,8 @@ Xmsl x1 fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
 * VLOAD PRESET
 * A 1:4 replica of the load holds vload where the load carries the mirror deficit, because Cv
 * brings vload up with the supply and the servo alone would take up to 240 us to pull it back.
-* The replica stays biased in operation so that its open switch has no voltage across it and
-* leaks nothing into vload.
+* The replica stays biased in operation, so its open switch sees under 0.1 V instead of
+* floating up to vdd.
 Xrrp vdd srep vss rppd w=1u l=122u  ; 32 kohm
 Xmrp vrep vrep srep srep sg13_hv_pmos w=10u l=1u
 Xmrs vrep ib vss vss sg13_hv_nmos w=1.6u l=1u  ; 10 uA
