@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 
 CROSSING_CORNERS := ss_3v6_m20,ff_3v0_85,ss_3v0_m20_rcbcs,ff_3v6_85_rcwcs
 
-.PHONY: all test unit signoff pulse bench crossings stress layout layout_png clean
+.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch layout layout_png clean
 
 all: test
 
@@ -34,6 +34,10 @@ crossings: layout
 # outside CI: a 5x full-scale crossing at ff_3v6_85, then full-scale crossings
 stress: layout
 	signoff sim signoff/natis.toml stress --corner ff_3v6_85 --samples 0 --out build/stress
+
+# outside CI: start-up from a supply ramp on five fixed mismatch draws at typical
+startup-mismatch: layout
+	signoff sim signoff/natis.toml startup --corner tt --samples 5 -j 3 --out build/startup_mismatch
 
 unit:
 	python3 -m pytest -q tests

@@ -249,6 +249,22 @@ def test_stability_subcommand_takes_worst_code_in_either_order(tmp_path):
     assert figures["dcloop_pm_deg"] == pytest.approx(90 - math.degrees(math.atan(0.01)), abs=0.5)
 
 
+def test_stability_fast_known_margin_and_missing_file(tmp_path):
+    frequencies = log_sweep(1e-1, 1e9, 40)
+
+    # crossing at the pole: 45 degrees at 1 kHz
+    write_loop(tmp_path, "servo_fast", lambda f: 1e3 * math.sqrt(2) / (1j * f) / (1 + 1j * f / 1e3),
+               1.0, 1e9, frequencies)
+    figures = measure.bench_stability_fast(str(tmp_path))
+    assert figures["servo_fast_pm_deg"] == pytest.approx(45, abs=0.5)
+    assert figures["servo_fast_fc_mhz"] == pytest.approx(1e-3, rel=0.02)
+
+    os.remove(tmp_path / "servo_fast_i.txt")
+    with pytest.raises(MeasureError):
+        measure.bench_stability_fast(str(tmp_path))
+    assert measure.main(["stability_fast", "--dir", str(tmp_path)]) == 1
+
+
 def write_noise(folder, points, scalars):
     """White spectra of 2 nV (tracking) and 1 nV (holding) per root hertz,
     from 1 MHz in 1 MHz steps."""

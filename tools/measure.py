@@ -252,26 +252,37 @@ def bench_edge(folder):
     return {"edge_shift_pct": edge_shift_pct(shifts, vectors["held"])}
 
 
+def loop_margin(folder, loop):
+    """Phase margin and crossing of one loop from its two injection files."""
+    path_v = os.path.join(folder, f"{loop}_v.txt")
+    path_i = os.path.join(folder, f"{loop}_i.txt")
+    frequencies, voltages = complex_vectors(path_v, ["vdrv", "vload"])
+    frequencies_i, currents = complex_vectors(path_i, ["idrv", "iinj"])
+    if frequencies_i != frequencies:
+        raise MeasureError(f"{loop}: the two injections used other frequencies")
+    gains = loop_gain((voltages["vdrv"], voltages["vload"]),
+                      (currents["idrv"], currents["iinj"]))
+    try:
+        return phase_margin(frequencies, gains)
+    except MeasureError as error:
+        raise MeasureError(f"{loop} loop: {error}")
+
+
 def bench_stability(folder):
     figures = {}
     for loop in ("integ0", "integ31", "dcloop", "servo", "replica"):
-        path_v = os.path.join(folder, f"{loop}_v.txt")
-        path_i = os.path.join(folder, f"{loop}_i.txt")
-        frequencies, voltages = complex_vectors(path_v, ["vdrv", "vload"])
-        frequencies_i, currents = complex_vectors(path_i, ["idrv", "iinj"])
-        if frequencies_i != frequencies:
-            raise MeasureError(f"{loop}: the two injections used other frequencies")
-        gains = loop_gain((voltages["vdrv"], voltages["vload"]),
-                          (currents["idrv"], currents["iinj"]))
-        try:
-            margin, crossing = phase_margin(frequencies, gains)
-        except MeasureError as error:
-            raise MeasureError(f"{loop} loop: {error}")
+        margin, crossing = loop_margin(folder, loop)
         figures[f"{loop}_pm_deg"] = margin
         figures[f"{loop}_fc_mhz"] = crossing / 1e6
     figures["integ_pm_deg"] = min(figures.pop("integ0_pm_deg"), figures.pop("integ31_pm_deg"))
     figures["dcloop_pm_deg"] = figures.pop("dcloop_pm_deg")
+
     return figures
+
+
+def bench_stability_fast(folder):
+    margin, crossing = loop_margin(folder, "servo_fast")
+    return {"servo_fast_pm_deg": margin, "servo_fast_fc_mhz": crossing / 1e6}
 
 
 def bench_lowfreq(folder):
@@ -325,6 +336,7 @@ def bench_noise(folder):
 
 
 BENCHES = {"edge": bench_edge, "stability": bench_stability,
+           "stability_fast": bench_stability_fast,
            "lowfreq": bench_lowfreq, "noise": bench_noise}
 
 
