@@ -449,7 +449,7 @@ Stress train stretched over the run
    40 mA flowed from the third crossing on. The top is now 1 ps wide.
 
 Two layout runs at once
-   ``make stress`` and ``make crossings`` started together both ran the layout script, and one of them
+   ``make stress`` and ``make crossings`` started together both ran the layout script, and both
    stopped in the kit's PCell library with a module that had no ``via_stack``. Both imports wrote the
    same compiled modules under build/pycache. The GDS is now a make target of its script, so it is
    drawn once.
