@@ -115,9 +115,9 @@ work, the row says so and the case stands in ``signoff/pending``.
      - Hidden oscillation
      - The stability bench opens the servo loop and the track-and-hold's replica loop as well, and
        project rows hold 60 degrees of phase margin for each at every corner. vboot (a PMOS source into
-       rppd) and vbi (an npn follower) have no loop. The x1 start-up clamp added later is a loop
-       that acts only during start-up. Its loop gain is not measured yet, which ``signoff/pending`` says.
-     - stability ``servo_pm_deg``, ``replica_pm_deg``; startup
+       rppd) and vbi (an npn follower) have no loop. The x1 servo's start-up state, added later, has
+       its own bench with the latch forced set.
+     - stability ``servo_pm_deg``, ``replica_pm_deg``; stability_fast ``servo_fast_pm_deg``
    * - 16
      - The DC path of the board's matched sources was undefined. A source returned to ground pulls 41 mA
        from each input, and a 100 nF series capacitor adds -0.5 % residue.
@@ -125,3 +125,139 @@ work, the row says so and the case stands in ``signoff/pending``.
      - Both inputs take a series blocking capacitor of at least 1 uF, which the bench sources contain and
        the datasheet states.
      - bench part ``pm_source``, pulse ``residue_pct``
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was reviewed once it had landed. Cases 17, 18 and 21 were run on that
+circuit with ``signoff sim``; cases 19, 20 and 22 come from reading the benches and the whole sign-off run.
+Each row names the run that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - The linearity bench swept 2 to 100 % of full scale at mid code, so the held output spanned 0.86 V at
+       ss and 1.14 V at ff instead of the 1 V range. At the code that the trim procedure picks, ss gave
+       1.20 % of full scale (held span 0.963 V, out at 2.60 V on a 3.0 V supply).
+     - Breaks linearity
+     - The linearity bench is a command bench that runs the trim procedure and then sweeps at the code it
+       picked. The compression at ss was traced to the input pair, whose tail ran at 3.5 mA instead of
+       4.2 mA because the tail and its diode differed in finger width and ran at L = 0.5 um with 0.4 V
+       between their drain voltages. Matched 20 um fingers at L = 1 um bring the tail to 3.85 mA at ss.
+     - linearity ``inl_pct`` at every corner
+   * - 18
+     - At tt x1 stayed at its reference until the start-up clamp let go near 200 us, fell 0.2 V by
+       400 us and crept back at 0.04 V per 100 us, so out was 58 mV off at 500 us. The clamp handed its
+       state to the servo, and the two aimed at different x1 levels.
+     - Breaks start-up
+     - One integrator holds the servo state throughout (cases 23 to 29). x1 now settles in time, but vo
+       is still 15 to 37 mV off at 505 us, so the row stays open (design notes, Start-up row).
+     - startup ``settle_us``, ``x1_error_mv``, ``x1_slope_mv_per_us``; five mismatch samples
+       (``make startup-mismatch``)
+   * - 19
+     - The noise bench typed Ch as 1.8 pF, so a drawn hold node with more or less capacitance would not
+       change the kT/C term.
+     - Hides a noise change
+     - The noise bench measures the hold node's capacitance from its admittance at 1 MHz with the switch
+       open, in the same run, and prints it.
+     - noise ``hold_cap_pf``, ``noise_uv``
+   * - 20
+     - benches/parts/probed.spice repeated the top level's wiring, so a change to natis_channel.spice that
+       was not copied there would change what the stability, noise and low-frequency benches measure.
+     - Benches measure another circuit
+     - natis_core holds the wiring once with each loop's two ends on ports. natis_channel ties them and
+       the probed part opens them.
+     - stability, noise and lowfreq benches
+   * - 21
+     - The same 20 mismatch seeds gave 1.016 % residue at ff_3v6_85 (sample 14) and 0.676 % at
+       ss_3v0_m20, where the locked row runs its samples at tt only.
+     - Breaks residue in mismatch
+     - The mirror's cascode gate (vcp, 2.4 pF) followed the cascodes' sources, and on the delayed crossing
+       the mirror transistors were left in triode, so a draw's DC ratio error acted on one crossing and
+       not on the other. vcp now has 40 pF, and Re was shortened by 0.6 % to re-centre the gain.
+     - project rows residue_mismatch_ss and residue_mismatch_ff, 20 samples each
+   * - 22
+     - The function row had 1 % to spare at ss (0.859 V) and 1.1 % at ff (1.137 V), and a drawn nt_th
+       could move it out.
+     - Risk to function
+     - The extracted nt_th is simulated in every channel bench, and the design notes give what the
+       extraction moved.
+     - pulse ``held_fs_v`` with the extracted nt_th
+
+Review of the start-up change
+-----------------------------
+
+The first plan for the new start-up replaced the timed clamp with a resistive shunt across Rx and a
+faster servo, faded together. A reviewer who saw only the specification and that plan worked the cases
+below by hand and in a small model of the servo loop, without circuit simulation. The plan was changed as
+the fix column says before nt_couple was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - An hv NMOS shunt switch between x1 and xref (both near vdd - 0.61 V) has at most 0.61 V of gate
+       drive, so it barely conducts. With the shunt open the fast servo sees 390 kohm and crosses near
+       15 to 19 kHz with a negative phase margin.
+     - Oscillation in the fast state
+     - No resistive shunt. A capacitor from x1 to vload through an hv PMOS switch takes its place.
+     - stability_fast ``servo_fast_pm_deg``
+   * - 24
+     - xref is a 61 kohm drop, so a shunt to it puts x1's pole near 11 kHz, and comparing a filtered x1
+       with an unfiltered xref adds a right-half-plane zero near 9 kHz (22 degrees left).
+     - Stability
+     - As case 23.
+     - stability_fast ``servo_fast_pm_deg``
+   * - 25
+     - The shunt carries x1's settled offset (52 mV over 20 kohm, 2.6 uA), which the load must shed while
+       the servo slows down. In the reviewer's model x1 ends 0.39 V off at 385 us and out 97 mV off at
+       500 us.
+     - Breaks start-up
+     - The capacitor carries no DC current, and the OTA's gm is raised only through its output mirror
+       (2 to 100 units). As built, both leave in one step near 300 us, because a fade kept the capacitor
+       on at low gain and x1 then trailed the settling input stage by 70 to 150 mV.
+     - startup ``settle_us``, ``x1_slope_mv_per_us``
+   * - 26
+     - The servo's own 52 mV offset moves x1's target when the gm changes by a large ratio, and the slow
+       loop turns a 40 to 50 mV move into 9 to 12 mV of out error at 500 us.
+     - Breaks start-up
+     - The sense filter stays as it is and gm changes only through the mirror ratio. The run mirror went
+       from 60:1 to 30:1, which halved the offset. The fast and run targets still differ by 20 to 30 mV,
+       most of it from the simulator's 10 Gohm shunt on vload, so this case stays open with the
+       start-up row.
+     - startup ``x1_error_mv``
+   * - 27
+     - During a joint fade the loop passes states where x1's pole is below the crossover (55 degrees, 41 at
+       the lowest load transconductance).
+     - Stability
+     - With the one-step exit there is no fade to pass through. The fast state itself is checked.
+     - stability_fast ``servo_fast_pm_deg``
+   * - 28
+     - vload starts at vdd because Cv rides up with the ramp, so the load is off and the 45 uA mirror
+       deficit pulls x1 towards 1.5 to 2.1 V. The delayed npn's collector-base junction then conducts,
+       and Cv needs 48 to 240 us to reach its operating point.
+     - Breaks start-up, headroom
+     - vload is preset from a replica of the load during the ramp and the vg hold. A 1:10 replica was
+       too slow in simulation, so it is 1:4. At 35 us vload is still 47 to 128 mV off, because the
+       replica's current follows ib while the load's follows the input stage.
+     - startup ``x1_error_mv``, start-up transient at every corner
+   * - 29
+     - A timer that re-entered the fast state in operation would cut the coupling time constant to 2 to
+       4 us, and the residue at ff would break on that alone.
+     - Breaks residue
+     - The fast state comes from a latch that is set only at power-on and cleared once by the timer.
+     - not run: no bench dips the supply in operation. Every DC solution has the latch cleared, which
+       every channel bench starts from.
