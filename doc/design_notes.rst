@@ -409,6 +409,35 @@ Two of the five runs stopped in the same npn13G2v follower of nt_bias that the 1
 keep running. Sample 4 ends with x1 36 mV low and moving at 0.084 mV/us, the most of any run, so under
 mismatch the x1 servo is again close to its 0.08 mV/us limit.
 
+Runs outside CI
+---------------
+
+Crossings
+   ``make crossings`` runs each block's bench and the pulse bench at four corners that the supply and
+   temperature ranges allow besides the three of the table: ss at 3.6 V and -20 C, ff at 3.0 V and 85 C,
+   ss at 3.0 V and -20 C with bcs resistors and capacitors, and ff at 3.6 V and 85 C with wcs ones. The
+   figures below are from that run on commit 38c5b1d, with the extracted nt_th.
+
+   ====================================  ==========  =========  ==========  ==========
+   Figure                                ss_3v6_m20  ff_3v0_85  ss, rc bcs  ff, rc wcs
+   ====================================  ==========  =========  ==========  ==========
+   pulse held_fs_v (V)                   0.879       1.113      1.136       0.857
+   pulse residue_pct (%)                 0.17        0.09       0.21        0.06
+   pulse pedestal_v (V)                  1.756       1.393      1.297       1.771
+   pulse power_mw (mW)                   61.0        50.6       45.7        63.4
+   pulse npn V_CE, largest (V)           1.13        1.05       1.07        1.11
+   blk_frontend coupling_tau_us (us)     100.4       50.3       56.5        112.7
+   blk_frontend servo_pm_deg (deg)       70.7        71.7       71.6        62.8
+   blk_integ settle_pct (%)              -0.002      -0.004     -0.002      -0.004
+   blk_th th_inl_pct (% FS)              0.06        0.04       0.07        0.04
+   blk_th vgs_switch_max_v (V)           2.45        2.37       2.39        2.44
+   ====================================  ==========  =========  ==========  ==========
+
+   Every block works at the crossings, and the held value, residue, V_CE, coupling and servo margin
+   meet the channel's rows there. The zero-input pedestal leaves the project's 1.35 to 1.75 V window at
+   three of them, because vped is the reference current times an rppd and rhigh string and follows the
+   resistor corner by 10 % either way. It is listed in ``signoff/pending`` and not mended.
+
 Benches and measurements
 ------------------------
 

@@ -14,7 +14,7 @@ follower drives the ADC.
                                                                    |
   nt_inbuf   npn pair with Re, isolated hv cascodes; the direct side's collector current is
              mirrored onto x1 and subtracted from the delayed side's ---------------> x1
-  nt_couple  Cc from x1 to vg, the x1 servo (load current through vload), start-up clamp
+  nt_couple  Cc from x1 to vg, the x1 servo (load current through vload) with a fast start-up state
   nt_integ   PMOS-input folded cascode with class-AB assist, Cf with 5-bit trim b0..b4 --> vo
   nt_dcloop  1.5 uS transconductor from vo against vrdc into vg (pedestal, 10 us decay)
   nt_thclk   clk --> trk, trk_n (the rising clk edge samples)
@@ -22,7 +22,8 @@ follower drives the ADC.
   nt_bias    iref --> block bias currents, vbi, vref, vped, vboot
 ```
 
-The top level is `blocks/natis_channel.spice`, which only wires the leaves in `blocks/`.
+The top level is `blocks/natis_channel.spice`. Its core subcircuit wires the leaves in `blocks/` with
+both ends of every loop on ports, which natis_channel ties together and the small-signal benches open.
 
 ## Results
 
