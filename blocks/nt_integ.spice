@@ -61,8 +61,11 @@ Xbstc_n   vo    vbna  bnd  vss  sg13_hv_nmos w=600u l=0.45u ng=60
 * The coupling capacitors are five times the gate capacitance, so the gates see about 85 % of vg.
 Xcb_p     vg    gbp   cap_cmim w=130u l=130u                      ; 25 pF
 Xcb_n     vg    gbn   cap_cmim w=130u l=130u
-Xrb_p     gbp   vbbp  vss  rhigh w=0.5u l=368u b=0                ; 1 Mohm, 30 us with the gate node
-Xrb_n     gbn   vbbn  vss  rhigh w=0.5u l=368u b=0
+* The gates return to their replica bias through 150 kohm. After start-up a gate offset sets a vg
+* offset of the opposite sign, which drags the gate back through its coupler, so the gates relax some
+* four times slower than R times C. With 1 Mohm vo was still 44 mV off at 505 us.
+Xrb_p     gbp   vbbp  vss  rhigh w=0.5u l=55u b=0                 ; 150 kohm
+Xrb_n     gbn   vbbn  vss  rhigh w=0.5u l=55u b=0
 
 * Replica gate bias. Each replica is cascoded from the same gate bias as its output device, so both
 * see the same V_DS. Without the cascode, channel-length modulation at L = 0.45 um left the two
