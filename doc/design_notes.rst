@@ -335,8 +335,8 @@ noise bench.
 Start-up row
 ------------
 
-The start-up row (500 us to within 10 mV of the settled pedestal) is not met at any corner. These are
-the recorded attempts, each run with the start-up bench at tt, ss_3v0_m20 and ff_3v6_85.
+The start-up row (500 us to within 10 mV of the settled pedestal) is met at ss_3v0_m20 and ff_3v6_85
+and missed at tt. These are the recorded attempts, each run with the start-up bench at tt, ss_3v0_m20 and ff_3v6_85.
 
 1. The timed x1 clamp and vg hold above made the run complete and held x1 at its reference until the
    clamp let go near 200 us. At 505 us out was still 59, 42 and 47 mV off (tt, ss, ff), because x1
@@ -389,8 +389,24 @@ residue_pct                 0.11      0.13        0.34
 noise_uv                    239.6     194.6       295.7
 ==========================  ========  ==========  =========
 
-The row stays in ``signoff/pending``. The x1 servo is no longer the limit, so the next step is to find
-what keeps vo moving after 300 us (nt_integ's bias and the DC loop), which is outside nt_couple.
+Attempt 8 was run on the front end of that time. On the merged design (the tail and vcp changes of the
+front end, cnom of 14.38 pF and the extracted nt_th) the start-up bench gave 44 mV at tt. A hand-edited
+copy that printed every bias node at 300, 400, 500 and 505 us and at the operating point showed vg 29 mV
+above its operating point and both class-AB assist gates (gbp, gbn) 9 mV below theirs at 505 us, all
+still moving. A gate offset sets a vg offset of the opposite sign, some three times larger, and the gate
+follows vg through its 25 pF coupler, so the gates relaxed about four times slower than their 1 Mohm and
+25 pF alone, with a time constant near 150 us.
+
+9. The assist gates return to their bias through 150 kohm instead of 1 Mohm (nt_integ). The start-up
+   bench gave settle_us 1000, 405 and 495 us (tt, ss, ff), with out 12.0, 4.0 and 8.3 mV off at
+   505 us. At tt x1 is still 10 mV high and falling 0.09 mV/us, which alone holds vo 11 mV off through
+   Cc and the DC loop. With the change the pulse, edge, noise, stability and lowfreq benches still meet
+   their rows at the three corners (residue at most 0.20 %, noise at most 265 uV, integrator margin at
+   least 70.7 degrees).
+
+The row stays in ``signoff/pending`` for tt. What is left there is x1's settling after the fast state
+ends near 300 us. An earlier end failed in attempt 6, but that was before the assist's slow relaxation
+was found, and it was not tried again.
 
 Five mismatch samples at tt with the design of attempt 8 (``make startup-mismatch``):
 

@@ -157,8 +157,9 @@ Each row names the run that now covers the case.
        400 us and crept back at 0.04 V per 100 us, so out was 58 mV off at 500 us. The clamp handed its
        state to the servo, and the two aimed at different x1 levels.
      - Breaks start-up
-     - One integrator holds the servo state throughout (cases 23 to 29). x1 now settles in time, but vo
-       is still 15 to 37 mV off at 505 us, so the row stays open (design notes, Start-up row).
+     - One integrator holds the servo state throughout (cases 23 to 29), and the class-AB assist's gates
+       in nt_integ return to their bias faster. The row is met at ss and ff and missed at tt by 2 mV
+       (design notes, Start-up row).
      - startup ``settle_us``, ``x1_error_mv``, ``x1_slope_mv_per_us``; five mismatch samples
        (``make startup-mismatch``)
    * - 19
