@@ -454,6 +454,27 @@ Crossings
    three of them, because vped is the reference current times an rppd and rhigh string and follows the
    resistor corner by 10 % either way. It is listed in ``signoff/pending`` and not mended.
 
+Overload
+   ``make stress`` runs a 5x full-scale crossing at ff_3v6_85 followed by twelve full-scale crossings,
+   against a train of full-scale crossings alone, and probes every hv MOS and npn of the channel. The
+   figures below are from that run on commit dd9ad79, before the fast servo start-up and the assist's
+   150 kohm, with the extracted nt_th. Its third part, a 45 us run of the overload alone, had not ended
+   when these notes were written.
+
+   - The largest hv gate-source voltage is 3.78 V, on the bootstrap's pgate pull-down (Mpgd), in the full-scale train
+     too: its source (the bottom plate of Cb) undershoots vss by 0.18 V at the switching edge while its
+     gate (trk) is at 3.6 V. The rail-to-rail clock and trim inverters and the start-up timers see
+     3.6 V, as the plan allows at 3.6 V supply. Both are above the 3.3 V of the process specification.
+   - The largest hv drain-source voltage is 4.10 V, on the bootstrap cascode (Mcas) with the switch gate boosted at
+     the top of the overload (3.67 V in the full-scale train, on the clock driver).
+   - The largest npn V_CE is 1.66 V, on the delayed side of the pair during the delayed copy of the 5x
+     crossing, above the 1.4 V BV_CEO that the process specification gives for an open base. The base
+     is held by 25 ohm here. In the full-scale train it is 1.04 V.
+   - The overload saturates the integrator, and the charge that it could not take stays in the
+     channel. Twelve crossings later every held value is still 76 % below that of the full-scale train,
+     and the offset decays with the DC loop (8.5 us at ff), so it needs hundreds of crossings. The
+     overload-alone run is there to count them.
+
 Benches and measurements
 ------------------------
 
