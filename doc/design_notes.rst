@@ -423,7 +423,9 @@ Sample  settle_us  out at 505 us    x1_error_mv  x1_slope        vbc_delayed  No
 
 Two of the five runs stopped in the same npn13G2v follower of nt_bias that the 10 ns step was meant to
 keep running. Sample 4 ends with x1 36 mV low and moving at 0.084 mV/us, the most of any run, so under
-mismatch the x1 servo is again close to its 0.08 mV/us limit.
+mismatch the x1 servo is again close to its 0.08 mV/us limit. The five samples were not run again on the
+design of attempt 9: a run was started, but three 510 us transients at a time did not fit beside the
+whole sign-off run, and it was stopped.
 
 Runs outside CI
 ---------------
