@@ -27,39 +27,48 @@ both ends of every loop on ports, which natis_channel ties together and the smal
 
 ## Results
 
-Every figure below is from the schematics, before nt_th was drawn, simulated in ngspice 45 with the kit's
-models by `signoff run signoff/natis.toml`, the run that `make test` makes, on the commit that changed this
-table. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff (3.6 V,
-85 C, bcs). Mismatch is 20 fixed-seed samples at tt.
+The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
+b0210b5 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+layout, with its wiring capacitance, and the other blocks from their schematics with their wire estimates.
+The column "tt, schematic nt_th" is `signoff sim --schematic` at tt on commit 1edcd18 (the same circuit),
+for the benches that are not command benches. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C, resistors,
+capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at each corner for
+the residue.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.992 | 0.859 | 1.137 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.094 | 0.149 | 0.315 | met |
-| Residue, worst of 20 mismatch samples at tt (%) | 1 | 0.755 | | | met |
-| Held value change, sampling edge moved 2 ns (%) | 1 | 0.25 | 0.27 | 0.18 | met |
-| Linearity over the 1 V range, best straight line (% FS) | 1 | 0.61 | 0.93 | 0.36 | met (stretch 0.5 missed) |
-| Gain error after trim (%), code chosen | 1 | 0.28, 16 | 0.12, 6 | 0.49, 27 | met |
-| Gain error before trim, mid code (%) | reported | -0.3 | -13.0 | +13.7 | |
-| Noise, pedestal-subtracted, estimate (uV rms) | 300 | 241 | 197 | 296 | met |
-| Pedestal drift, -20 to 85 C (mV) | 30 | 2.2 | 8.6 | 2.6 | met |
-| Power at idle (mW) | 65 at tt | 55.3 | 44.7 | 63.9 | met |
-| Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.7 | 71.7 | 73.0 | met |
-| DC loop phase margin (deg) | 60 | 89.6 | 89.7 | 89.9 | met |
-| x1 servo phase margin (deg) | 60 | 79.5 | 80.0 | 81.8 | met |
-| Replica loop phase margin (deg) | 60 | 69.2 | 70.4 | 68.0 | met |
-| Coupling time constant (us) | at least 20 | 67.7 | 85.7 | 41.5 | met |
-| DC loop decay (us) | 7 to 14 | 9.85 | 11.6 | 8.43 | met |
-| Start-up to within 10 mV of the pedestal (us) | 500 | not settled | not settled | not settled | missed (59, 42, 47 mV off at 505 us) |
-| Pedestal at zero input (V) | 1.35 to 1.75 | 1.572 | 1.613 | 1.431 | met |
-| Second crossing 25 ns later against the first (%) | 1 | 0.05 | 0.04 | 0.20 | met |
-| Largest npn V_CE in a crossing (V) | 1.2 | 1.10 | 1.14 | 1.05 | met |
-| Model agreement, logic bench and reset, flow | | | | | not built |
+| Row | Limit | tt, schematic nt_th | tt, extracted nt_th | ss, extracted nt_th | ff, extracted nt_th | Status |
+|---|---|---|---|---|---|---|
+| Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.986 | 0.989 | 0.865 | 1.129 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.223 | 0.154 | 0.199 | 0.074 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | | 0.281 | 0.309 | 0.237 | met |
+| Held value change, sampling edge moved 2 ns (%) | 1 | 0.022 | 0.081 | 0.074 | 0.089 | met |
+| Linearity over the 1 V range at the trimmed code (% FS) | 1 | | 0.40 | 0.67 | 0.32 | met (stretch 0.5 missed at ss) |
+| Gain error after trim (%), code chosen | 1 | | 0.56, 15 | 0.07, 6 | 0.02, 26 | met |
+| Gain error before trim, mid code (%) | reported | | -0.7 | -12.9 | +13.0 | |
+| Noise, pedestal-subtracted, estimate (uV rms) | 300 | 220.9 | 218.4 | 179.5 | 264.9 | met |
+| Pedestal drift, -20 to 85 C (mV) | 30 | 2.2 | 2.2 | 8.9 | 2.8 | met |
+| Power at idle (mW) | 65 at tt | 55.7 | 55.8 | | | met |
+| Integrator phase margin, codes 0 and 31 (deg) | 60 | 70.5 | 70.7 | 70.8 | 71.9 | met |
+| DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 90.1 | 91.1 | met |
+| x1 servo phase margin (deg) | 60 | 70.2 | 70.2 | 71.9 | 70.4 | met |
+| x1 servo phase margin, start-up state (deg) | 60 | | 89.5 | 94.2 | 78.4 | met |
+| Replica loop phase margin (deg) | 60 | 69.3 | 69.0 | 70.1 | 67.9 | met |
+| Coupling time constant (us) | at least 20 | 79.3 | 79.3 | 96.3 | 57.1 | met |
+| DC loop decay (us) | 7 to 14 | 10.1 | 10.1 | 11.9 | 8.8 | met |
+| Start-up to within 10 mV of the pedestal (us) | 500 | | not settled | 405 | 495 | missed at tt (12.0 mV off at 505 us) |
+| Pedestal at zero input (V) | 1.35 to 1.75 | 1.572 | 1.569 | 1.611 | 1.428 | met |
+| Second crossing 25 ns later against the first (%) | 1 | 0.24 | 0.18 | 0.21 | 0.15 | met |
+| Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.09 | 1.13 | 1.04 | met |
+| nt_th alone, linearity over 1 V (% FS) | 1 | | 0.036 | 0.031 | 0.066 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
+| Model agreement, logic bench and reset, flow | | | | | | not built |
 
-The rows that are not met, and the parts of the specification that are not built yet, are listed in
-`signoff/pending` with their reasons. The noise figure is an estimate from `.noise` plus kT/C, because
-ngspice has no periodic noise analysis. It is weighted by the 25 ns subtraction that the readout applies,
-and the raw sample's noise is printed beside it (`noise.noise_raw_uv`) without a limit.
+`signoff run` ends in SIGNOFF OPEN for natis.toml: every row that is not met and every part of the
+specification that is not built stands in `signoff/pending` with its reason. The planted circuit fault (a
+long termination) is caught by the residue row. The nt_th figures are from `signoff run signoff/nt_th.toml`,
+which also catches the planted layout fault in LVS. The noise figure is an estimate from `.noise` plus
+kT/C, because ngspice has no periodic noise analysis. It is weighted by the 25 ns subtraction that the
+readout applies, and the raw sample's noise is printed beside it (`noise.noise_raw_uv`) without a limit.
+The whole natis.toml run took 39 minutes of wall time on the 8-core machine here, most of it in the three
+510 us start-up transients and the 60 mismatch samples.
 
 ## Layout
 
@@ -80,24 +89,29 @@ Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everyt
 in `signoff/pending`.
 
 ```
-make layout    # build/gds/nt_th.gds from the kit's PCells
 make pulse     # a full-scale crossing at typical: held value, residue, pedestal and power
 make test      # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 ```
 
+`make layout` draws nt_th into `build/gds/nt_th.gds`, and both commands above run it first. Three runs are
+too long for CI and are recorded in the design notes (section Runs outside CI and the Start-up row):
+`make crossings` (each block's bench and the pulse bench at four more corners), `make stress` (a 5x
+crossing at ff_3v6_85 followed by full-scale crossings) and `make startup-mismatch` (the start-up bench on
+five mismatch samples at tt).
+
 `make bench BENCH=edge CORNER=ss_3v0_m20` runs one bench at one corner. `.ci/run` installs what it needs
-and calls `make test`. On the 8-core machine here the whole `signoff run` took 13.5 minutes of wall time (80 core-minutes), most of it in the three 510 us start-up transients.
+and calls `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | blocks/ | One leaf subcircuit a file, and the top level natis_channel.spice |
-| benches/ | ngspice testbenches, one for each group of rows |
+| benches/ | ngspice testbenches, one for each group of rows, and crossings.toml (the extra corners of `make crossings`) |
 | benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the channel on its board (fixture) and with its loops opened (probed) |
 | layout/ | nt_th.py (the nt_th layout), nt_th_png.py (its picture, `make layout_png`) |
-| tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure) |
-| tests/ | pytest tests of the measurement code and of the bench lines, planted faults (faults/) |
+| tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure), linearity.py (the trim procedure, then the sweep at its code), stress.py (the overload train) |
+| tests/ | pytest tests of the measurement code and of the bench lines, their inputs (cases/), planted faults (faults/) |
 | signoff/ | natis.toml and nt_th.toml, the locked natis.limits.toml and nt_th.limits.toml copies, pending |
 | doc/ | design_review.rst, design_notes.rst, nt_th_layout.png |
 
