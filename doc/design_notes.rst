@@ -460,8 +460,9 @@ Overload
    ``make stress`` runs a 5x full-scale crossing at ff_3v6_85 followed by twelve full-scale crossings,
    against a train of full-scale crossings alone, and probes every hv MOS and npn of the channel. The
    figures below are from that run on commit dd9ad79, before the fast servo start-up and the assist's
-   150 kohm, with the extracted nt_th. Its third part, a 45 us run of the overload alone, had not ended
-   when these notes were written.
+   150 kohm, with the extracted nt_th. Its third part, a 45 us run of the overload alone, was stopped
+   unfinished after 100 minutes of one core, to leave the machine to the sign-off run, so the run gave
+   no figures of its own and the ones below come from its two train logs.
 
    - The largest hv gate-source voltage is 3.78 V, on the bootstrap's pgate pull-down (Mpgd), in the full-scale train
      too: its source (the bottom plate of Cb) undershoots vss by 0.18 V at the switching edge while its
@@ -473,9 +474,9 @@ Overload
      crossing, above the 1.4 V BV_CEO that the process specification gives for an open base. The base
      is held by 25 ohm here. In the full-scale train it is 1.04 V.
    - The overload saturates the integrator, and the charge that it could not take stays in the
-     channel. Twelve crossings later every held value is still 76 % below that of the full-scale train,
-     and the offset decays with the DC loop (8.5 us at ff), so it needs hundreds of crossings. The
-     overload-alone run is there to count them.
+     channel. Twelve crossings later every held value is still 76 % below that of the full-scale train.
+     The offset decays with the DC loop (8.5 us at ff), so recovery takes hundreds of crossings, which
+     the overload-alone run is meant to count and has not counted yet.
 
 Benches and measurements
 ------------------------
