@@ -63,8 +63,8 @@ the residue.
 
 `signoff run` ends in SIGNOFF OPEN for natis.toml: every row that is not met and every part of the
 specification that is not built stands in `signoff/pending` with its reason. The planted circuit fault (a
-long termination) is caught by the residue row. The nt_th figures are from `signoff run signoff/nt_th.toml`,
-which also catches the planted layout fault in LVS. The noise figure is an estimate from `.noise` plus
+long termination) is caught by the residue row. The nt_th row is from `signoff run signoff/nt_th.toml` on a clean
+clone of commit f81b7b3, which ends in SIGNOFF PASS and also catches the planted layout fault in LVS. The noise figure is an estimate from `.noise` plus
 kT/C, because ngspice has no periodic noise analysis. It is weighted by the 25 ns subtraction that the
 readout applies, and the raw sample's noise is printed beside it (`noise.noise_raw_uv`) without a limit.
 The whole natis.toml run took 39 minutes of wall time on the 8-core machine here, most of it in the three
