@@ -61,8 +61,10 @@ the residue.
 | nt_th alone, linearity over 1 V (% FS) | 1 | | 0.036 | 0.031 | 0.066 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
 | Model agreement, logic bench and reset, flow | | | | | | not built |
 
-`signoff run` ends in SIGNOFF OPEN for natis.toml: every row that is not met and every part of the
-specification that is not built stands in `signoff/pending` with its reason. The planted circuit fault (a
+Every row that is not met and every part of the specification that is not built stands in
+`signoff/pending` with its reason. The run on b0210b5 ended in SIGNOFF FAIL only because one pending row
+(the fast servo state at ss, whose operating point now converges) had nothing left to fail, and that row
+was removed afterwards. The planted circuit fault (a
 long termination) is caught by the residue row. The nt_th row is from `signoff run signoff/nt_th.toml` on a clean
 clone of commit f81b7b3, which ends in SIGNOFF PASS and also catches the planted layout fault in LVS. The noise figure is an estimate from `.noise` plus
 kT/C, because ngspice has no periodic noise analysis. It is weighted by the 25 ns subtraction that the
