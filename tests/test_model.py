@@ -1,0 +1,178 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import model  # noqa: E402
+from model import ModelError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TRIANGLE_S = 10e-9
+
+
+def test_shape_moments_of_the_triangle():
+    moments = model.shape_moments()
+    assert moments[2] == pytest.approx(4 / (3 * TRIANGLE_S), rel=1e-4)
+    assert moments[3] == pytest.approx(2 / TRIANGLE_S ** 2, rel=1e-4)
+
+
+def test_fit_through_zero_recovers_a_cubic():
+    xs = [1.0, 2.0, 3.0, 4.0]
+    ys = [2 * x - 0.1 * x ** 2 + 0.01 * x ** 3 for x in xs]
+    assert model.fit_through_zero(xs, ys, 3) == pytest.approx([2.0, -0.1, 0.01])
+    with pytest.raises(ModelError):
+        model.fit_through_zero([1.0, 2.0], [1.0, 2.0], 3)
+
+
+def test_frontend_curvature_reproduces_the_charges():
+    # a pair that compresses: 0.15 of the charge, 2 % less at full scale
+    charges = [25e-12, 50e-12, 75e-12, 100e-12]
+    transfers = [0.15 * q * (1 - 0.02 * q / 100e-12) for q in charges]
+    parameters = model.frontend_parameters(charges, transfers, 0.998, 25.0)
+    assert parameters["fe_gain"] == pytest.approx(0.15, rel=1e-6)
+    assert parameters["fe_curv2"] < 0
+    moments = model.shape_moments()
+    # integral of g i (1 + k2 i) over the full-scale triangle
+    full = 0.15 * 100e-12 + 0.15 * parameters["fe_curv2"] * 100e-12 ** 2 * moments[2]
+    assert full == pytest.approx(transfers[-1], rel=1e-6)
+    assert parameters["delayed_gain"] == 0.998 and parameters["sub_ns"] == 25.0
+    with pytest.raises(ModelError):
+        model.frontend_parameters(charges, [-t for t in transfers], 1.0, 25.0)
+
+
+def test_feedback_capacitance_and_decay():
+    assert model.feedback_capacitance(10e-12, 1.0, 19e-9, 30e-9, 1e3) == pytest.approx(10e-12)
+    assert model.feedback_capacitance(10e-12, 0.5, 19e-9, 30e-9, 1e3) == pytest.approx(20e-12)
+    # a decay that took some of the step away leaves less Cf than q / step
+    decayed = model.feedback_capacitance(10e-12, 1.0, 19e-9, 30e-9, 10e-6)
+    assert 0.997 * 10e-12 < decayed < 0.9995 * 10e-12
+    with pytest.raises(ModelError):
+        model.feedback_capacitance(10e-12, -1.0, 19e-9, 30e-9, 10e-6)
+
+
+def test_bank_from_single_bits():
+    steps = {0: 1.0, 1: 1 / 1.01, 2: 1 / 1.02, 4: 1 / 1.04, 8: 1 / 1.08, 16: 1 / 1.16}
+    bank = model.bank_capacitances(steps, 10e-12, 19e-9, 30e-9, 1e3)
+    assert bank["cf_base"] == pytest.approx(10e-12)
+    assert bank["cf_bit0"] == pytest.approx(0.1e-12)
+    assert bank["cf_bit4"] == pytest.approx(1.6e-12)
+    swapped = dict(steps)
+    swapped[1], swapped[0] = steps[0], steps[1]
+    with pytest.raises(ModelError):
+        model.bank_capacitances(swapped, 10e-12, 19e-9, 30e-9, 1e3)
+    del steps[8]
+    with pytest.raises(ModelError):
+        model.bank_capacitances(steps, 10e-12, 19e-9, 30e-9, 1e3)
+
+
+def test_track_hold_line():
+    steps = [0.0, 0.4, 0.8, 1.2]
+    helds = [1.5 + 0.9 * s for s in steps]
+    parameters = model.th_parameters(steps, helds, 0.6, 0.18)
+    assert parameters["th_gain"] == pytest.approx(0.9)
+    assert parameters["th_curv"] == pytest.approx(0.0, abs=1e-9)
+    assert parameters["th_ped"] == pytest.approx(1.5)
+    assert parameters["droop_v_per_us"] == pytest.approx(0.2)
+    with pytest.raises(ModelError):
+        model.th_parameters(steps, [1.5 - 0.9 * s for s in steps], 0.6, 0.0)
+    with pytest.raises(ModelError):
+        model.th_parameters(steps[1:], helds[1:], 0.6, 0.0)
+
+
+def test_error_picks_the_worst_point_in_either_order():
+    transistor = [(0.02, 0.020), (1.0, 1.000)]
+    assert model.model_error_pct(transistor, [(0.02, 0.0202), (1.0, 1.005)]) == \
+        pytest.approx((1.0, 0.02))
+    assert model.model_error_pct(transistor, [(0.02, 0.0201), (1.0, 0.98)]) == \
+        pytest.approx((2.0, 1.0))
+    with pytest.raises(ModelError):
+        model.model_error_pct(transistor, [(0.02, 0.02)])
+    with pytest.raises(ModelError):
+        model.model_error_pct(transistor, [(0.03, 0.02), (1.0, 1.0)])
+    with pytest.raises(ModelError):
+        model.model_error_pct([], [])
+
+
+def test_parameter_file_round_trip_and_garbage(tmp_path):
+    parameters = model.read_parameters(os.path.join(CASES, "model_parameters.txt"))
+    assert parameters["cf_bit4"] == pytest.approx(3.2e-12)
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(str(path), parameters)
+    assert model.read_parameters(str(path)) == pytest.approx(parameters)
+    path.write_text("fe_gain 0.15\nfe_curv2 zero\n")
+    with pytest.raises(ModelError):
+        model.read_parameters(str(path))
+    path.write_text("fe_gain 0.15\n")
+    with pytest.raises(ModelError):
+        model.read_parameters(str(path))
+    with pytest.raises(ModelError):
+        model.read_parameters(str(tmp_path / "none.txt"))
+    with pytest.raises(ModelError):
+        model.write_parameters(str(path), {"fe_gain": 0.15})
+
+
+def test_model_sweep_known_answer(tmp_path):
+    # held = th_gain * fe_gain * Q / Cf(code), with no curvature, decay or coupling
+    folder = str(tmp_path)
+    binary = model.build_model(folder)
+    parameters = os.path.join(CASES, "model_parameters.txt")
+    points = [(16, 1.0), (0, 1.0), (31, 0.5), (16, 0.0)]
+    helds = model.run_model_sweep(folder, binary, parameters, points)
+    expected = [0.9 * 0.15 * 100e-12 / 15.2e-12, 0.9 * 0.15 * 100e-12 / 12e-12,
+                0.9 * 0.15 * 50e-12 / 18.2e-12, 0.0]
+    for (share, held), want in zip(helds, expected):
+        assert held == pytest.approx(want, rel=2e-3, abs=1e-5)
+
+
+def test_model_train_subtracts_each_crossing(tmp_path):
+    folder = str(tmp_path)
+    binary = model.build_model(folder)
+    parameters = os.path.join(CASES, "model_parameters.txt")
+    helds = model.run_model_train(folder, binary, parameters, [1.0, 0.0, 0.5, 1.0, 0.0], 16)
+    step = 0.9 * 0.15 * 100e-12 / 15.2e-12
+    pedestal = helds[1]
+    assert pedestal == pytest.approx(1.5, abs=0.01)
+    for held, share in zip(helds, [1.0, 0.0, 0.5, 1.0, 0.0]):
+        assert held - pedestal == pytest.approx(share * step, rel=3e-3, abs=1e-4)
+
+
+def test_model_fails_on_a_missing_parameter_file(tmp_path):
+    binary = model.build_model(str(tmp_path))
+    with pytest.raises(ModelError):
+        model.run_model_sweep(str(tmp_path), binary, str(tmp_path / "none.txt"), [(16, 1.0)])
+
+
+# LONG RUNS
+
+import model_runs  # noqa: E402
+
+
+def test_train_errors_known_answer():
+    shares = [0.0, 1.0, 0.0, 0.5, 0.25, 0.0]
+    helds = [1.5 + 0.9 * s for s in shares]
+    worst, rms, residue = model_runs.train_errors(shares, helds)
+    assert worst == pytest.approx(0.0, abs=1e-9) and residue == pytest.approx(0.0, abs=1e-9)
+    # 9 mV left on the empty crossing after full scale
+    helds[2] += 0.009
+    worst, rms, residue = model_runs.train_errors(shares, helds)
+    assert 0.6 < worst < 0.9 and 0.6 < residue < 0.9
+    # the same error on a filled crossing is not a residue
+    helds = [1.5 + 0.9 * s for s in shares]
+    helds[3] += 0.009
+    worst, rms, residue = model_runs.train_errors(shares, helds)
+    assert 0.6 < worst < 0.9 and residue < 0.3
+
+
+def test_train_errors_rejects_bad_input():
+    with pytest.raises(ModelError):
+        model_runs.train_errors([0.0, 1.0, 0.5], [1.5, 2.4])
+    with pytest.raises(ModelError):
+        model_runs.train_errors([0.5, 0.5, 0.5], [1.9, 1.9, 1.9])
+
+
+def test_train_is_fixed_by_its_seed():
+    first = model_runs.train_shares(1000)
+    assert first == model_runs.train_shares(1000)
+    filled = sum(1 for share in first if share > 0)
+    assert 250 < filled < 350

@@ -1,0 +1,550 @@
+#!/usr/bin/env python3
+"""Real-number model of the Natis channel against its transistors.
+
+Block simulations at the signoff corner give the model's parameters. The
+trim procedure picks the code on the transistors, then the linearity
+charges are run at that code on the model in Icarus and on the transistors,
+and the largest difference of held amplitude is printed in % of the
+transistors' value. Runs as a signoff command bench.
+"""
+import argparse
+import os
+import subprocess
+import sys
+
+import measure
+import trim
+
+SHARES = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+FRONTEND_SHARES = (0.25, 0.5, 0.75, 1.0)
+TH_STEPS_V = (0.0, 0.4, 0.8, 1.2)
+FULL_SCALE_A = 20e-3
+RISE_S = 3e-9
+BASE_S = 10e-9
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_SOURCES = ("model/nt_channel_model.sv", "model/nt_model_tb.sv")
+PARAMETERS = ("fe_gain", "fe_curv2", "fe_curv3", "delayed_gain", "sub_ns", "coupling_us",
+              "decay_us", "cf_base", "cf_bit0", "cf_bit1", "cf_bit2", "cf_bit3", "cf_bit4",
+              "vo_rest", "th_gain", "th_curv", "th_ped", "droop_v_per_us")
+
+
+class ModelError(Exception):
+    pass
+
+
+# PULSE SHAPE
+
+def triangle(time):
+    """The board's crossing at one termination, peak 1, in seconds."""
+    if time < 0 or time > BASE_S:
+        return 0.0
+    if time <= RISE_S:
+        return time / RISE_S
+    return (BASE_S - time) / (BASE_S - RISE_S)
+
+
+def shape_moments(steps=20000):
+    """Integrals of the triangle's square and cube over its integral's
+    square and cube, so that a charge Q of this shape has
+    integral(i^n) = Q^n * moment[n]."""
+    dt = BASE_S / steps
+    samples = [triangle((k + 0.5) * dt) for k in range(steps)]
+    area = sum(samples) * dt
+    return {n: sum(s ** n for s in samples) * dt / area ** n for n in (2, 3)}
+
+
+# FITS
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda k: abs(rows[k][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise ModelError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for k in range(column + 1, size):
+            factor = rows[k][column] / rows[column][column]
+            rows[k] = [a - factor * b for a, b in zip(rows[k], rows[column])]
+    result = [0.0] * size
+    for k in reversed(range(size)):
+        result[k] = (rows[k][size] - sum(rows[k][j] * result[j] for j in range(k + 1, size))) \
+            / rows[k][k]
+    return result
+
+
+def fit_through_zero(xs, ys, order):
+    """Least-squares y = a1 x + ... + a_order x^order."""
+    if len(xs) != len(ys) or len(xs) < order:
+        raise ModelError(f"{len(xs)} points for a fit of order {order}")
+    normal = [[sum(x ** (i + j + 2) for x in xs) for j in range(order)] for i in range(order)]
+    right = [sum(y * x ** (i + 1) for x, y in zip(xs, ys)) for i in range(order)]
+    return solve(normal, right)
+
+
+def frontend_parameters(charges, transfers, delayed_ratio, delay_ns):
+    """The pair's instantaneous transfer i_vg = g i (1 + k2 i + k3 i^2)
+    from the charge it passes at several charges of the board's shape."""
+    a1, a2, a3 = fit_through_zero(charges, transfers, 3)
+    if a1 <= 0:
+        raise ModelError(f"front end passes no charge (gain {a1:g})")
+    moments = shape_moments()
+    return {"fe_gain": a1, "fe_curv2": a2 / (a1 * moments[2]),
+            "fe_curv3": a3 / (a1 * moments[3]), "delayed_gain": delayed_ratio,
+            "sub_ns": delay_ns}
+
+
+def feedback_capacitance(charge, step_v, pulse_end_s, read_s, decay_s):
+    """Cf from the step that a charge of the board's shape makes, with the
+    DC loop's decay until the step is read taken out."""
+    if step_v <= 0:
+        raise ModelError(f"vo did not rise ({step_v:g} V)")
+    steps = 2000
+    dt = BASE_S / steps
+    start = pulse_end_s - BASE_S
+    weights = [triangle((k + 0.5) * dt) for k in range(steps)]
+    area = sum(weights) * dt
+    kept = sum(w * dt * pow(2.718281828459045, -(read_s - start - (k + 0.5) * dt) / decay_s)
+               for k, w in enumerate(weights)) / area
+    return charge * kept / step_v
+
+
+def bank_capacitances(steps, charge, pulse_end_s, read_s, decay_s):
+    """cf_base and cf_bit0..4 from the steps at code 0 and each single bit."""
+    wanted = (0, 1, 2, 4, 8, 16)
+    missing = [code for code in wanted if code not in steps]
+    if missing:
+        raise ModelError(f"no integrator step at codes {missing}")
+    capacitance = {code: feedback_capacitance(charge, steps[code], pulse_end_s, read_s, decay_s)
+                   for code in wanted}
+    result = {"cf_base": capacitance[0]}
+    for bit in range(5):
+        added = capacitance[1 << bit] - capacitance[0]
+        if added <= 0:
+            raise ModelError(f"bit {bit} adds no capacitance ({added:g} F)")
+        result[f"cf_bit{bit}"] = added
+    return result
+
+
+def th_parameters(steps_v, helds_v, vo_rest, out_droop_v_per_us):
+    """out = th_ped + th_gain d + th_curv d^2 with d = vo - vo_rest, and the
+    hold node's droop that gives out's."""
+    if len(steps_v) != len(helds_v) or steps_v[0] != 0:
+        raise ModelError("the track-and-hold sweep must start at zero")
+    rises = [held - helds_v[0] for held in helds_v]
+    gain, curvature = fit_through_zero(steps_v[1:], rises[1:], 2)
+    if gain <= 0:
+        raise ModelError(f"out does not follow vo (gain {gain:g})")
+    return {"vo_rest": vo_rest, "th_gain": gain, "th_curv": curvature,
+            "th_ped": helds_v[0], "droop_v_per_us": out_droop_v_per_us / gain}
+
+
+def model_error_pct(transistor, model):
+    """Largest |model - transistors| in % of the transistors' held amplitude,
+    and the share where it falls. Both are (share, held) lists."""
+    if not transistor or len(transistor) != len(model):
+        raise ModelError(f"{len(transistor)} transistor points against {len(model)} model points")
+    worst, where = -1.0, None
+    for (share_t, held_t), (share_m, held_m) in zip(transistor, model):
+        if abs(share_t - share_m) > 1e-6:
+            raise ModelError(f"points differ: {share_t:g} against {share_m:g}")
+        if held_t <= 0:
+            raise ModelError(f"transistor held amplitude {held_t:g} V at {share_t:g}")
+        error = 100.0 * abs(held_m - held_t) / held_t
+        if error > worst:
+            worst, where = error, share_t
+    return worst, where
+
+
+# FILES
+
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise ModelError(f"parameters missing: {' '.join(missing)}")
+    with open(path, "w") as handle:
+        for name in PARAMETERS:
+            handle.write(f"{name} {parameters[name]:.9g}\n")
+
+
+def read_parameters(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: missing")
+    parameters = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if len(fields) != 2 or fields[0] not in PARAMETERS:
+                raise ModelError(f"{path}:{number}: not a parameter line")
+            try:
+                parameters[fields[0]] = float(fields[1])
+            except ValueError:
+                raise ModelError(f"{path}:{number}: not a number")
+    if set(parameters) != set(PARAMETERS):
+        raise ModelError(f"{path}: parameters missing")
+    return parameters
+
+
+def read_table(path, header):
+    """Rows of a whitespace table whose first line is `header`."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != header:
+        raise ModelError(f"{path}: header is not '{' '.join(header)}'")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise ModelError(f"{path}:{number}: expected {len(header)} fields")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number")
+    return rows
+
+
+# MODEL IN ICARUS
+
+def build_model(folder):
+    binary = os.path.join(folder, "nt_model.vvp")
+    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    run(["iverilog", "-g2012", "-o", binary] + sources, folder, "iverilog")
+    return binary
+
+
+def run(command, folder, name):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ModelError(f"{command[0]} is not installed")
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "FATAL" in line or "ERROR" in line]
+    if result.returncode != 0 or bad:
+        raise ModelError(f"{name} failed: {bad[:3] or result.returncode}")
+    return text
+
+
+def run_model_sweep(folder, binary, parameters_path, points, name="model_sweep"):
+    """Held amplitudes of (code, share) single crossings on the model."""
+    stimulus = os.path.join(folder, f"{name}_stimulus.txt")
+    results = os.path.join(folder, f"{name}_results.txt")
+    with open(stimulus, "w") as handle:
+        for code, share in points:
+            handle.write(f"{code} {share:.6f}\n")
+    if os.path.exists(results):
+        os.remove(results)
+    run(["vvp", "-n", binary, f"+params={parameters_path}", f"+stimulus={stimulus}",
+         f"+results={results}"], folder, name)
+    rows = read_table(results, ["code", "share", "held"])
+    if len(rows) != len(points):
+        raise ModelError(f"{results}: {len(rows)} points, expected {len(points)}")
+    return [(share, held) for _, share, held in rows]
+
+
+def run_model_train(folder, binary, parameters_path, shares, code, name="model_train"):
+    """Held values of a train of crossings, one each 25 ns."""
+    stimulus = os.path.join(folder, f"{name}_stimulus.txt")
+    results = os.path.join(folder, f"{name}_results.txt")
+    with open(stimulus, "w") as handle:
+        for share in shares:
+            handle.write(f"{share:.6f}\n")
+    if os.path.exists(results):
+        os.remove(results)
+    run(["vvp", "-n", binary, f"+params={parameters_path}", f"+stimulus={stimulus}",
+         f"+results={results}", "+train", f"+code={code}"], folder, name)
+    rows = read_table(results, ["share", "held"])
+    if len(rows) != len(shares):
+        raise ModelError(f"{results}: {len(rows)} crossings, expected {len(shares)}")
+    return [held for _, held in rows]
+
+
+# BLOCK SIMULATIONS
+
+HEAD = """* Natis model: {title}
+.include {header}
+.include {netlist}
+.include {root}/benches/parts/pm_source.spice
+.include {root}/benches/parts/lines.spice
+.include {root}/benches/parts/iref.spice
+.include {root}/benches/parts/clock.spice
+.include {root}/benches/parts/adc_model.spice
+.param vdd={vdd}
+Vdd vdd 0 {{vdd}}
+Xiref iref vdd iref_source
+Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vdd 0 nt_bias
+"""
+
+# The pair and the coupling into vg held at vref, so the charge that reaches vg is measured
+# without the integrator. The first crossing reaches in_d at 9 ns, its delayed copy in_l at 34 ns.
+FRONTEND = HEAD + """.param amp=1
+Xsd ad 0 pm_source amp={{amp}} t0=8n
+Xsl al 0 pm_source amp={{amp}} t0=8n
+Xld ad in_d 0 line_1ns
+Xll al in_l 0 line_26ns
+Xinbuf in_d in_l vbi x1 vload ib_inbuf vdd 0 nt_inbuf
+Xcouple x1 vg vload ib_couple vdd 0 nt_couple
+Vamm vg vgs 0
+Evg vgs 0 vref 0 1
+Rib1 ib_integ 0 20k
+Rib2 ib_dcloop 0 20k
+Rib3 ib_th 0 20k
+.control
+save i(vamm)
+compose share values {shares}
+let qd = share*0
+let ql = share*0
+let td = share*0
+let tl = share*0
+let k = 0
+while k < length(share)
+  let a = share[k]
+  alterparam amp = $&a
+  reset
+  tran 20p 62n 0 20p
+  let iq = -i(vamm)
+  let tiq = time*iq
+  meas tran qdk integ iq from=4n to=31.5n
+  meas tran qlk integ iq from=31.5n to=62n
+  meas tran tdk integ tiq from=4n to=31.5n
+  meas tran tlk integ tiq from=31.5n to=62n
+  let qd[k] = qdk
+  let ql[k] = qlk
+  let td[k] = tdk/qdk
+  let tl[k] = tlk/qlk
+  let k = k + 1
+end
+setplot const
+setscale share
+set wr_singlescale
+set wr_vecnames
+wrdata frontend.txt qd ql td tl
+.endc
+.end
+"""
+
+# The integrator and the DC loop on the front end at rest, with a charge of the board's shape
+# pulled out of vg from 9 to 19 ns and Ch and the replica's vrdc standing in for the track-and-hold.
+INTEGRATOR = HEAD + """.param charge=10p vrdc=0.6 b0=0 b1=0 b2=0 b3=0 b4=0
+Xsd ad 0 pm_source amp=0
+Xsl al 0 pm_source amp=0
+Xld ad in_d 0 line_1ns
+Xll al in_l 0 line_26ns
+Xinbuf in_d in_l vbi x1 vload ib_inbuf vdd 0 nt_inbuf
+Xcouple x1 vg vload ib_couple vdd 0 nt_couple
+Xinteg vg vref vo vo b0 b1 b2 b3 b4 ib_integ vdd 0 nt_integ
+Xdcloop vo vrdc vg ib_dcloop vdd 0 nt_dcloop
+Vrdc vrdc 0 {{vrdc}}
+Chold vo 0 2p
+Rib3 ib_th 0 20k
+Iq vg 0 PWL(0 0 9n 0 12n {{charge/5n}} 19n 0)
+Vb0 b0 0 {{vdd*b0}}
+Vb1 b1 0 {{vdd*b1}}
+Vb2 b2 0 {{vdd*b2}}
+Vb3 b3 0 {{vdd*b3}}
+Vb4 b4 0 {{vdd*b4}}
+.control
+save v(vo)
+compose code values 0 1 2 4 8 16
+let dvo = code*0
+let k = 0
+while k < length(code)
+  let c = code[k]
+  let bit0 = floor(c/1) - 2*floor(c/2)
+  let bit1 = floor(c/2) - 2*floor(c/4)
+  let bit2 = floor(c/4) - 2*floor(c/8)
+  let bit3 = floor(c/8) - 2*floor(c/16)
+  let bit4 = floor(c/16) - 2*floor(c/32)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  reset
+  tran 20p {read_ns}n 0 20p
+  meas tran before find v(vo) at=8n
+  meas tran after find v(vo) at={read_ns}n
+  let dvo[k] = after - before
+  let k = k + 1
+end
+setplot const
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata integrator.txt dvo
+.endc
+.end
+"""
+
+# The track-and-hold on its clock and the ADC input, with vo riding on the mean of vrdc, as the
+# DC loop holds it, and stepping by amp 6 ns before the sampling edge at 45 ns.
+TRACK_HOLD = HEAD + """.param amp=0
+Xclk clk 0 clock_source trise=20n
+Xadc out vdd 0 adc_model trise=20n
+Xthclk clk trk trk_n vdd 0 nt_thclk
+Xth vo trk trk_n vboot vped vrdc vrdc out ib_th vdd 0 nt_th
+Evrdc vrdc_buf 0 vrdc 0 1
+Rmean vrdc_buf vrdc_mean 1k
+Cmean vrdc_mean 0 1n
+Ebase base 0 vrdc_mean 0 1
+Vstep vostep base PWL(0 0 36n 0 39n {{amp}})
+Rvo vostep vo 100
+Rib1 ib_inbuf 0 20k
+Rib2 ib_couple 0 20k
+Rib3 ib_integ 0 20k
+Rib4 ib_dcloop 0 20k
+Rvbi vbi 0 470
+.control
+save v(out) v(vo)
+compose dvo values {steps}
+let held = dvo*0
+let rest = dvo*0
+let early = dvo*0
+let k = 0
+while k < length(dvo)
+  let a = dvo[k]
+  alterparam amp = $&a
+  reset
+  tran 20p 57n 0 20p
+  meas tran hk find v(out) at=56.7n
+  meas tran ek find v(out) at=50n
+  meas tran rk find v(vo) at=35n
+  let held[k] = hk
+  let early[k] = ek
+  let rest[k] = rk
+  let k = k + 1
+end
+setplot const
+setscale dvo
+set wr_singlescale
+set wr_vecnames
+wrdata track_hold.txt held early rest
+.endc
+.end
+"""
+
+
+def lowfreq_deck(environment):
+    """The lowfreq bench's deck on this corner's netlist."""
+    path = os.path.join(ROOT, "benches", "lowfreq.sp")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    include = ".include benches/parts/probed.spice"
+    if include not in lines:
+        raise ModelError(f"{path}: no '{include}' line")
+    index = lines.index(include)
+    lines[index:index + 1] = [f".include {environment['SIGNOFF_HEADER']}",
+                              f".include {environment['SIGNOFF_NETLIST']}",
+                              f".include {ROOT}/benches/parts/probed.spice"]
+    lines = [line for line in lines if not line.startswith(".param vdd=")]
+    lines.insert(index + 3, f".param vdd={environment['SIGNOFF_VDD']}")
+    return "\n".join(lines) + "\n"
+
+
+def spice(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                                text=True)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not installed")
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise ModelError(f"ngspice failed on {name}: {errors[:3] or result.returncode}")
+
+
+def extract(folder, environment):
+    """Every model parameter from block simulations at this corner."""
+    fill = {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"],
+            "root": ROOT, "vdd": environment["SIGNOFF_VDD"]}
+
+    spice(folder, "lowfreq", lowfreq_deck(environment))
+    try:
+        times = measure.bench_lowfreq(folder)
+    except measure.MeasureError as error:
+        raise ModelError(f"lowfreq: {error}")
+
+    spice(folder, "frontend", FRONTEND.format(
+        title="front end", shares=" ".join(str(s) for s in FRONTEND_SHARES), **fill))
+    rows = read_table(os.path.join(folder, "frontend.txt"), ["share", "qd", "ql", "td", "tl"])
+    if len(rows) != len(FRONTEND_SHARES):
+        raise ModelError("frontend.txt: wrong number of points")
+    charges = [share * FULL_SCALE_A * BASE_S / 2 for share, *_ in rows]
+    transfers = [qd for _, qd, *_ in rows]
+    _, qd_fs, ql_fs, td_fs, tl_fs = rows[-1]
+    parameters = frontend_parameters(charges, transfers, -ql_fs / qd_fs, 1e9 * (tl_fs - td_fs))
+    parameters["coupling_us"] = times["coupling_tau_us"]
+    parameters["decay_us"] = times["decay_us"]
+
+    spice(folder, "track_hold", TRACK_HOLD.format(
+        title="track and hold", steps=" ".join(str(s) for s in TH_STEPS_V), **fill))
+    rows = read_table(os.path.join(folder, "track_hold.txt"), ["dvo", "held", "early", "rest"])
+    if len(rows) != len(TH_STEPS_V):
+        raise ModelError("track_hold.txt: wrong number of points")
+    vo_rest = rows[0][3]
+    droop = (rows[0][2] - rows[0][1]) / 6.7e-3
+    parameters.update(th_parameters([row[0] for row in rows], [row[1] for row in rows],
+                                    vo_rest, droop))
+
+    # half of full scale at mid code, pulled out of vg as the front end does
+    charge = 0.5 * parameters["fe_gain"] * FULL_SCALE_A * BASE_S / 2
+    read_ns = 30
+    spice(folder, "integrator", INTEGRATOR.format(
+        title="integrator", read_ns=read_ns, **fill).replace(
+            ".param charge=10p vrdc=0.6", f".param charge={charge:.6g} vrdc={vo_rest:.6g}"))
+    rows = read_table(os.path.join(folder, "integrator.txt"), ["code", "dvo"])
+    steps = {int(round(code)): step for code, step in rows}
+    parameters.update(bank_capacitances(steps, charge, 19e-9, read_ns * 1e-9,
+                                        parameters["decay_us"] * 1e-6))
+    return parameters
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+    root = os.getcwd()
+    try:
+        folder = trim.signoff_folder()
+        parameters = extract(folder, os.environ)
+        parameters_path = os.path.join(folder, "model_parameters.txt")
+        write_parameters(parameters_path, parameters)
+        binary = build_model(folder)
+
+        gain_mid, code = trim.pick_code(folder, os.environ, root)
+        transistor = trim.simulate(code, folder, os.environ, root, SHARES, "model")
+        model = run_model_sweep(folder, binary, parameters_path,
+                                [(code, share) for share in SHARES])
+        charges = [share * 100.0 for share in SHARES]
+        error, where = model_error_pct(
+            [(charge / 100.0, held) for charge, held in transistor], model)
+        inl_model = measure.inl_pct(charges, [held for _, held in model], 1.0)
+    except (ModelError, trim.TrimError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"model_error_pct = {error:.6g}")
+    print(f"model_error_share = {where:.6g}")
+    print(f"model_held_fs_v = {model[-1][1]:.6g}")
+    print(f"transistor_held_fs_v = {transistor[-1][1]:.6g}")
+    print(f"model_inl_pct = {inl_model:.6g}")
+    for name in PARAMETERS:
+        value = parameters[name]
+        if name.startswith("cf_"):
+            print(f"{name}_pf = {value * 1e12:.6g}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
