@@ -65,7 +65,7 @@ def simulate(rtl, work):
 
 def main():
     parser = argparse.ArgumentParser(description="Trim register testbench in Icarus")
-    parser.add_argument("--rtl", default=RTL, help="register source")
+    parser.add_argument("--rtl", default=os.path.join(ROOT, RTL), help="register source")
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR or build/logic)")
     args = parser.parse_args()
     work = os.path.abspath(args.work or os.environ.get("SIGNOFF_DIR")
