@@ -4,7 +4,8 @@ PYTHON_EXE ?= python3
 
 CROSSING_CORNERS := ss_3v6_m20,ff_3v0_85,ss_3v0_m20_rcbcs,ff_3v6_85_rcwcs
 
-.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch layout layout_png clean
+.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch layout layout_png logic flow \
+	clean
 
 all: test
 
@@ -38,6 +39,14 @@ stress: layout
 # outside CI: start-up from a supply ramp on five fixed mismatch draws at typical
 startup-mismatch: layout
 	signoff sim signoff/natis.toml startup --corner tt --samples 5 -j 3 --out build/startup_mismatch
+
+# the trim register's testbench in Icarus
+logic:
+	python3 tools/logic.py
+
+# the trim register through the stock OpenROAD flow, routed, into build/flow
+flow:
+	python3 flow/flow.py
 
 unit:
 	python3 -m pytest -q tests
