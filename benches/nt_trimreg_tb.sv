@@ -141,7 +141,7 @@ module nt_trimreg_tb;
     shift_code(5'd19);
     pulse_load;
     check_codes(5'd19, 5'd12, "chain of two loaded with 19 near and 12 far");
-    check(sdo_far === 5'd12 >> 4, $sformatf("far sdo %b, expected the far code's MSB", sdo_far));
+    check(sdo_far === 1'b0, $sformatf("far sdo %b, expected 0, the MSB of code 12", sdo_far));
 
     // reset in the middle of a shift clears the shift register too
     shift_code(5'd9);
