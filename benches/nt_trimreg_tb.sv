@@ -1,4 +1,5 @@
-// Self-checking testbench of the trim register, two channels in a daisy chain.
+// Self-checking testbench of the trim register, two channels in a daisy chain, and the channel model
+// whose gain follows the near register's code.
 `timescale 1ns / 1ps
 
 module nt_trimreg_tb;
@@ -39,6 +40,33 @@ module nt_trimreg_tb;
       .code  (code_far),
       .code_n(code_n_far)
   );
+
+  // CHANNEL MODEL
+  // The model's parameter file comes from +params. A crossing reaches the terminations 6 ns after a
+  // sampling edge, and its held value is read 12 ns after the next edge but one.
+  localparam real MODEL_PERIOD = 25.0;
+  localparam real FULL_SCALE_A = 20e-3;
+  logic model_clk = 1'b0;
+  real  i_in = 0.0;
+  real  vo, out;
+  string params;
+
+  nt_channel_model model (
+      .i_in(i_in),
+      .clk (model_clk),
+      .code(code_near),
+      .vo  (vo),
+      .out (out)
+  );
+
+  initial begin
+    #3.0;
+    forever begin
+      model_clk = 1'b1;
+      #(MODEL_PERIOD / 2) model_clk = 1'b0;
+      #(MODEL_PERIOD / 2);
+    end
+  end
 
   // CHECKS
   task automatic check(input bit ok, input string what);
@@ -158,10 +186,56 @@ module nt_trimreg_tb;
     check_codes(5'd10, 5'd27, "first load after a reset during a shift");
   endtask
 
+  // MODEL CHECKS
+  // Held amplitude of one crossing from a fresh model state, against the sample before it.
+  task automatic crossing(input real share, output real held);
+    real pedestal;
+    @(posedge model_clk);
+    #(MODEL_PERIOD - 3.0);
+    model.load(params);
+    #9.0;
+    for (int step = 0; step <= 1000; step++) begin
+      if (step <= 300) i_in = share * FULL_SCALE_A * step / 300.0;
+      else i_in = share * FULL_SCALE_A * (1000 - step) / 700.0;
+      #0.01;
+      if (step == 600) pedestal = out;
+    end
+    i_in = 0.0;
+    #21.0;
+    held = out - pedestal;
+  endtask
+
+  // Loads each code through the register and checks that the model's gain against mid code is
+  // Cf(16) / Cf(code), and that it falls as the code rises.
+  task automatic model_checks;
+    logic [4:0] codes[5] = '{5'd16, 5'd0, 5'd7, 5'd24, 5'd31};
+    real held, held_mid, previous, expected;
+    if (!$value$plusargs("params=%s", params)) begin
+      check(1'b0, "no +params=FILE for the channel model");
+      return;
+    end
+    reset_pulse("before the model checks");
+    foreach (codes[i]) begin
+      shift_code(codes[i]);
+      pulse_load;
+      check(code_near === codes[i], $sformatf("model code %b, expected %b", code_near, codes[i]));
+      crossing(0.8, held);
+      if (i == 0) held_mid = held;
+      expected = held_mid * model.cf(5'd16) / model.cf(codes[i]);
+      check(held > 0.5 && held < 1.5 && held > 0.997 * expected && held < 1.003 * expected,
+            $sformatf("code %0d: held %.4f V, expected %.4f V", codes[i], held, expected));
+      if (i > 1)
+        check(held < previous, $sformatf("code %0d: held %.4f V, not below %.4f V at the code before",
+                                         codes[i], held, previous));
+      previous = held;
+    end
+  endtask
+
   // SEQUENCE
   initial begin
     $timeformat(-9, 1, " ns", 0);
     register_checks();
+    model_checks();
     $display("summary checks=%0d failures=%0d reset_samples=%0d reset_unknowns=%0d", checks,
              failures, reset_samples, reset_unknowns);
     $finish;
@@ -169,8 +243,8 @@ module nt_trimreg_tb;
 
   // Stops a bench that hangs, with no summary, so the runner fails.
   initial begin
-    #1ms;
-    $fatal(1, "watchdog: the bench ran past 1 ms");
+    #2ms;
+    $fatal(1, "watchdog: the bench ran past 2 ms");
   end
 
 endmodule

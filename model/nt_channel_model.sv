@@ -32,17 +32,28 @@ module nt_channel_model #(
   bit  loaded = 0;
 
   // PARAMETER FILE
-  // One "name value" pair a line, every name below exactly once.
+  // One "name value" pair a line, every name below exactly once. Lines starting with # are skipped.
   task automatic load(input string path);
-    int fd, count, seen;
+    int fd, count, seen, number, first;
     reg [8*24-1:0] name;
+    reg [8*200-1:0] line;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %s", path);
     seen = 0;
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s %f\n", name, value);
-      if (count != 2) $fatal(1, "model: %s: unreadable line after %0d values", path, seen);
+    number = 0;
+    while ($fgets(line, fd)) begin
+      number++;
+      // $fgets right-aligns the line, so its first character is the highest one set
+      first = 0;
+      for (int k = 199; k >= 0; k--)
+        if (line[8*k +: 8] != 0) begin
+          first = k;
+          break;
+        end
+      if (line[8*first +: 8] == "#" || line[8*first +: 8] == "\n") continue;
+      count = $sscanf(line, "%s %f", name, value);
+      if (count != 2) $fatal(1, "model: %s:%0d: not a parameter line", path, number);
       case (name)
         "fe_gain":        fe_gain = value;
         "fe_curv2":       fe_curv2 = value;
@@ -62,7 +73,7 @@ module nt_channel_model #(
         "th_curv":        th_curv = value;
         "th_ped":         th_ped = value;
         "droop_v_per_us": droop_v_per_us = value;
-        default: $fatal(1, "model: %s: unknown parameter %s", path, name);
+        default: $fatal(1, "model: %s:%0d: unknown parameter %0s", path, number, name);
       endcase
       seen++;
     end

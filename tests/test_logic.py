@@ -74,3 +74,9 @@ def test_runner_fails_on_a_garbled_summary(tmp_path):
     result = run_runner(tmp_path, "garbled.log")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_missing_model_parameters_fail(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.simulate(os.path.join(logic.ROOT, logic.RTL), str(tmp_path),
+                       str(tmp_path / "none.txt"))

@@ -69,7 +69,7 @@ def test_bank_from_single_bits():
 def test_track_hold_line():
     steps = [0.0, 0.4, 0.8, 1.2]
     helds = [1.5 + 0.9 * s for s in steps]
-    parameters = model.th_parameters(steps, helds, 0.6, 0.18)
+    parameters = model.th_parameters(steps, helds, 0.6, 0.2)
     assert parameters["th_gain"] == pytest.approx(0.9)
     assert parameters["th_curv"] == pytest.approx(0.0, abs=1e-9)
     assert parameters["th_ped"] == pytest.approx(1.5)
@@ -99,6 +99,9 @@ def test_parameter_file_round_trip_and_garbage(tmp_path):
     assert parameters["cf_bit4"] == pytest.approx(3.2e-12)
     path = tmp_path / "parameters.txt"
     model.write_parameters(str(path), parameters)
+    assert model.read_parameters(str(path)) == pytest.approx(parameters)
+    with open(os.path.join(CASES, "model_parameters.txt")) as handle:
+        path.write_text("# generated\n" + handle.read())
     assert model.read_parameters(str(path)) == pytest.approx(parameters)
     path.write_text("fe_gain 0.15\nfe_curv2 zero\n")
     with pytest.raises(ModelError):

@@ -9,6 +9,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = "benches/nt_trimreg_tb.sv"
 RTL = "rtl/nt_trimreg.sv"
+MODEL = "model/nt_channel_model.sv"
+PARAMETERS = "model/parameters_tt.txt"
 SUMMARY = re.compile(
     r"summary checks=(\d+) failures=(\d+) reset_samples=(\d+) reset_unknowns=(\d+)")
 
@@ -53,26 +55,30 @@ def run(command, log_path):
     return result.stdout
 
 
-def simulate(rtl, work):
+def simulate(rtl, work, parameters):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not on PATH")
     os.makedirs(work, exist_ok=True)
     image = os.path.join(work, "nt_trimreg_tb.vvp")
-    run(["iverilog", "-g2012", "-o", image, BENCH, rtl], os.path.join(work, "iverilog.log"))
-    return run(["vvp", "-n", image], os.path.join(work, "vvp.log"))
+    if not os.path.isfile(parameters):
+        raise LogicError(f"{parameters}: missing")
+    run(["iverilog", "-g2012", "-o", image, BENCH, MODEL, rtl], os.path.join(work, "iverilog.log"))
+    return run(["vvp", "-n", image, f"+params={parameters}"], os.path.join(work, "vvp.log"))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Trim register testbench in Icarus")
     parser.add_argument("--rtl", default=os.path.join(ROOT, RTL), help="register source")
+    parser.add_argument("--params", default=os.path.join(ROOT, PARAMETERS),
+                        help="channel model parameters")
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR or build/logic)")
     args = parser.parse_args()
     work = os.path.abspath(args.work or os.environ.get("SIGNOFF_DIR")
                            or os.path.join(ROOT, "build", "logic"))
 
     try:
-        figures = parse_summary(simulate(os.path.abspath(args.rtl), work))
+        figures = parse_summary(simulate(os.path.abspath(args.rtl), work, os.path.abspath(args.params)))
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

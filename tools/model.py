@@ -127,9 +127,8 @@ def bank_capacitances(steps, charge, pulse_end_s, read_s, decay_s):
     return result
 
 
-def th_parameters(steps_v, helds_v, vo_rest, out_droop_v_per_us):
-    """out = th_ped + th_gain d + th_curv d^2 with d = vo - vo_rest, and the
-    hold node's droop that gives out's."""
+def th_parameters(steps_v, helds_v, vo_rest, droop_v_per_us):
+    """out = th_ped + th_gain d + th_curv d^2 with d = vo - vo_rest."""
     if len(steps_v) != len(helds_v) or steps_v[0] != 0:
         raise ModelError("the track-and-hold sweep must start at zero")
     rises = [held - helds_v[0] for held in helds_v]
@@ -137,7 +136,7 @@ def th_parameters(steps_v, helds_v, vo_rest, out_droop_v_per_us):
     if gain <= 0:
         raise ModelError(f"out does not follow vo (gain {gain:g})")
     return {"vo_rest": vo_rest, "th_gain": gain, "th_curv": curvature,
-            "th_ped": helds_v[0], "droop_v_per_us": out_droop_v_per_us / gain}
+            "th_ped": helds_v[0], "droop_v_per_us": droop_v_per_us}
 
 
 def model_error_pct(transistor, model):
@@ -174,6 +173,8 @@ def read_parameters(path):
     parameters = {}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
+            if line.startswith("#"):
+                continue
             fields = line.split()
             if len(fields) != 2 or fields[0] not in PARAMETERS:
                 raise ModelError(f"{path}:{number}: not a parameter line")
@@ -365,7 +366,7 @@ while k < length(code)
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
   reset
-  tran 20p {read_ns}n 0 20p
+  tran 20p {stop_ns}n 0 20p
   meas tran before find v(vo) at=8n
   meas tran after find v(vo) at={read_ns}n
   let dvo[k] = after - before
@@ -399,11 +400,11 @@ Rib3 ib_integ 0 20k
 Rib4 ib_dcloop 0 20k
 Rvbi vbi 0 470
 .control
-save v(out) v(vo)
+save v(out) v(vo) v(xth.hold)
 compose dvo values {steps}
 let held = dvo*0
 let rest = dvo*0
-let early = dvo*0
+let fall = dvo*0
 let k = 0
 while k < length(dvo)
   let a = dvo[k]
@@ -411,10 +412,11 @@ while k < length(dvo)
   reset
   tran 20p 57n 0 20p
   meas tran hk find v(out) at=56.7n
-  meas tran ek find v(out) at=50n
+  meas tran ek find v(xth.hold) at=46.5n
+  meas tran lk find v(xth.hold) at=56.7n
   meas tran rk find v(vo) at=35n
   let held[k] = hk
-  let early[k] = ek
+  let fall[k] = ek - lk
   let rest[k] = rk
   let k = k + 1
 end
@@ -422,7 +424,7 @@ setplot const
 setscale dvo
 set wr_singlescale
 set wr_vecnames
-wrdata track_hold.txt held early rest
+wrdata track_hold.txt held fall rest
 .endc
 .end
 """
@@ -457,7 +459,8 @@ def spice(folder, name, text):
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in output.splitlines()
+              if line.lower().startswith("error") or line.rstrip().endswith("failed!")]
     if result.returncode != 0 or errors:
         raise ModelError(f"ngspice failed on {name}: {errors[:3] or result.returncode}")
 
@@ -487,11 +490,12 @@ def extract(folder, environment):
 
     spice(folder, "track_hold", TRACK_HOLD.format(
         title="track and hold", steps=" ".join(str(s) for s in TH_STEPS_V), **fill))
-    rows = read_table(os.path.join(folder, "track_hold.txt"), ["dvo", "held", "early", "rest"])
+    rows = read_table(os.path.join(folder, "track_hold.txt"), ["dvo", "held", "fall", "rest"])
     if len(rows) != len(TH_STEPS_V):
         raise ModelError("track_hold.txt: wrong number of points")
     vo_rest = rows[0][3]
-    droop = (rows[0][2] - rows[0][1]) / 6.7e-3
+    # the hold node's fall from 1.5 to 11.7 ns into the hold phase at zero input
+    droop = rows[0][2] / 10.2e-3
     parameters.update(th_parameters([row[0] for row in rows], [row[1] for row in rows],
                                     vo_rest, droop))
 
@@ -499,7 +503,7 @@ def extract(folder, environment):
     charge = 0.5 * parameters["fe_gain"] * FULL_SCALE_A * BASE_S / 2
     read_ns = 30
     spice(folder, "integrator", INTEGRATOR.format(
-        title="integrator", read_ns=read_ns, **fill).replace(
+        title="integrator", read_ns=read_ns, stop_ns=read_ns + 1, **fill).replace(
             ".param charge=10p vrdc=0.6", f".param charge={charge:.6g} vrdc={vo_rest:.6g}"))
     rows = read_table(os.path.join(folder, "integrator.txt"), ["code", "dvo"])
     steps = {int(round(code)): step for code, step in rows}
