@@ -1,6 +1,6 @@
 Natis edge bench: the sampling edge moved 2 ns either way
 .include benches/parts/fixture.spice
-.param vdd=3.3 shift=0
+.param vdd=3.3 vddd=1.2 shift=0
 Vdd vdd 0 {vdd}
 Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse=8n tclk={3n+shift} code=16
 

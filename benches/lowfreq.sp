@@ -1,6 +1,6 @@
 Natis low-frequency bench: coupling time constant and DC loop decay
 .include benches/parts/probed.spice
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 Vdd vdd 0 {vdd}
 
 Vclk clksrc 0 0

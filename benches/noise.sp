@@ -1,6 +1,6 @@
 Natis noise bench: estimate from .noise plus kT/C, pedestal-subtracted
 .include benches/parts/probed.spice
-.param vdd=3.3 hold=0
+.param vdd=3.3 vddd=1.2 hold=0
 Vdd vdd 0 {vdd}
 
 * clk low tracks, clk high holds

@@ -1,6 +1,6 @@
 Natis pedestal bench: zero input held at -20 and 85 C
 .include benches/parts/fixture.spice
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 Vdd vdd 0 {vdd}
 Xfix out vdd 0 natis_fixture amp=0 amp2=0 tpulse=8n tclk=3n code=16
 

@@ -1,6 +1,6 @@
 Natis pile-up bench: two full-scale crossings 25 ns apart
 .include benches/parts/fixture.spice
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 Vdd vdd 0 {vdd}
 
 * The second crossing reaches in_d together with the first one's delayed

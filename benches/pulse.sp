@@ -1,6 +1,6 @@
 Natis pulse bench: a full-scale crossing held, then the next crossing empty
 .include benches/parts/fixture.spice
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 Vdd vdd 0 {vdd}
 
 * Sampling edges at 3, 28, 53 and 78 ns. The pedestal is held from 28 ns,

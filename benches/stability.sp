@@ -1,6 +1,6 @@
 Natis stability bench: loop gains by double injection
 .include benches/parts/probed.spice
-.param vdd=3.3 code=16
+.param vdd=3.3 vddd=1.2 code=16
 Vdd vdd 0 {vdd}
 
 * clock held low, so the switch tracks and vo sees its full load

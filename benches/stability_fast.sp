@@ -1,6 +1,6 @@
 Natis start-up stability bench: the x1 servo loop with its start-up latch held set
 .include benches/parts/probed.spice
-.param vdd=3.3 code=16
+.param vdd=3.3 vddd=1.2 code=16
 Vdd vdd 0 {vdd}
 
 * clock held low, as in the stability bench

@@ -1,6 +1,6 @@
 Natis start-up bench: supply ramp with the clock stopped, then a crossing
 .include benches/parts/fixture.spice
-.param vdd=3.3 tstart=510u ramp=1
+.param vdd=3.3 vddd=1.2 tstart=510u ramp=1
 Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
 
 * The clock stays low (tracking) until tstart, so out follows vo and the DC
