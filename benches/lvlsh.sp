@@ -74,7 +74,8 @@ foreach bit 0 1 2 3 4
   meas tran before find v(y$bit) at=19n
   meas tran high find v(y$bit) at=115n
   meas tran low find v(y$bit) at=215n
-  let failures = failures + (before gt 0.1*supply) + (high lt 0.9*supply) + (low gt 0.1*supply)
+  let misses = (before gt 0.1*supply) + (high lt 0.9*supply) + (low gt 0.1*supply)
+  let failures = failures + (misses gt 0)
 end
 let rise_ns = 1e9*rise_max
 let fall_ns = 1e9*fall_max

@@ -3,7 +3,8 @@
 * LATCH
 * At ss and -20 C the inputs reach 1.08 V, about 0.3 V above the hv threshold, while the latch
 * pmos sees the whole supply. The pull-downs are wide and the pull-ups narrow and long, so a
-* pull-down sinks several times what the pmos holding its node can source.
+* pull-down sinks about ten times what the pmos holding its node can source. At ss the latch still
+* flips with 0.8 V on the inputs.
 Xpd     xn    a     vss  vss  sg13_hv_nmos w=8u l=0.45u ng=2
 Xpd_n   x     a_n   vss  vss  sg13_hv_nmos w=8u l=0.45u ng=2
 Xpu     xn    x     vdd  vdd  sg13_hv_pmos w=0.5u l=2u ng=1
