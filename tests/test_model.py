@@ -179,3 +179,16 @@ def test_train_is_fixed_by_its_seed():
     assert first == model_runs.train_shares(1000)
     filled = sum(1 for share in first if share > 0)
     assert 250 < filled < 350
+
+
+def test_model_residue_follows_the_delayed_copy(tmp_path):
+    folder = str(tmp_path)
+    binary = model.build_model(folder)
+    assert model.model_residue_pct(folder, binary, os.path.join(CASES, "model_parameters.txt"),
+                                   16) == pytest.approx(0.0, abs=0.02)
+    # a delayed copy 1 % short leaves 1 % of the crossing held 25 ns later
+    with open(os.path.join(CASES, "model_parameters.txt")) as handle:
+        text = handle.read().replace("delayed_gain 1", "delayed_gain 0.99")
+    short = tmp_path / "short.txt"
+    short.write_text(text)
+    assert model.model_residue_pct(folder, binary, str(short), 16) == pytest.approx(1.0, abs=0.02)

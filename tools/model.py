@@ -264,6 +264,17 @@ def run_model_train(folder, binary, parameters_path, shares, code, name="model_t
     return [held for _, held in rows]
 
 
+def model_residue_pct(folder, binary, parameters_path, code):
+    """The model's held value 25 ns after a full-scale crossing, in % of
+    that crossing's, from an empty, a full-scale and an empty crossing."""
+    helds = run_model_train(folder, binary, parameters_path, [0.0, 1.0, 0.0], code,
+                            "model_residue")
+    first = helds[1] - helds[0]
+    if first <= 0:
+        raise ModelError(f"the model held {first:g} V for a full-scale crossing")
+    return 100.0 * (helds[2] - helds[0]) / first
+
+
 # BLOCK SIMULATIONS
 
 HEAD = """* Natis model: {title}
@@ -524,13 +535,17 @@ def main(argv=None):
         binary = build_model(folder)
 
         gain_mid, code = trim.pick_code(folder, os.environ, root)
-        transistor = trim.simulate(code, folder, os.environ, root, SHARES, "model")
+        # The zero point takes out what the first sample after the operating point leaves in
+        # every held value, so that the small charges compare amplitudes alone.
+        transistor = trim.simulate(code, folder, os.environ, root, (0.0,) + SHARES, "model")
+        zero = transistor[0][1]
+        transistor = [(charge / 100.0, held - zero) for charge, held in transistor[1:]]
         model = run_model_sweep(folder, binary, parameters_path,
                                 [(code, share) for share in SHARES])
+        error, where = model_error_pct(transistor, model)
         charges = [share * 100.0 for share in SHARES]
-        error, where = model_error_pct(
-            [(charge / 100.0, held) for charge, held in transistor], model)
         inl_model = measure.inl_pct(charges, [held for _, held in model], 1.0)
+        residue = model_residue_pct(folder, binary, parameters_path, code)
     except (ModelError, trim.TrimError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -540,7 +555,9 @@ def main(argv=None):
     print(f"model_error_share = {where:.6g}")
     print(f"model_held_fs_v = {model[-1][1]:.6g}")
     print(f"transistor_held_fs_v = {transistor[-1][1]:.6g}")
+    print(f"transistor_zero_mv = {1000 * zero:.6g}")
     print(f"model_inl_pct = {inl_model:.6g}")
+    print(f"model_residue_pct = {residue:.6g}")
     for name in PARAMETERS:
         value = parameters[name]
         if name.startswith("cf_"):
