@@ -157,6 +157,14 @@ module nt_trimreg_tb;
     load_near(5'd20, 5'd16);
     load_near(5'd5, 5'd5);
 
+    // load is an edge: held high while a new code shifts in, it must not pass the code through
+    #(HALF_PERIOD) load = 1'b1;
+    shift_code(5'd26);
+    check_codes(5'd5, 5'd20, "load held high while code 26 shifts in");
+    #(HALF_PERIOD) load = 1'b0;
+    pulse_load;
+    check_codes(5'd26, 5'd5, "code 26 loaded after load was held high");
+
     // MSB first: a single one shifted first lands in bit 4
     shift_bit(1'b1);
     repeat (4) shift_bit(1'b0);
@@ -187,9 +195,10 @@ module nt_trimreg_tb;
   endtask
 
   // MODEL CHECKS
-  // Held amplitude of one crossing from a fresh model state, against the sample before it.
-  task automatic crossing(input real share, output real held);
-    real pedestal;
+  // Swing of the model's hold node for one crossing from a fresh state, against the sample before
+  // it. The hold node is read so that the track-and-hold's own curvature stays out of the ratio.
+  task automatic crossing(input real share, output real swing);
+    real resting;
     @(posedge model_clk);
     #(MODEL_PERIOD - 3.0);
     model.load(params);
@@ -198,11 +207,11 @@ module nt_trimreg_tb;
       if (step <= 300) i_in = share * FULL_SCALE_A * step / 300.0;
       else i_in = share * FULL_SCALE_A * (1000 - step) / 700.0;
       #0.01;
-      if (step == 600) pedestal = out;
+      if (step == 600) resting = model.hold;
     end
     i_in = 0.0;
     #21.0;
-    held = out - pedestal;
+    swing = model.hold - resting;
   endtask
 
   // Loads each code through the register and checks that the model's gain against mid code is
@@ -223,9 +232,9 @@ module nt_trimreg_tb;
       if (i == 0) held_mid = held;
       expected = held_mid * model.cf(5'd16) / model.cf(codes[i]);
       check(held > 0.5 && held < 1.5 && held > 0.997 * expected && held < 1.003 * expected,
-            $sformatf("code %0d: held %.4f V, expected %.4f V", codes[i], held, expected));
+            $sformatf("code %0d: vo swing %.4f V, expected %.4f V", codes[i], held, expected));
       if (i > 1)
-        check(held < previous, $sformatf("code %0d: held %.4f V, not below %.4f V at the code before",
+        check(held < previous, $sformatf("code %0d: vo swing %.4f V, not below %.4f V at the code before",
                                          codes[i], held, previous));
       previous = held;
     end
