@@ -657,3 +657,46 @@ Extracted netlist
    Magic extracts every finger as its own device, and the th bench takes about 6 minutes a corner. The
    rppd body of the bias filter comes out as a node of its own with 25 fF to vss, which signoff holds to
    ground through 1e15 ohm.
+
+Trim register and level shifters
+--------------------------------
+
+The Cf trim is loaded through a 5-bit serial register on vddd (``rtl/nt_trimreg.sv``), MSB first on the
+rising edge of sclk, and copied into the code on the rising edge of load. rst_n sets both the code and
+the shift register to mid code 16. The register drives code and code_n, and code_n feeds the level
+shifters' a_n inputs. The chained output sdo changes on the falling edge of sclk, so the next channel
+samples it half a period after it has settled. We time the block in the kit's stock OpenROAD flow with
+sclk and load as 20 ns clocks, load rising half a period after sclk, a 5 % derate and both Liberty
+corners. The routed block has no route violations, 5.06 ns of setup slack (sdo at the slow corner) and
+0.10 ns of hold slack (the shift path at the fast corner), from ``signoff sim`` of the flow bench on the
+first cut. The die is larger than the eleven flip-flops need, because the platform's power grid stops
+(PDN-0185) unless the core is about 54 um wide.
+
+Each trim bit reaches the channel through nt_lvlsh, a cross-coupled latch of hv devices with an output
+inverter. The register drives both a and a_n from vddd, and the pull-down on the rising side must
+overcome the pull-up that holds its node. At ss and -20 C the inputs reach only 1.08 V, about 0.3 V
+above the hv NMOS threshold, so the pull-downs are wide (8 um, two fingers) and the pull-ups narrow and
+long (0.5/2 um). That gives about ten times more pull-down than pull-up current, and the latch still
+flips at ss with 0.8 V on its inputs at both 3.0 and 3.6 V of vdd (``signoff sim`` of the lvlsh bench
+with ``--at``). The output inverter drives b4's bit inverter and its bank-switch gates in under 3.5 ns
+at every corner. Once the latch has flipped, no path conducts. Five shifters leak 2.2 nA at ff and
+85 C and well under a nanoampere elsewhere. The channel benches now feed the shifters from vddd levels,
+and the held full scale, residue and power at tt are unchanged (0.989 V, 0.154 %, 55.8 mW).
+
+Node shunt hid the shifters' leakage
+   The project's 10 Gohm node shunt alone read about 30 nA in the lvlsh bench, some thousand times the
+   real leakage. That bench raises the shunt to 1e15 ohm.
+
+Level-sensitive load passed the first bench
+   The first logic bench pulsed load only with sclk idle, so a latch in place of the load flop passed
+   it. The bench now holds load high while a code shifts in and checks that the code does not follow.
+   A latch gave 4 failures by hand.
+
+Icarus
+   A ``case`` on a ``string`` read by ``$fscanf`` matched nothing, so the model's parameter reader uses a
+   byte vector. ``before`` is a keyword of SystemVerilog and cannot name a variable.
+
+First model sweep point low
+   The model's first sweep point held 0.105 V where the second, equal one held 0.465 V. The model
+   bench's clock first rose at 28 ns instead of 3 ns, so the sample before the crossing was read while
+   the output still tracked it. The clock now rises at 3 ns, as in the transistor benches.

@@ -1,0 +1,172 @@
+Natis channel datasheet
+=======================
+
+Natis is one channel of a 40 MHz photomultiplier calorimeter readout in IHP SG13G2. It turns a clipped
+PM pulse of up to 20 mA into a held sample of 1 V full scale, free of the previous crossing, for a 12-bit
+ADC with a 1 V input range. It runs from one 3.0 to 3.6 V supply over -20 to 85 C, with a 1.2 V digital
+supply for its trim register.
+
+The channel is a delay-line subtraction integrator. Each pulse reaches the chip twice, directly and
+through a 25 ns delay line on the board, and an npn pair subtracts the delayed copy from the direct one.
+The integrator therefore holds the charge of the last crossing only and needs no reset switch. A
+bootstrapped track-and-hold samples the integrator once per crossing on the rising clock edge, and a PMOS
+follower drives the ADC during the high clock phase. A 5-bit trim of the feedback capacitor Cf sets the
+gain to 10 mV/pC.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Domain
+     - Function
+   * - in_d, in_l
+     - vdd
+     - Direct and delayed inputs, each terminated by 25 ohm on chip to the input bias (about 2.05 V)
+   * - clk
+     - vdd
+     - 40 MHz sampling clock, 0 to vdd. The rising edge samples, the high phase holds.
+   * - iref
+     - vdd
+     - 100 uA reference current into the chip
+   * - out
+     - vdd
+     - Held output to the ADC, 1 V full scale above a pedestal of about 1.57 V
+   * - b0 .. b4
+     - vdd
+     - Trim bits of Cf, driven by the level shifters (nt_lvlsh) from the trim register
+   * - sclk, sdi
+     - vddd
+     - Serial clock and data of the trim register, MSB first, sampled on the rising sclk edge
+   * - load
+     - vddd
+     - Copies the shift register into the code on its rising edge
+   * - rst_n
+     - vddd
+     - Asynchronous reset of the code and the shift register to mid code 16
+   * - sdo
+     - vddd
+     - End of the shift register, changing on the falling sclk edge, for chaining channels
+   * - vdd, vss
+     -
+     - Analog supply, 3.0 to 3.6 V, and ground
+   * - vddd
+     -
+     - Digital supply of the trim register and the level shifters' inputs, 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply vdd
+     - 3.0 to 3.6 V
+     -
+   * - Supply vddd
+     - 1.08 to 1.32 V
+     - trim register and level shifter inputs
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Full-scale input
+     - 20 mA peak into each termination
+     - 3 ns rise, back to 0 at 10 ns, 100 pC
+   * - Gain after trim
+     - 10 mV/pC
+     - 1 V held for 100 pC
+   * - Clock
+     - 40 MHz, 0 to vdd
+     - 0.4 ns edges from 50 ohm in the benches
+   * - Sampling edge
+     - 19 ns after the crossing reaches in_d
+     - held value valid 12 ns after the edge
+   * - ADC load
+     - 2 pF behind a transmission gate
+     - reset to mid-span after each sampling edge in the benches
+   * - Supply power
+     - 55.8 mW at typical
+     - idle, from a transient
+
+Board requirements
+------------------
+
+- Both inputs must be driven from sources matched to their 25 ohm lines, so that a dip of the input bias
+  and a termination off its value act alike on the direct and the delayed copy and move only the gain.
+- Each source needs a series blocking capacitor of at least 1 uF behind its back termination. The
+  undershoot of the coupling then stays below 0.05 % of the held value.
+- The delayed line must be 25 ns longer than the direct one and lose under 0.3 % of the pulse area. The
+  benches use a 1 ns line and a 26 ns lumped LC ladder of 52 sections.
+
+Trim
+----
+
+The gain before trim spreads by up to 13 % over the corners, from the cmim and rppd corners. Cf is a
+fixed part and a binary bank, Cf(code) = Cnom (0.8 + 0.4 code / 31) with Cnom = 14.38 pF, so one step is
+1.3 %. The trim procedure (``tools/trim.py``) measures the held values of 20 and 80 pC at mid code,
+computes the gain, picks the code that brings it to 10 mV/pC and measures again.
+
+The code is loaded through the serial register: five bits on sdi, MSB first, each sampled on a rising
+sclk edge, then a rising edge of load. The register was timed in the kit's stock OpenROAD flow with
+20 ns clocks and a 5 % derate at the slow and fast Liberty corners. Chained channels take the far
+channel's code first.
+
+Results
+-------
+
+Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it (the run is named in
+the table's first line). Every channel bench simulates nt_th extracted from its layout with its wiring
+capacitance, and the other blocks from their schematics with their wire estimates. The corners are tt
+(3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
+3.6 V, 85 C, bcs). Mismatch runs 20 fixed-seed samples at each corner for the residue. The noise figure
+is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The model
+agreement compares the real-number model (``model/``), whose parameters come from block simulations at
+the same corner, with the transistors over the linearity sweep.
+
+.. include:: results.rst
+
+Curves
+------
+
+.. figure:: transfer.png
+
+   Held value against charge at the code that the trim procedure picked at each corner, transistors
+   (points, extracted nt_th) and model (lines), and the transistors' deviation from a straight line.
+
+.. figure:: crossings.png
+
+   A full-scale crossing and another one 25 ns later at tt, from the waveform bench (extracted nt_th).
+   The second crossing is held as the first, 0.18 % larger.
+
+.. figure:: gain_code.png
+
+   Gain against trim code, from the model with each corner's block parameters.
+
+.. figure:: noise.png
+
+   Noise density at vo while tracking and on the ADC's capacitor while holding, at tt (``.noise``
+   estimate, extracted nt_th).
+
+.. figure:: nt_th_layout.png
+
+   Layout of nt_th, the track-and-hold core, drawn from the kit's PCells.
+
+Limits of use
+-------------
+
+- At 3.6 V the rail-to-rail clock and trim inverters and the level shifters see 3.6 V between gate and
+  source, and the bootstrap's pgate pull-down sees 3.78 V at each full-scale crossing, against the 3.3 V
+  of the process specification.
+- After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later. The
+  overload saturates the integrator and recovers with the DC loop's decay (about 9 us).
+- At tt the output settles to within 12 mV of its pedestal 505 us after the supply ramp, 10 mV being
+  the specification's. It settles within 500 us at ss and ff.
+- The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
+  and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V).
