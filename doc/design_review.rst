@@ -262,3 +262,86 @@ the fix column says before nt_couple was simulated.
      - The fast state comes from a latch that is set only at power-on and cleared once by the timer.
      - not run: no bench dips the supply in operation. Every DC solution has the latch cleared, which
        every channel bench starts from.
+
+Review of the model, the trim register and the level shifters
+-------------------------------------------------------------
+
+Before the model, the trim register, the level shifters and the logic bench were simulated, a reviewer
+who saw only the specification and their plan worked the cases below by hand, without circuit
+simulation. The plan gave the model's equations and how each parameter is extracted, the register's
+ports and constraints, the level shifter's topology, the logic bench's checks and the two planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - At 2 % of full scale the model must agree within 0.4 mV of about 20 mV held. The transistors'
+       held value is out at 40 ns less the sample taken at the first edge after the operating point,
+       which carries a charge-injection error of its own that the model has no term for.
+     - Breaks model agreement
+     - The model bench also runs a zero-charge point on the transistors and takes it out of every held
+       value, so only amplitudes are compared. The deck runs with the project's reltol of 1e-4.
+     - model ``model_error_pct``, ``transistor_zero_mv`` printed
+   * - 31
+     - If the decay were fitted from an AC run that drives both inputs, the line loss would put a zero
+       near the decay pole and the fit would follow the line instead of the DC loop.
+     - Risk to a locked row
+     - No change. The lowfreq deck drives a current into vg with both sources quiet, so no zero of the
+       subtraction is in the run.
+     - lowfreq ``decay_us``, read by the model bench
+   * - 32
+     - vo_rest was the level that the track-and-hold bench imposes, so the DC loop's own offset never
+       reached the model.
+     - Minor
+     - The integrator and the track-and-hold are now extracted together on the front end at rest, so
+       vo_rest is the level that the DC loop and the replica set. The pedestal rows stay on the
+       transistors.
+     - model bench parameter ``vo_rest``
+   * - 33
+     - The planted circuit fault (the DC loop's degeneration short) moves the decay in the model and in
+       the transistors alike, so no checked figure of the model moves.
+     - Risk
+     - The model bench prints its parameters and the model's own residue 25 ns after a full-scale
+       crossing. The bench was run once on a patched copy at tt, and both moved (design notes, Model).
+       The fault is caught by the locked dcloop_decay row.
+     - fault dcloop_degeneration_short, model ``decay_us``, ``model_residue_pct``
+   * - 34
+     - The sdo retiming flop has no reset, so sdo is unknown after reset.
+     - Breaks reset_unknowns
+     - The flop resets to 1, the MSB of code 16.
+     - logic ``reset_unknowns``
+   * - 35
+     - Code wired straight from the shift register, or a level-sensitive load, passes a bench that checks
+       only after each load.
+     - Risk
+     - The bench checks that the code is unchanged after a shift and before load, and holds load high
+       while a code shifts in. A latch in place of the load flop gave 4 failures by hand.
+     - logic ``failures``
+   * - 36
+     - A 0.3 % check of the held value against Cf(16)/Cf(code) can fail a correct design through the
+       track-and-hold's square term, and a committed parameter file can go stale.
+     - Risk
+     - The bench compares the model's hold-node swing, which comes before the track-and-hold's
+       curvature, against the ratio of the model's own Cf values. The parameter file names the run that
+       made it, and the check is a ratio of that file's own values.
+     - logic ``failures``
+   * - 37
+     - At ss with vdd at 3.6 V and vddd at 1.08 V the latch's pull-down needs 1.6 times more strength than
+       at ss_3v0_m20.
+     - Risk
+     - The pull-downs carry about ten times the pull-ups' current at ss. The latch flipped at ss with
+       0.8 V on its inputs at both 3.0 and 3.6 V of vdd.
+     - lvlsh rows at three corners, the 3.6 V case by hand (``signoff sim --at``)
+   * - 38
+     - Three model bench runs of about 25 core-minutes add some 75 core-minutes, which takes CI past its
+       30-minute aim.
+     - Minor
+     - No change. Benches share no results, so the model bench runs its own trim and sweep. CI's wall
+       time is recorded in the README.
+     - CI wall time

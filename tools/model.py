@@ -17,7 +17,8 @@ import trim
 
 SHARES = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 FRONTEND_SHARES = (0.25, 0.5, 0.75, 1.0)
-TH_STEPS_V = (0.0, 0.4, 0.8, 1.2)
+BANK_CODES = (0, 1, 2, 4, 8, 16)
+BACKEND_SHARES = (0.0, 0.4, 0.8, 1.2)
 FULL_SCALE_A = 20e-3
 RISE_S = 3e-9
 BASE_S = 10e-9
@@ -339,9 +340,11 @@ wrdata frontend.txt qd ql td tl
 .end
 """
 
-# The integrator and the DC loop on the front end at rest, with a charge of the board's shape
-# pulled out of vg from 9 to 19 ns and Ch and the replica's vrdc standing in for the track-and-hold.
-INTEGRATOR = HEAD + """.param charge=10p vrdc=0.6 b0=0 b1=0 b2=0 b3=0 b4=0
+# The integrator, the DC loop and the track-and-hold on the front end at rest, clocked as in the
+# channel benches (edges at 3, 28 and 53 ns). A charge of the board's shape is pulled out of vg from
+# 9 to 19 ns, vo's rise is read just before the 28 ns edge and out's 12 ns after it, both against
+# their values before the charge.
+BACKEND = HEAD + """.param charge=0 code=16
 Xsd ad 0 pm_source amp=0
 Xsl al 0 pm_source amp=0
 Xld ad in_d 0 line_1ns
@@ -350,92 +353,51 @@ Xinbuf in_d in_l vbi x1 vload ib_inbuf vdd 0 nt_inbuf
 Xcouple x1 vg vload ib_couple vdd 0 nt_couple
 Xinteg vg vref vo vo b0 b1 b2 b3 b4 ib_integ vdd 0 nt_integ
 Xdcloop vo vrdc vg ib_dcloop vdd 0 nt_dcloop
-Vrdc vrdc 0 {{vrdc}}
-Chold vo 0 2p
-Rib3 ib_th 0 20k
+Xclk clk 0 clock_source trise=3n
+Xadc out vdd 0 adc_model trise=3n
+Xthclk clk trk trk_n vdd 0 nt_thclk
+Xth vo trk trk_n vboot vped vrdc vrdc out ib_th vdd 0 nt_th
 Iq vg 0 PWL(0 0 9n 0 12n {{charge/5n}} 19n 0)
-Vb0 b0 0 {{vdd*b0}}
-Vb1 b1 0 {{vdd*b1}}
-Vb2 b2 0 {{vdd*b2}}
-Vb3 b3 0 {{vdd*b3}}
-Vb4 b4 0 {{vdd*b4}}
+Vb0 b0 0 {{vdd*(floor(code/1)-2*floor(code/2))}}
+Vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
+Vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
+Vb3 b3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
+Vb4 b4 0 {{vdd*(floor(code/16)-2*floor(code/32))}}
 .control
-save v(vo)
-compose code values 0 1 2 4 8 16
+save v(vo) v(out) v(xth.hold)
+compose code values {codes}
+compose charge values {charges}
 let dvo = code*0
+let rise = code*0
+let rest = code*0
+let ped = code*0
+let fall = code*0
 let k = 0
 while k < length(code)
   let c = code[k]
-  let bit0 = floor(c/1) - 2*floor(c/2)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit3 = floor(c/8) - 2*floor(c/16)
-  let bit4 = floor(c/16) - 2*floor(c/32)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
+  let q = charge[k]
+  alterparam code = $&c
+  alterparam charge = $&q
   reset
-  tran 20p {stop_ns}n 0 20p
-  meas tran before find v(vo) at=8n
-  meas tran after find v(vo) at={read_ns}n
-  let dvo[k] = after - before
+  tran 20p 41n 0 20p
+  meas tran vo_before find v(vo) at=8n
+  meas tran vo_edge find v(vo) at=27.9n
+  meas tran out_before find v(out) at=15n
+  meas tran out_held find v(out) at=40n
+  meas tran hold_early find v(xth.hold) at=29.5n
+  meas tran hold_late find v(xth.hold) at=39.7n
+  let dvo[k] = vo_edge - vo_before
+  let rise[k] = out_held - out_before
+  let rest[k] = vo_before
+  let ped[k] = out_before
+  let fall[k] = hold_early - hold_late
   let k = k + 1
 end
 setplot const
 setscale code
 set wr_singlescale
 set wr_vecnames
-wrdata integrator.txt dvo
-.endc
-.end
-"""
-
-# The track-and-hold on its clock and the ADC input, with vo riding on the mean of vrdc, as the
-# DC loop holds it, and stepping by amp 6 ns before the sampling edge at 45 ns.
-TRACK_HOLD = HEAD + """.param amp=0
-Xclk clk 0 clock_source trise=20n
-Xadc out vdd 0 adc_model trise=20n
-Xthclk clk trk trk_n vdd 0 nt_thclk
-Xth vo trk trk_n vboot vped vrdc vrdc out ib_th vdd 0 nt_th
-Evrdc vrdc_buf 0 vrdc 0 1
-Rmean vrdc_buf vrdc_mean 1k
-Cmean vrdc_mean 0 1n
-Ebase base 0 vrdc_mean 0 1
-Vstep vostep base PWL(0 0 36n 0 39n {{amp}})
-Rvo vostep vo 100
-Rib1 ib_inbuf 0 20k
-Rib2 ib_couple 0 20k
-Rib3 ib_integ 0 20k
-Rib4 ib_dcloop 0 20k
-Rvbi vbi 0 470
-.control
-save v(out) v(vo) v(xth.hold)
-compose dvo values {steps}
-let held = dvo*0
-let rest = dvo*0
-let fall = dvo*0
-let k = 0
-while k < length(dvo)
-  let a = dvo[k]
-  alterparam amp = $&a
-  reset
-  tran 20p 57n 0 20p
-  meas tran hk find v(out) at=56.7n
-  meas tran ek find v(xth.hold) at=46.5n
-  meas tran lk find v(xth.hold) at=56.7n
-  meas tran rk find v(vo) at=35n
-  let held[k] = hk
-  let fall[k] = ek - lk
-  let rest[k] = rk
-  let k = k + 1
-end
-setplot const
-setscale dvo
-set wr_singlescale
-set wr_vecnames
-wrdata track_hold.txt held fall rest
+wrdata backend.txt charge dvo rise rest ped fall
 .endc
 .end
 """
@@ -499,27 +461,27 @@ def extract(folder, environment):
     parameters["coupling_us"] = times["coupling_tau_us"]
     parameters["decay_us"] = times["decay_us"]
 
-    spice(folder, "track_hold", TRACK_HOLD.format(
-        title="track and hold", steps=" ".join(str(s) for s in TH_STEPS_V), **fill))
-    rows = read_table(os.path.join(folder, "track_hold.txt"), ["dvo", "held", "fall", "rest"])
-    if len(rows) != len(TH_STEPS_V):
-        raise ModelError("track_hold.txt: wrong number of points")
-    vo_rest = rows[0][3]
-    # the hold node's fall from 1.5 to 11.7 ns into the hold phase at zero input
-    droop = rows[0][2] / 10.2e-3
-    parameters.update(th_parameters([row[0] for row in rows], [row[1] for row in rows],
-                                    vo_rest, droop))
-
-    # half of full scale at mid code, pulled out of vg as the front end does
-    charge = 0.5 * parameters["fe_gain"] * FULL_SCALE_A * BASE_S / 2
-    read_ns = 30
-    spice(folder, "integrator", INTEGRATOR.format(
-        title="integrator", read_ns=read_ns, stop_ns=read_ns + 1, **fill).replace(
-            ".param charge=10p vrdc=0.6", f".param charge={charge:.6g} vrdc={vo_rest:.6g}"))
-    rows = read_table(os.path.join(folder, "integrator.txt"), ["code", "dvo"])
-    steps = {int(round(code)): step for code, step in rows}
-    parameters.update(bank_capacitances(steps, charge, 19e-9, read_ns * 1e-9,
+    # half of full scale at every bank bit, and 0 to 1.2 times full scale at mid code
+    full = parameters["fe_gain"] * FULL_SCALE_A * BASE_S / 2
+    runs = [(code, 0.5 * full) for code in BANK_CODES] + [(16, share * full)
+                                                          for share in BACKEND_SHARES]
+    spice(folder, "backend", BACKEND.format(
+        title="integrator and track-and-hold",
+        codes=" ".join(str(code) for code, _ in runs),
+        charges=" ".join(f"{charge:.6g}" for _, charge in runs), **fill))
+    rows = read_table(os.path.join(folder, "backend.txt"),
+                      ["code", "charge", "dvo", "rise", "rest", "ped", "fall"])
+    if len(rows) != len(runs):
+        raise ModelError("backend.txt: wrong number of runs")
+    steps = {int(round(code)): dvo for code, charge, dvo, *_ in rows[:len(BANK_CODES)]}
+    parameters.update(bank_capacitances(steps, 0.5 * full, 19e-9, 27.9e-9,
                                         parameters["decay_us"] * 1e-6))
+    sweep = rows[len(BANK_CODES):]
+    zero = sweep[0]
+    parameters.update(th_parameters([row[2] - zero[2] for row in sweep],
+                                    [row[3] - zero[3] for row in sweep],
+                                    zero[4], zero[6] / 10.2e-3))
+    parameters["th_ped"] = zero[5]
     return parameters
 
 

@@ -7,6 +7,7 @@ and a random 40 MHz pulse train with a fixed seed. Prints one line of
 figures a corner and can write them as a table for doc/.
 """
 import argparse
+import concurrent.futures
 import os
 import random
 import sys
@@ -98,15 +99,21 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     results = {}
     try:
+        corners = []
         for item in arguments.parameters:
             corner, _, path = item.partition("=")
             if not path:
                 raise model.ModelError(f"{item}: expected CORNER=FILE")
             model.read_parameters(path)
-            results[corner] = run_corner(os.path.abspath(path),
-                                         os.path.join(arguments.out, corner))
-            print(corner + " " + " ".join(f"{name} = {results[corner][name]:.4g}"
-                                          for name in COLUMNS), flush=True)
+            corners.append((corner, os.path.abspath(path)))
+        # each corner is one vvp process at a time, so the corners run side by side
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            futures = {corner: pool.submit(run_corner, path, os.path.join(arguments.out, corner))
+                       for corner, path in corners}
+            for corner, _ in corners:
+                results[corner] = futures[corner].result()
+                print(corner + " " + " ".join(f"{name} = {results[corner][name]:.4g}"
+                                              for name in COLUMNS), flush=True)
     except (model.ModelError, trim.TrimError, measure.MeasureError) as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 1

@@ -59,7 +59,7 @@ def plot_transfer(model_root, run, path):
         lower.plot(charges, deviation_pct(charges, helds), "o-", color=STYLE[corner])
     upper.set_ylabel("Held value (V)")
     upper.legend(fontsize=8, title="points: extracted nt_th, lines: model", title_fontsize=8)
-    upper.set_title(f"Held value against charge at the trimmed code ({run})", fontsize=9)
+    upper.set_title(f"Held value against charge at the trimmed code\n({run})", fontsize=9)
     lower.set_xlabel("Charge (pC)")
     lower.set_ylabel("Deviation (% FS)")
     lower.grid(alpha=0.3)
@@ -83,7 +83,7 @@ def plot_gain_code(model_root, run, path, work):
     axis.axhline(10.0, color="k", linewidth=0.6, linestyle="--")
     axis.set_xlabel("Trim code")
     axis.set_ylabel("Gain (mV/pC)")
-    axis.set_title(f"Gain against code, model with block parameters ({run})", fontsize=9)
+    axis.set_title(f"Gain against code, model with block parameters\n({run})", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -105,7 +105,7 @@ def plot_waveform(spice_root, run, path):
     lower.set_ylabel("Output (V)")
     lower.set_xlabel("Time (ns)")
     lower.legend(fontsize=8)
-    upper.set_title(f"Two full-scale crossings 25 ns apart, tt, extracted nt_th ({run})",
+    upper.set_title(f"Two full-scale crossings 25 ns apart, tt, extracted nt_th\n({run})",
                     fontsize=9)
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
@@ -116,13 +116,13 @@ def plot_waveform(spice_root, run, path):
 
 def plot_noise(spice_root, run, path):
     figure, axis = plt.subplots(figsize=(5.5, 3.5))
-    for name, label in (("noise_track.txt", "vo, tracking"), ("noise_hold.txt", "out, holding")):
+    for name, label in (("noise_track.txt", "vo, tracking"), ("noise_hold.txt", "ADC capacitor, holding")):
         table = os.path.join(spice_root, "noise", "tt", name)
         frequencies, vectors = measure.real_vectors(table, ["onoise_spectrum"])
         axis.loglog(frequencies, [1e9 * v for v in vectors["onoise_spectrum"]], label=label)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Noise density (nV/rtHz)")
-    axis.set_title(f"Output noise density, .noise estimate, tt, extracted nt_th ({run})",
+    axis.set_title(f"Noise density, .noise estimate, tt, extracted nt_th\n({run})",
                    fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
