@@ -20,10 +20,16 @@ follower drives the ADC.
   nt_thclk   clk --> trk, trk_n (the rising clk edge samples)
   nt_th      bootstrapped switch, Ch 2 pF, PMOS follower, replica follower --> out --> ADC
   nt_bias    iref --> block bias currents, vbi, vref, vped, vboot
+  nt_lvlsh   five 1.2 V to 3.3 V level shifters, code from the trim register --> b0..b4
+  nt_trimreg serial trim register on vddd (rtl/nt_trimreg.sv): sclk, sdi, load, rst_n --> code, sdo
 ```
 
 The top level is `blocks/natis_channel.spice`. Its core subcircuit wires the leaves in `blocks/` with
 both ends of every loop on ports, which natis_channel ties together and the small-signal benches open.
+natis_channel keeps its trim bits as pins. The register and the level shifters sit in front of them, and
+the channel benches drive the level shifters from vddd-level sources. A real-number SystemVerilog model
+of the channel (`model/`) takes its parameters from block simulations at each corner. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
@@ -84,9 +90,10 @@ LVS, extraction and the linearity of the held output over the 1 V range (`benche
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest,
-a Python with KLayout's module (`$PYTHON_EXE`, for the layout), and `signoff`, the sign-off command
-installed on this machine. `signoff` judges every row of the specification on the benches in `benches/`.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with its openroad and yosys, Python 3
+with pytest, a Python with KLayout's module (`$PYTHON_EXE`, for the layout), and `signoff`, the sign-off
+command installed on this machine. `signoff` judges every row of the specification on the benches in `benches/`.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`.
 
@@ -95,11 +102,15 @@ make pulse     # a full-scale crossing at typical: held value, residue, pedestal
 make test      # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 ```
 
-`make layout` draws nt_th into `build/gds/nt_th.gds`, and both commands above run it first. Three runs are
-too long for CI and are recorded in the design notes (section Runs outside CI and the Start-up row):
-`make crossings` (each block's bench and the pulse bench at four more corners), `make stress` (a 5x
-crossing at ff_3v6_85 followed by full-scale crossings) and `make startup-mismatch` (the start-up bench on
-five mismatch samples at tt).
+`make layout` draws nt_th into `build/gds/nt_th.gds`, and both commands above run it first. Some runs are
+too long for CI and are recorded in doc/: `make crossings` (each block's bench and the pulse bench at four
+more corners), `make stress` (a 5x crossing at ff_3v6_85 followed by full-scale crossings) and
+`make startup-mismatch` (the start-up bench on five mismatch samples at tt), in the design notes, and
+`make model-runs` (the model bench at the three corners, then the trim procedure, a 1000-charge sweep and
+a 10,000-crossing random train on the model), in doc/model_runs.rst. `make plots` draws the datasheet's
+curves (it installs matplotlib into build/venv_plots). `make logic` and `make flow` run the trim
+register's testbench in Icarus and the kit's stock OpenROAD flow on it, and `make model-parameters`
+remakes the typical parameters that the logic bench's model reads.
 
 `make bench BENCH=edge CORNER=ss_3v0_m20` runs one bench at one corner. `.ci/run` installs what it needs
 and calls `make test`.
@@ -109,13 +120,16 @@ and calls `make test`.
 | Folder | Contents |
 |---|---|
 | blocks/ | One leaf subcircuit a file, and the top level natis_channel.spice |
-| benches/ | ngspice testbenches, one for each group of rows, and crossings.toml (the extra corners of `make crossings`) |
+| benches/ | ngspice testbenches, one for each group of rows, the trim register's SystemVerilog testbench, and crossings.toml (the extra corners of `make crossings`) |
 | benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the channel on its board (fixture) and with its loops opened (probed) |
 | layout/ | nt_th.py (the nt_th layout), nt_th_png.py (its picture, `make layout_png`) |
-| tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure), linearity.py (the trim procedure, then the sweep at its code), stress.py (the overload train) |
+| model/ | nt_channel_model.sv (the real-number model), nt_model_tb.sv (its sweep and train driver), parameters_tt.txt (typical parameters for the logic bench, generated) |
+| rtl/ | nt_trimreg.sv, the serial trim register |
+| flow/ | flow.py and its ORFS configuration, SDC and Tcl hooks (`make flow`) |
+| tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure), linearity.py (the trim procedure, then the sweep at its code), stress.py (the overload train), model.py (the model bench), model_runs.py (the model's long runs), logic.py (the logic bench), plots.py and results_table.py (the datasheet's curves and table) |
 | tests/ | pytest tests of the measurement code and of the bench lines, their inputs (cases/), planted faults (faults/) |
 | signoff/ | natis.toml and nt_th.toml, the locked natis.limits.toml and nt_th.limits.toml copies, pending |
-| doc/ | design_review.rst, design_notes.rst, nt_th_layout.png |
+| doc/ | datasheet.rst with its results table and plots, design_review.rst, design_notes.rst, model_runs.rst |
 
 ## Board requirements
 
