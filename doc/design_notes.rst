@@ -700,3 +700,50 @@ First model sweep point low
    The model's first sweep point held 0.105 V where the second, equal one held 0.465 V. The model
    bench's clock first rose at 28 ns instead of 3 ns, so the sample before the crossing was read while
    the output still tracked it. The clock now rises at 3 ns, as in the transistor benches.
+
+Model
+-----
+
+The real-number model (``model/nt_channel_model.sv``) is stepped every 10 ps in Icarus. It carries the
+pair's charge transfer with its curvature, the 25 ns subtraction, the coupling high-pass, the integrator
+with Cf(code) and the DC loop's decay, and the track-and-hold's gain, square term, pedestal and droop.
+The model bench (``tools/model.py``) takes its 18 parameters from block simulations at the corner, with
+nt_th extracted:
+
+- The front end (nt_bias, nt_inbuf, nt_couple) on the board's sources and lines, with vg held at vref
+  through an ammeter, gives the charge into vg at four charges, the delayed copy's share and the
+  subtraction delay.
+- The lowfreq bench's AC deck gives the coupling time constant and the decay.
+- The integrator, the DC loop and the track-and-hold on the front end at rest, clocked as in the
+  channel benches, with a charge pulled out of vg, give Cf at code 0 and at each single bit, and the
+  track-and-hold's transfer from vo's step at the sampling edge to out.
+
+The bench then runs the trim procedure on the transistors, the eleven linearity charges at the code
+that it picks on the transistors and on the model, and prints the largest difference of held amplitude
+in % of the transistors' value. A zero-charge run of the transistors is taken out of each of their held
+values, because the first sample after the operating point leaves about -5.8 mV in every one of them
+at tt.
+
+Track-and-hold gain from a stand-in source
+   The first extraction drove vo from an ideal source through 100 ohm and gave a track-and-hold gain of
+   0.964 at tt. In the channel, out rose 0.983 V for 1.006 V of vo (waveform bench), and the model's
+   held value came out 1.3 % below the transistors' (``model_error_pct`` 1.30 at tt, on 4b0ff5f). The
+   hold node lost 26 mV a volt more after the sampling edge than with the integrator driving it, and
+   its zero-input pedestal was 17 mV lower. Driven through the 32 ohm and 5 pF of the nt_th bench's
+   stand-in the gain was 0.967. The integrator and the track-and-hold are now extracted together with
+   the real integrator driving vo, which gives 0.980 and a square term of 0.0026 per volt at tt.
+
+Track-and-hold bench read a node as a vector
+   A control vector named ``step`` in a deck that also had a node named ``step`` read the node's voltage
+   after the first transient, so the last three points of the sweep repeated the second. Vectors in the
+   model bench's decks are now named apart from every node.
+
+Measure at the end of a transient
+   ``meas ... at=30n`` on a transient that stopped at 30 ns failed, which the deck wrote as a zero step,
+   and the bench stopped on "vo did not rise". The transients now run 1 ns past their last read, and
+   the bench also stops on any failed measure in a log.
+
+vbi follower without a load
+   The first track-and-hold deck had nt_bias without nt_inbuf, so vbi's follower ran at no current, and
+   ngspice stopped with a double free after the fourth point. With 470 ohm on vbi the same deck ran
+   through. The track-and-hold is now extracted with the front end in place.
