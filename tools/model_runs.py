@@ -74,6 +74,7 @@ def train_errors(shares, helds, full_scale=1.0):
 
 
 def run_corner(parameters, out_folder):
+    out_folder = os.path.abspath(out_folder)
     os.makedirs(out_folder, exist_ok=True)
     binary = model.build_model(out_folder)
     gain_mid, code, trim_error = trim_on_model(out_folder, binary, parameters)
