@@ -71,8 +71,8 @@ plots: layout
 	python3 -m venv build/venv_plots
 	build/venv_plots/bin/pip install -q matplotlib
 	PATH="$$PWD/build/venv_plots/bin:$$PATH" python3 tools/plots.py --model build/model_runs/sim/spec/model \
-		--spice build/plots/spec --out doc \
-		--run "make model-runs and make plots on $$(git rev-parse --short HEAD)"
+		--spice build/plots/spec --out doc --model-run "make model-runs, model bench" \
+		--spice-run "make plots on $$(git rev-parse --short HEAD)"
 
 # the trim register through the stock OpenROAD flow, routed, into build/flow
 flow:

@@ -724,6 +724,30 @@ in % of the transistors' value. A zero-charge run of the transistors is taken ou
 values, because the first sample after the operating point leaves about -5.8 mV in every one of them
 at tt.
 
+With the integrator and the track-and-hold extracted together, ``make model-runs`` on a661287 (the
+model bench at the three corners) gave:
+
+==========================  =====  ==========  =========
+Figure                      tt     ss_3v0_m20  ff_3v6_85
+==========================  =====  ==========  =========
+Code picked (transistors)   15     6           26
+model_error_pct (%)         0.38   0.51        0.19
+at the charge of (% FS)     30     20          70
+Held full scale, model (V)  1.002  0.992       0.999
+Held full scale, trans. (V) 1.001  0.991       0.998
+Zero-charge held (mV)       -5.8   -5.8        -4.7
+Model INL (% FS)            0.42   0.60        0.35
+Model residue (%)           -0.32  -0.27       -0.43
+==========================  =====  ==========  =========
+
+The planted circuit fault (the DC loop's degeneration drawn 255 um a section instead of 555 um) was run
+once through the model bench at tt on a patched copy of 4b0ff5f, which still had the first
+track-and-hold extraction. The model's decay_us went from 10.08 to 5.54 us and its residue 25 ns after
+a full-scale crossing from -0.32 to -0.52 %, while model_error_pct stayed at 1.29 % (1.30 % unpatched),
+because the transistors moved alike. The lowfreq bench on the same kind of copy gave 5.54 us at tt and
+4.89 us at ff, both below the locked dcloop_decay row's 7 us, which is the row that the fault entry
+names.
+
 Track-and-hold gain from a stand-in source
    The first extraction drove vo from an ideal source through 100 ohm and gave a track-and-hold gain of
    0.964 at tt. In the channel, out rose 0.983 V for 1.006 V of vo (waveform bench), and the model's

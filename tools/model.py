@@ -210,6 +210,7 @@ def read_table(path, header):
 # MODEL IN ICARUS
 
 def build_model(folder):
+    folder = os.path.abspath(folder)
     binary = os.path.join(folder, "nt_model.vvp")
     sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     run(["iverilog", "-g2012", "-o", binary] + sources, folder, "iverilog")
@@ -233,6 +234,8 @@ def run(command, folder, name):
 
 def run_model_sweep(folder, binary, parameters_path, points, name="model_sweep"):
     """Held amplitudes of (code, share) single crossings on the model."""
+    folder = os.path.abspath(folder)
+    parameters_path = os.path.abspath(parameters_path)
     stimulus = os.path.join(folder, f"{name}_stimulus.txt")
     results = os.path.join(folder, f"{name}_results.txt")
     with open(stimulus, "w") as handle:
@@ -250,6 +253,8 @@ def run_model_sweep(folder, binary, parameters_path, points, name="model_sweep")
 
 def run_model_train(folder, binary, parameters_path, shares, code, name="model_train"):
     """Held values of a train of crossings, one each 25 ns."""
+    folder = os.path.abspath(folder)
+    parameters_path = os.path.abspath(parameters_path)
     stimulus = os.path.join(folder, f"{name}_stimulus.txt")
     results = os.path.join(folder, f"{name}_results.txt")
     with open(stimulus, "w") as handle:

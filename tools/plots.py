@@ -135,17 +135,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--model", required=True, help="the model bench's spec/model folder")
     parser.add_argument("--spice", required=True, help="the waveform and noise runs' spec folder")
-    parser.add_argument("--run", required=True, help="the runs that made the data")
+    parser.add_argument("--model-run", required=True, help="the model bench run that made the sweeps")
+    parser.add_argument("--spice-run", required=True, help="the waveform and noise run")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     try:
-        plot_transfer(arguments.model, arguments.run,
+        plot_transfer(arguments.model, arguments.model_run,
                       os.path.join(arguments.out, "transfer.png"))
-        plot_gain_code(arguments.model, arguments.run,
+        plot_gain_code(arguments.model, arguments.model_run,
                        os.path.join(arguments.out, "gain_code.png"), "build/plots_model")
-        plot_waveform(arguments.spice, arguments.run,
+        plot_waveform(arguments.spice, arguments.spice_run,
                       os.path.join(arguments.out, "crossings.png"))
-        plot_noise(arguments.spice, arguments.run, os.path.join(arguments.out, "noise.png"))
+        plot_noise(arguments.spice, arguments.spice_run, os.path.join(arguments.out, "noise.png"))
     except (model.ModelError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
