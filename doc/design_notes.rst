@@ -744,7 +744,7 @@ The planted circuit fault (the DC loop's degeneration drawn 255 um a section ins
 once through the model bench at tt on a patched copy of 4b0ff5f, which still had the first
 track-and-hold extraction. The model's decay_us went from 10.08 to 5.54 us and its residue 25 ns after
 a full-scale crossing from -0.32 to -0.52 %, while model_error_pct stayed at 1.29 % (1.30 % unpatched),
-because the transistors moved alike. The lowfreq bench on the same kind of copy gave 5.54 us at tt and
+because the transistors moved alike. The lowfreq bench on a patched copy of 3f23e73 gave 5.54 us at tt and
 4.89 us at ff, both below the locked dcloop_decay row's 7 us, which is the row that the fault entry
 names.
 
