@@ -478,6 +478,12 @@ Overload
      The offset decays with the DC loop (8.5 us at ff), so recovery takes hundreds of crossings, which
      the overload-alone run is meant to count and has not counted yet.
 
+   The train parts were run again on 971aa22 (the blocks of the last sign-off run, with the level
+   shifters in the fixture, 482 devices probed) and gave the same figures: 3.78 V of V_GS on Mpgd,
+   4.10 V of V_DS on Mcas, 1.66 V of V_CE on the delayed npn, and held values 75 to 77 % low over the
+   twelve crossings after the overload. The overload-alone part was stopped again, unfinished, to leave
+   the cores to the CI run.
+
 Benches and measurements
 ------------------------
 
