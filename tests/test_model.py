@@ -152,19 +152,25 @@ import model_runs  # noqa: E402
 
 
 def test_train_errors_known_answer():
-    shares = [0.0, 1.0, 0.0, 0.5, 0.25, 0.0]
+    shares = [0.0, 1.0, 0.0, 0.5, 0.25, 0.0, 0.0, 0.75, 0.0, 0.0]
     helds = [1.5 + 0.9 * s for s in shares]
-    worst, rms, residue = model_runs.train_errors(shares, helds)
-    assert worst == pytest.approx(0.0, abs=1e-9) and residue == pytest.approx(0.0, abs=1e-9)
+    shift, worst, rms, residue = model_runs.train_errors(shares, helds)
+    assert shift == pytest.approx(0.0, abs=1e-9) and worst == pytest.approx(0.0, abs=1e-9)
+    assert residue == pytest.approx(0.0, abs=1e-9)
+    # a baseline that falls 2 mV over the train moves the shift far more than the deviations
+    drifting = [h - 0.0002 * k for k, h in enumerate(helds)]
+    shift, worst, rms, residue = model_runs.train_errors(shares, drifting)
+    assert -0.2 < shift < -0.1
+    assert worst < 0.07
     # 9 mV left on the empty crossing after full scale
     helds[2] += 0.009
-    worst, rms, residue = model_runs.train_errors(shares, helds)
-    assert 0.6 < worst < 0.9 and 0.6 < residue < 0.9
+    shift, worst, rms, residue = model_runs.train_errors(shares, helds)
+    assert 0.6 < worst < 1.0 and 0.6 < residue < 1.0
     # the same error on a filled crossing is not a residue
     helds = [1.5 + 0.9 * s for s in shares]
-    helds[3] += 0.009
-    worst, rms, residue = model_runs.train_errors(shares, helds)
-    assert 0.6 < worst < 0.9 and residue < 0.3
+    helds[7] += 0.009
+    shift, worst, rms, residue = model_runs.train_errors(shares, helds)
+    assert 0.6 < worst < 1.0 and residue < 0.3
 
 
 def test_train_errors_rejects_bad_input():
@@ -172,6 +178,8 @@ def test_train_errors_rejects_bad_input():
         model_runs.train_errors([0.0, 1.0, 0.5], [1.5, 2.4])
     with pytest.raises(ModelError):
         model_runs.train_errors([0.5, 0.5, 0.5], [1.9, 1.9, 1.9])
+    with pytest.raises(ModelError):
+        model_runs.train_errors([0.0, 0.0, 0.0], [1.5, 1.5, 1.5])
 
 
 def test_train_is_fixed_by_its_seed():

@@ -52,25 +52,39 @@ def train_shares(count=TRAIN_CROSSINGS, occupancy=TRAIN_OCCUPANCY, seed=TRAIN_SE
 
 
 def train_errors(shares, helds, full_scale=1.0):
-    """Each held value against the straight line through the train's own
-    points. Returns the largest deviation in % of full scale, the rms, and
-    the largest on empty crossings that follow a filled one (the residue)."""
+    """Held values of a train against its charges, each taken from the last
+    empty crossing before it, as a readout that follows the baseline does.
+    The gain is the least-squares line through zero of those differences.
+    Returns the baseline's shift over the train (its empty crossings in the
+    second half against the first held value), the largest and the rms
+    deviation from the line, and the largest deviation on an empty crossing
+    that follows a filled one (the residue), all in % of full scale."""
     if len(shares) != len(helds) or len(shares) < 3:
         raise model.ModelError("train: shares and held values do not pair up")
     count = len(shares)
-    mean_share = sum(shares) / count
-    mean_held = sum(helds) / count
-    spread = sum((s - mean_share) ** 2 for s in shares)
-    if spread == 0:
-        raise model.ModelError("train: every crossing has the same charge")
-    slope = sum((s - mean_share) * (h - mean_held) for s, h in zip(shares, helds)) / spread
-    offset = mean_held - slope * mean_share
-    deviations = [h - (offset + slope * s) for s, h in zip(shares, helds)]
-    worst = 100.0 * max(abs(d) for d in deviations) / full_scale
-    rms = 100.0 * (sum(d * d for d in deviations) / count) ** 0.5 / full_scale
-    after = [abs(deviations[k]) for k in range(1, count) if shares[k] == 0 and shares[k - 1] > 0]
+    late = [helds[k] for k in range(count // 2, count) if shares[k] == 0]
+    if not late:
+        raise model.ModelError("train: no empty crossing in its second half")
+    shift = sum(late) / len(late) - helds[0]
+
+    baseline = None
+    pairs = []
+    for k in range(count):
+        if baseline is not None:
+            pairs.append((k, shares[k], helds[k] - baseline))
+        if shares[k] == 0:
+            baseline = helds[k]
+    filled = [(share, rise) for _, share, rise in pairs if share > 0]
+    if not filled:
+        raise model.ModelError("train: no filled crossing after an empty one")
+    slope = sum(share * rise for share, rise in filled) / sum(share * share for share, _ in filled)
+    deviations = {k: rise - slope * share for k, share, rise in pairs}
+    worst = 100.0 * max(abs(d) for d in deviations.values()) / full_scale
+    rms = 100.0 * (sum(d * d for d in deviations.values()) / len(deviations)) ** 0.5 / full_scale
+    after = [abs(deviations[k]) for k in deviations
+             if shares[k] == 0 and shares[k - 1] > 0]
     residue = 100.0 * max(after) / full_scale if after else float("nan")
-    return worst, rms, residue
+    return 100.0 * shift / full_scale, worst, rms, residue
 
 
 def run_corner(parameters, out_folder):
@@ -81,14 +95,14 @@ def run_corner(parameters, out_folder):
     inl = fine_sweep(out_folder, binary, parameters, code)
     shares = train_shares()
     helds = model.run_model_train(out_folder, binary, parameters, shares, code)
-    worst, rms, residue = train_errors(shares, helds)
+    shift, worst, rms, residue = train_errors(shares, helds)
     return {"gain_mid_mv_per_pc": gain_mid, "code": code, "trim_error_pct": trim_error,
-            "fine_inl_pct": inl, "train_worst_pct": worst, "train_rms_pct": rms,
-            "train_residue_pct": residue}
+            "fine_inl_pct": inl, "train_shift_pct": shift, "train_worst_pct": worst,
+            "train_rms_pct": rms, "train_residue_pct": residue}
 
 
-COLUMNS = ("code", "trim_error_pct", "fine_inl_pct", "train_worst_pct", "train_rms_pct",
-           "train_residue_pct")
+COLUMNS = ("code", "trim_error_pct", "fine_inl_pct", "train_shift_pct", "train_worst_pct",
+           "train_rms_pct", "train_residue_pct")
 
 
 def main(argv=None):
@@ -131,13 +145,16 @@ def table(results, run):
              "procedure ran on the model, the fine sweep has "
              f"{FINE_POINTS} charges at the code that it picked, and the train has "
              f"{TRAIN_CROSSINGS} crossings at 40 MHz, {int(TRAIN_OCCUPANCY * 100)} % of them "
-             f"filled with a uniform charge, seed {TRAIN_SEED}. Deviations are in % of the "
-             "1 V full scale against the train's own straight line. Every figure is from the "
-             "model.", "",
+             f"filled with a uniform charge, seed {TRAIN_SEED}. Each held value of the train is taken "
+             "from the last empty crossing before it, as a readout that follows the baseline does, "
+             "and its deviation from the least-squares gain is given in % of the 1 V full scale. "
+             "The baseline shift is the mean of the empty crossings in the train's second half "
+             "against the pedestal before it. Every figure is from the model.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner"]
     titles = {"code": "Code", "trim_error_pct": "Gain error after trim (%)",
               "fine_inl_pct": "Fine sweep INL (% FS)",
+              "train_shift_pct": "Train, baseline shift (% FS)",
               "train_worst_pct": "Train, largest deviation (% FS)",
               "train_rms_pct": "Train, rms deviation (% FS)",
               "train_residue_pct": "Train, empty after filled (% FS)"}
