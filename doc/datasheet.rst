@@ -168,5 +168,9 @@ Limits of use
   overload saturates the integrator and recovers with the DC loop's decay (about 9 us).
 - At tt the output settles to within 12 mV of its pedestal 505 us after the supply ramp, 10 mV being
   the specification's. It settles within 500 us at ss and ff.
+- The baseline follows the rate. Each crossing leaves about -0.3 % of its held value, which the DC loop
+  restores in about 10 us. In the model, a 40 MHz train with 30 % of the crossings filled with a
+  uniform charge settles about 16 % of full scale below the pedestal, and the held values keep their
+  gain against the last empty crossing before them within 0.17 % of full scale rms (doc/model_runs.rst).
 - The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
   and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V).

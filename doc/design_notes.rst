@@ -754,6 +754,19 @@ because the transistors moved alike. The lowfreq bench on a patched copy of 3f23
 4.89 us at ff, both below the locked dcloop_decay row's 7 us, which is the row that the fault entry
 names.
 
+The model's long runs (``make model-runs``, doc/model_runs.rst) ran the trim procedure on the model,
+a 1000-charge sweep at the code that it picked and a 10,000-crossing random train at each corner. The
+model's trim picked the transistors' codes (15, 6, 26), with gain errors of 0.50, -0.38 and 0.23 %, and
+the fine sweeps' INL is 0.49, 0.70 and 0.41 % FS, the transistors' eleven-point figure within 0.1 % FS.
+The train shows a rate effect that no single-crossing bench can. Each crossing's charge decays for
+25 ns before its delayed copy takes it out, so every crossing leaves about -0.3 % of its held value,
+which the DC loop restores with its 10 us decay. At 30 % occupancy with a uniform charge the crossings
+come faster than that, and the baseline settles 158 mV (-15.8 % FS) below the pedestal at tt. Against
+the last empty crossing before each one, the held values keep their gain within 0.17 % FS rms, and the
+worst deviation, 1.3 to 1.6 % FS, falls on empty crossings after a run of filled ones, whose residues
+add up before the next empty crossing. We did not change the design for it: the specification's rows
+hold a single crossing and the one after it. The datasheet gives the shift.
+
 Track-and-hold gain from a stand-in source
    The first extraction drove vo from an ideal source through 100 ohm and gave a track-and-hold gain of
    0.964 at tt. In the channel, out rose 0.983 V for 1.006 V of vo (waveform bench), and the model's
