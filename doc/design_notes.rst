@@ -529,6 +529,14 @@ Two layout runs at once
    same compiled modules under build/pycache. The GDS is now a make target of its script, so it is
    drawn once.
 
+Start-up state operating point with the level shifters
+   Once the level shifters were in the fixture, the stability_fast bench's operating point at ss (the
+   start-up latch held set) failed in the CI run on bfe5aea: gmin and source stepping both stopped,
+   and the transient operating point ran out of time steps in vbi's follower. Starting guesses for the
+   five latches' nodes at code 16 let it converge at once, with the same 94.2 degrees as before. The
+   guesses are written with 3 V for a high node, because a parameter in ``.nodeset`` was not
+   evaluated here and the same failure came back with it.
+
 x1 slope in the start-up bench
    ngspice's ``meas`` here does not support ``deriv``, which voided the first start-up runs with the x1
    figures. The slope is taken from x1 at 495 and 505 us.
