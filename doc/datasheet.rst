@@ -121,14 +121,17 @@ channel's code first.
 Results
 -------
 
-Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it (the run is named in
-the table's first line). Every channel bench simulates nt_th extracted from its layout with its wiring
+Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
+commit 09b7bb2, which ended in SIGNOFF OPEN with start-up at tt as its one open row. Every channel bench simulates nt_th extracted from its layout with its wiring
 capacitance, and the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
 3.6 V, 85 C, bcs). Mismatch runs 20 fixed-seed samples at each corner for the residue. The noise figure
 is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The model
 agreement compares the real-number model (``model/``), whose parameters come from block simulations at
-the same corner, with the transistors over the linearity sweep.
+the same corner, with the transistors over the linearity sweep. The rows of the trim register sit at one
+corner because Icarus and the flow's Liberty corners are not SPICE corners. nt_th alone, extracted, holds
+a straight line within 0.036, 0.031 and 0.066 % of full scale at tt, ss and ff (``signoff run
+signoff/nt_th.toml`` in the same CI run, SIGNOFF PASS with DRC, LVS and extraction clean).
 
 .. include:: results.rst
 

@@ -533,9 +533,9 @@ Start-up state operating point with the level shifters
    Once the level shifters were in the fixture, the stability_fast bench's operating point at ss (the
    start-up latch held set) failed in the CI run on bfe5aea: gmin and source stepping both stopped,
    and the transient operating point ran out of time steps in vbi's follower. Starting guesses for the
-   five latches' nodes at code 16 let it converge at once, with the same 94.2 degrees as before. The
-   guesses are written with 3 V for a high node, because a parameter in ``.nodeset`` was not
-   evaluated here and the same failure came back with it.
+   five latches' nodes at code 16 let it converge at once, with the same 94.2 degrees as before. A first
+   version that wrote the high nodes as ``{vdd}`` on three ``.nodeset`` lines failed as before, and the
+   one line with 3 V for every high node converges, so the guesses are written that way.
 
 x1 slope in the start-up bench
    ngspice's ``meas`` here does not support ``deriv``, which voided the first start-up runs with the x1
