@@ -25,7 +25,8 @@ Pins
      - Function
    * - in_d, in_l
      - vdd
-     - Direct and delayed inputs, each terminated by 25 ohm on chip to the input bias (about 2.05 V)
+     - Direct and delayed inputs, each terminated by 25 ohm on chip to the input bias (2.30 V at tt in the
+       waveform bench on 76a23f1, extracted nt_th)
    * - clk
      - vdd
      - 40 MHz sampling clock, 0 to vdd. The rising edge samples, the high phase holds.
@@ -34,7 +35,7 @@ Pins
      - 100 uA reference current into the chip
    * - out
      - vdd
-     - Held output to the ADC, 1 V full scale above a pedestal of about 1.57 V
+     - Held output to the ADC, 1 V full scale above a pedestal of 1.57 V at tt (results table)
    * - b0 .. b4
      - vdd
      - Trim bits of Cf, driven by the level shifters (nt_lvlsh) from the trim register
