@@ -24,8 +24,8 @@ Vset set 0 {vdd}
 * The operating point with the latch held set fails at ss (gmin and source stepping both stop) once
 * the level shifters are in the fixture. Their latch states at code 16 are given as starting guesses,
 * with 3 V for a high node at every supply.
-.nodeset v(xch.xls0.xn)=3 v(xch.xls0.x)=0 v(xch.xls1.xn)=3 v(xch.xls1.x)=0 v(xch.xls2.xn)=3
-+ v(xch.xls2.x)=0 v(xch.xls3.xn)=3 v(xch.xls3.x)=0 v(xch.xls4.xn)=0 v(xch.xls4.x)=3
+.nodeset v(xch.xtrim.xls0.xn)=3 v(xch.xtrim.xls0.x)=0 v(xch.xtrim.xls1.xn)=3 v(xch.xtrim.xls1.x)=0 v(xch.xtrim.xls2.xn)=3
++ v(xch.xtrim.xls2.x)=0 v(xch.xtrim.xls3.xn)=3 v(xch.xtrim.xls3.x)=0 v(xch.xtrim.xls4.xn)=0 v(xch.xtrim.xls4.x)=3
 
 .control
 set wr_singlescale

@@ -21,6 +21,7 @@ NPN = ("npn13g2", "npn13g2v")
 PROJECT_PARTS = ("blocks/natis_channel.spice", "benches/parts/fixture.spice",
                  "benches/parts/pm_source.spice", "benches/parts/lines.spice",
                  "benches/parts/clock.spice", "benches/parts/iref.spice",
+                 "benches/parts/trim_inputs.spice",
                  "benches/parts/adc_model.spice")
 PERIOD = 25e-9
 FIRST_PULSE = 33e-9

@@ -8,6 +8,7 @@
 .include benches/parts/lines.spice
 .include benches/parts/clock.spice
 .include benches/parts/iref.spice
+.include benches/parts/trim_inputs.spice
 .include benches/parts/adc_model.spice
 
 .subckt natis_fixture out vdd vss amp=1 amp2=0 tpulse=8n tclk=3n code=16
@@ -20,22 +21,7 @@ Xclk clk vss clock_source trise={tclk}
 Xadc out vdd vss adc_model trise={tclk}
 
 * TRIM BITS
-* The trim register's outputs on vddd, each bit and its complement, drive the level shifters.
-Va0 a0 vss {vddd*(floor(code/1)-2*floor(code/2))}
-Va1 a1 vss {vddd*(floor(code/2)-2*floor(code/4))}
-Va2 a2 vss {vddd*(floor(code/4)-2*floor(code/8))}
-Va3 a3 vss {vddd*(floor(code/8)-2*floor(code/16))}
-Va4 a4 vss {vddd*(floor(code/16)-2*floor(code/32))}
-Va_n0 a_n0 vss {vddd*(1-floor(code/1)+2*floor(code/2))}
-Va_n1 a_n1 vss {vddd*(1-floor(code/2)+2*floor(code/4))}
-Va_n2 a_n2 vss {vddd*(1-floor(code/4)+2*floor(code/8))}
-Va_n3 a_n3 vss {vddd*(1-floor(code/8)+2*floor(code/16))}
-Va_n4 a_n4 vss {vddd*(1-floor(code/16)+2*floor(code/32))}
-Xls0 a0 a_n0 b0 vdd vss nt_lvlsh
-Xls1 a1 a_n1 b1 vdd vss nt_lvlsh
-Xls2 a2 a_n2 b2 vdd vss nt_lvlsh
-Xls3 a3 a_n3 b3 vdd vss nt_lvlsh
-Xls4 a4 a_n4 b4 vdd vss nt_lvlsh
+Xtrim b0 b1 b2 b3 b4 vdd vss trim_inputs code={code}
 
 Xdut in_d in_l clk iref b0 b1 b2 b3 b4 out vdd vss natis_channel
 .ends natis_fixture

@@ -126,7 +126,7 @@ and calls `make test`.
 |---|---|
 | blocks/ | One leaf subcircuit a file, and the top level natis_channel.spice |
 | benches/ | ngspice testbenches, one for each group of rows, the trim register's SystemVerilog testbench, and crossings.toml (the extra corners of `make crossings`) |
-| benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the channel on its board (fixture) and with its loops opened (probed) |
+| benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the trim inputs through the level shifters, the channel on its board (fixture) and with its loops opened (probed) |
 | layout/ | nt_th.py (the nt_th layout), nt_th_png.py (its picture, `make layout_png`) |
 | model/ | nt_channel_model.sv (the real-number model), nt_model_tb.sv (its sweep and train driver), parameters_tt.txt (typical parameters for the logic bench, generated) |
 | rtl/ | nt_trimreg.sv, the serial trim register |
