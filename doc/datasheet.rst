@@ -94,7 +94,7 @@ Operating conditions
      - reset to mid-span after each sampling edge in the benches
    * - Supply power
      - 55.8 mW at typical
-     - idle, from a transient
+     - idle, from a transient (results table, extracted nt_th)
 
 Board requirements
 ------------------
@@ -142,25 +142,28 @@ Curves
 .. figure:: transfer.png
 
    Held value against charge at the code that the trim procedure picked at each corner, transistors
-   (points, extracted nt_th) and model (lines), and the transistors' deviation from a straight line.
+   (points, extracted nt_th) and model (lines), and the transistors' deviation from a straight line,
+   from the model bench of ``make model-runs`` on a661287.
 
 .. figure:: crossings.png
 
-   A full-scale crossing and another one 25 ns later at tt, from the waveform bench (extracted nt_th).
+   A full-scale crossing and another one 25 ns later at tt, from the waveform bench (extracted nt_th,
+   ``signoff sim`` on 76a23f1).
    The second crossing is held as the first, 0.18 % larger.
 
 .. figure:: gain_code.png
 
-   Gain against trim code, from the model with each corner's block parameters.
+   Gain against trim code, from the model with each corner's block parameters (model bench of
+   ``make model-runs`` on a661287).
 
 .. figure:: noise.png
 
    Noise density at vo while tracking and on the ADC's capacitor while holding, at tt (``.noise``
-   estimate, extracted nt_th).
+   estimate, extracted nt_th, ``signoff sim`` of the noise bench on 76a23f1).
 
 .. figure:: nt_th_layout.png
 
-   Layout of nt_th, the track-and-hold core, drawn from the kit's PCells.
+   Layout of nt_th, the track-and-hold core, drawn from the kit's PCells by ``layout/nt_th.py``.
 
 Limits of use
 -------------

@@ -706,6 +706,10 @@ Level-sensitive load passed the first bench
    it. The bench now holds load high while a code shifts in and checks that the code does not follow.
    A latch gave 4 failures by hand.
 
+Logic bench expectation
+   The first check of a load held high expected the far register to hold 5. It held 20, the near
+   register's code before, which is right, so the check's expectation was mended.
+
 Icarus
    A ``case`` on a ``string`` read by ``$fscanf`` matched nothing, so the model's parameter reader uses a
    byte vector. ``before`` is a keyword of SystemVerilog and cannot name a variable.
@@ -739,7 +743,8 @@ values, because the first sample after the operating point leaves about -5.8 mV 
 at tt.
 
 With the integrator and the track-and-hold extracted together, ``make model-runs`` on a661287 (the
-model bench at the three corners) gave:
+model bench at the three corners) gave the figures below. The transistors' figures are the whole channel
+with nt_th extracted, the model's are the model's with parameters from that run's block simulations.
 
 ==========================  =====  ==========  =========
 Figure                      tt     ss_3v0_m20  ff_3v6_85
@@ -783,6 +788,16 @@ Track-and-hold gain from a stand-in source
    its zero-input pedestal was 17 mV lower. Driven through the 32 ohm and 5 pF of the nt_th bench's
    stand-in the gain was 0.967. The integrator and the track-and-hold are now extracted together with
    the real integrator driving vo, which gives 0.980 and a square term of 0.0026 per volt at tt.
+
+Long runs in relative folders
+   The first ``make model-runs`` stopped in Icarus with "Code generator failure" at every corner. The
+   run folders were relative paths, and iverilog ran inside them, so its output path pointed nowhere.
+   The model's runner now makes every folder and parameter path absolute.
+
+Train deviations against one straight line
+   The first train figures took every held value against one straight line through the whole train and
+   gave 15.8 % FS at tt, all of it the baseline's slow shift. Each crossing is now taken against the
+   last empty crossing before it, and the shift is reported on its own.
 
 Track-and-hold bench read a node as a vector
    A control vector named ``step`` in a deck that also had a node named ``step`` read the node's voltage
