@@ -170,14 +170,17 @@ Limits of use
 
 - At 3.6 V the rail-to-rail clock and trim inverters and the level shifters see 3.6 V between gate and
   source, and the bootstrap's pgate pull-down sees 3.78 V at each full-scale crossing, against the 3.3 V
-  of the process specification.
-- After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later. The
-  overload saturates the integrator and recovers with the DC loop's decay (about 9 us).
+  of the process specification (``make stress`` at ff_3v6_85 on 971aa22, extracted nt_th).
+- After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (the same
+  run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
+  (about 9 us), but the number of crossings to recover was not counted.
 - At tt the output settles to within 12 mV of its pedestal 505 us after the supply ramp, 10 mV being
-  the specification's. It settles within 500 us at ss and ff.
+  the specification's. It settles within 500 us at ss and ff. These are the start-up bench's
+  transients with extracted nt_th (design notes, Start-up row); the CI run reports tt as not settled.
 - The baseline follows the rate. Each crossing leaves about -0.3 % of its held value, which the DC loop
   restores in about 10 us. In the model, a 40 MHz train with 30 % of the crossings filled with a
   uniform charge settles about 16 % of full scale below the pedestal, and the held values keep their
   gain against the last empty crossing before them within 0.17 % of full scale rms (doc/model_runs.rst).
 - The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
-  and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V).
+  and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V, ``make
+  crossings`` on 38c5b1d, extracted nt_th).
