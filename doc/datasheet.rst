@@ -109,7 +109,8 @@ Board requirements
 Trim
 ----
 
-The gain before trim spreads by up to 13 % over the corners, from the cmim and rppd corners. Cf is a
+The gain before trim spreads by up to 13 % over the corners (results table), from the cmim and rppd
+corners. Cf is a
 fixed part and a binary bank, Cf(code) = Cnom (0.8 + 0.4 code / 31) with Cnom = 14.38 pF, so one step is
 1.3 %. The trim procedure (``tools/trim.py``) measures the held values of 20 and 80 pC at mid code,
 computes the gain, picks the code that brings it to 10 mV/pC and measures again.
