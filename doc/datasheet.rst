@@ -110,10 +110,9 @@ Trim
 ----
 
 The gain before trim spreads by up to 13 % over the corners (results table), from the cmim and rppd
-corners. Cf is a
-fixed part and a binary bank, Cf(code) = Cnom (0.8 + 0.4 code / 31) with Cnom = 14.38 pF, so one step is
-1.3 %. The trim procedure (``tools/trim.py``) measures the held values of 20 and 80 pC at mid code,
-computes the gain, picks the code that brings it to 10 mV/pC and measures again.
+corners. Cf is a fixed part and a binary bank, Cf(code) = Cnom (0.8 + 0.4 code / 31) with Cnom = 14.38
+pF, so one step is 1.3 %. The trim procedure (``tools/trim.py``) measures the held values of 20 and 80 pC
+at mid code, computes the gain, picks the code that brings it to 10 mV/pC and measures again.
 
 The code is loaded through the serial register: five bits on sdi, MSB first, each sampled on a rising
 sclk edge, then a rising edge of load. The register was timed in the kit's stock OpenROAD flow with
