@@ -1,0 +1,3 @@
+.subckt cell a b
+X0 a b vss vss sg13_hv_nmos w=8u l=zz
+.ends cell
