@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 comma := ,
 CROSSING_CORNERS := ss_3v6_m20,ff_3v0_85,ss_3v0_m20_rcbcs,ff_3v6_85_rcwcs
 
-.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch layout extract layout_png logic \
+.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch layout extract nodeset layout_png logic \
 	flow model model-parameters model-runs plots clean
 
 all: test
@@ -36,6 +36,12 @@ build/merged/nt_th.spice: build/gds/nt_th.gds tools/merge_fingers.py
 
 layout_png: layout
 	$(PYTHON_EXE) layout/nt_th_png.py build/gds/nt_th.gds doc/nt_th_layout.png
+
+# starting guesses for the channel benches' operating points, from one at typical
+nodeset: extract
+	signoff sim signoff/natis.toml operating_point --corner tt --samples 0 --out build/nodeset
+	python3 tools/nodeset.py build/nodeset/spec/operating_point/tt/operating_point.txt \
+		benches/parts/nodeset.spice --run "make nodeset on $$(git rev-parse --short HEAD)"
 
 # outside CI: each block's bench and the pulse bench at the crossings of the ranges
 crossings: extract

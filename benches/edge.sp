@@ -3,9 +3,12 @@ Natis edge bench: the sampling edge moved 2 ns either way
 .param vdd=3.3 vddd=1.2 shift=0
 Vdd vdd 0 {vdd}
 Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse=8n tclk={3n+shift} code=16
+.include benches/parts/nodeset.spice
 
 .control
 save v(out)
+* trapezoidal steps of 40 ps leave the board's LC ladder undamped, where gear
+* needs 20 ps for the same held values
 compose shifts values -2n 0 2n
 let held = shifts*0
 let k = 0
@@ -13,7 +16,8 @@ while k < length(shifts)
   let s = shifts[k]
   alterparam shift = $&s
   reset
-  tran 20p 42.2n 0 20p
+  option method=trap
+  tran 40p 42.2n 0 40p
   let t_ped = 15n+s
   let t_held = 40n+s
   meas tran out_ped find v(out) at=$&t_ped

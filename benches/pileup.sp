@@ -6,10 +6,14 @@ Vdd vdd 0 {vdd}
 * The second crossing reaches in_d together with the first one's delayed
 * copy at in_l, which is the deepest dip of vbi and of the pair's tail.
 Xfix out vdd 0 natis_fixture amp=1 amp2=1 tpulse=8n tclk=3n code=16
+.include benches/parts/nodeset.spice
 
 .control
 save v(out) v(xfix.xdut.xcore.xinbuf.tail)
-tran 20p 65.2n 0 20p
+* trapezoidal steps of 40 ps leave the board's LC ladder undamped, where gear
+* needs 20 ps for the same held values
+option method=trap
+tran 40p 65.2n 0 40p
 meas tran out_ped find v(out) at=15n
 meas tran out_first find v(out) at=40n
 meas tran out_second find v(out) at=65n

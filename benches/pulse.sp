@@ -7,10 +7,14 @@ Vdd vdd 0 {vdd}
 * the crossing reaches in_d at 34 ns and is held from 53 ns, and the
 * residue is held from 78 ns. Each value is read 12 ns into its hold.
 Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse=33n tclk=3n code=16
+.include benches/parts/nodeset.spice
 
 .control
 save v(out) v(vdd) i(Vdd) v(xfix.xdut.xcore.xinbuf.cd) v(xfix.xdut.xcore.xinbuf.ed) v(xfix.xdut.xcore.xinbuf.cl) v(xfix.xdut.xcore.xinbuf.el)
-tran 20p 90.2n 0 20p
+* trapezoidal steps of 40 ps leave the board's LC ladder undamped, where gear
+* needs 20 ps for the same held values
+option method=trap
+tran 40p 90.2n 0 40p
 meas tran idle_a avg i(Vdd) from=3n to=28n
 meas tran supply_v avg v(vdd) from=3n to=28n
 meas tran out_ped find v(out) at=40n

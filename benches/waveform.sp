@@ -6,10 +6,14 @@ Vdd vdd 0 {vdd}
 * The same timing as the pulse bench, with a second full-scale crossing 25 ns
 * after the first.
 Xfix out vdd 0 natis_fixture amp=1 amp2=1 tpulse=33n tclk=3n code=16
+.include benches/parts/nodeset.spice
 
 .control
 save v(out) v(xfix.xdut.vo) v(xfix.in_d) v(xfix.in_l) v(xfix.clk)
-tran 20p 115.2n 0 20p
+* trapezoidal steps of 40 ps leave the board's LC ladder undamped, where gear
+* needs 20 ps for the same held values
+option method=trap
+tran 40p 115.2n 0 40p
 meas tran out_ped find v(out) at=40n
 meas tran out_first find v(out) at=65n
 meas tran out_second find v(out) at=90n

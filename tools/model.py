@@ -323,7 +323,8 @@ while k < length(share)
   let a = share[k]
   alterparam amp = $&a
   reset
-  tran 20p 62n 0 20p
+  option method=trap
+  tran 40p 62n 0 40p
   let iq = -i(vamm)
   let tiq = time*iq
   meas tran qdk integ iq from=4n to=31.5n
@@ -384,7 +385,8 @@ while k < length(code)
   alterparam code = $&c
   alterparam charge = $&q
   reset
-  tran 20p 41n 0 20p
+  option method=trap
+  tran 40p 41n 0 40p
   meas tran vo_before find v(vo) at=8n
   meas tran vo_edge find v(vo) at=27.9n
   meas tran out_before find v(out) at=15n

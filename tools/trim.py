@@ -63,6 +63,7 @@ DECK = """* Natis {name} points, code {code}
 .param vdd={vdd} amp=0.2
 Vdd vdd 0 {{vdd}}
 Xfix out vdd 0 natis_fixture amp={{amp}} amp2=0 tpulse=8n tclk=3n code={code}
+.include {root}/benches/parts/nodeset.spice
 .control
 save v(out)
 compose charge values {shares}
@@ -72,7 +73,8 @@ while k < length(charge)
   let a = charge[k]
   alterparam amp = $&a
   reset
-  tran 20p 40.2n 0 20p
+  option method=trap
+  tran 40p 40.2n 0 40p
   meas tran out_ped find v(out) at=15n
   meas tran out_held find v(out) at=40n
   let held[k] = out_held-out_ped
