@@ -76,7 +76,18 @@ def route_violations(metrics_text, drc_text):
     return count
 
 
+def check_flow_python(python):
+    """The flow runs its own scripts with $PYTHON_EXE, and they import PyYAML."""
+    try:
+        probe = subprocess.run([python, "-c", "import yaml"], capture_output=True)
+    except OSError as error:
+        raise FlowError(f"the flow's Python {python} cannot run: {error}")
+    if probe.returncode != 0:
+        raise FlowError(f"the flow's Python {python} has no PyYAML")
+
+
 def run_flow(work):
+    check_flow_python(os.environ.get("PYTHON_EXE") or "/usr/bin/python3")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise FlowError("FLOW_HOME does not name an OpenROAD-flow-scripts flow folder")

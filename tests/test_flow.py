@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -102,3 +103,18 @@ def test_missing_report_fails(tmp_path):
     os.remove(reports / "6_corner_slack.rpt")
     with pytest.raises(FlowError):
         flow.figures(str(tmp_path))
+
+
+def test_flow_python_without_yaml_or_missing_fails(tmp_path):
+    fake = os.path.join(os.path.dirname(__file__), "cases", "fake_python", "python")
+    with pytest.raises(FlowError):
+        flow.check_flow_python(fake)
+    with pytest.raises(FlowError):
+        flow.check_flow_python(str(tmp_path / "no_python"))
+
+
+def test_flow_python_with_yaml_passes():
+    python = sys.executable
+    if subprocess.run([python, "-c", "import yaml"]).returncode != 0:
+        python = "/usr/bin/python3"
+    flow.check_flow_python(python)
