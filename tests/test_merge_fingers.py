@@ -31,22 +31,21 @@ def test_parallel_fingers_become_one_device_with_areas_on_their_nets():
     assert (before, after) == (5, 3)
     nodes, model, parameters = found["X0"]
     assert nodes == ["out", "hold", "vss", "out"] and model == "sg13_hv_pmos"
-    assert parameters["ng"] == "3"
-    assert float(parameters["w"]) == pytest.approx(24e-6)
+    assert parameters["m"] == "3" and "ng" not in parameters
+    assert parameters["w"] == "8u" and parameters["l"] == "0.5u"
     # X1 is drawn with drain and source swapped: its source side (as) lies on out
-    assert float(parameters["ad"]) == pytest.approx((1 + 5 + 7) * 1e-12)
-    assert float(parameters["as"]) == pytest.approx((2 + 3 + 11) * 1e-12)
-    assert float(parameters["pd"]) == pytest.approx((4 + 20 + 28) * 1e-6)
-    assert float(parameters["ps"]) == pytest.approx((8 + 12 + 44) * 1e-6)
-    assert parameters["l"] == "0.5u"
+    assert float(parameters["ad"]) == pytest.approx((1 + 5 + 7) / 3 * 1e-12)
+    assert float(parameters["as"]) == pytest.approx((2 + 3 + 11) / 3 * 1e-12)
+    assert float(parameters["pd"]) == pytest.approx((4 + 20 + 28) / 3 * 1e-6)
+    assert float(parameters["ps"]) == pytest.approx((8 + 12 + 44) / 3 * 1e-6)
 
 
 def test_other_widths_lengths_and_elements_are_kept_apart():
     text, _, _ = merge_fingers.merge(read("fingers.spice"))
     found = devices(text)
     assert set(found) == {"X0", "X3", "X4", "X5"}
-    assert found["X3"][2]["ng"] == "1" and float(found["X3"][2]["w"]) == pytest.approx(5e-6)
-    assert float(found["X4"][2]["w"]) == pytest.approx(4e-6)
+    assert found["X3"][2]["m"] == "1" and found["X3"][2]["w"] == "5u"
+    assert found["X4"][2]["w"] == "4u" and found["X4"][2]["m"] == "1"
     assert "X5 hold vss cap_cmim l=36.5u w=36.5u" in text
     assert "Cw0 hold out 2e-15" in text
 

@@ -4,16 +4,18 @@
 Magic extracts every finger of a multi-finger PCell as a transistor of its
 own, which multiplies the devices that ngspice evaluates at each iteration.
 Fingers with the same gate, bulk, model, length and finger width whose
-source and drain join the same two nets become one device of ng fingers,
-with the total width and the junction areas and perimeters summed on each
-net. The capacitors and every other line pass through unchanged.
+source and drain join the same two nets become one finger of that width
+with m copies, each with the fingers' mean junction areas and perimeters
+on each net. The model then sums exactly what the separate fingers gave,
+which a single device of ng fingers does not: its junction perimeters come
+out differently. The capacitors and every other line pass through unchanged.
 """
 import argparse
 import re
 import sys
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AREAS = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -77,10 +79,9 @@ def merge(text):
     for first, key in order:
         fingers = groups[key]
         _, drain, source, parameters = fingers[0]
-        totals = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        totals = dict.fromkeys(AREAS, 0.0)
         for _, finger_drain, _, finger in fingers:
             same = finger_drain == drain
-            totals["w"] += number(finger["w"])
             totals["ad"] += number(finger.get("ad" if same else "as", "0"))
             totals["as"] += number(finger.get("as" if same else "ad", "0"))
             totals["pd"] += number(finger.get("pd" if same else "ps", "0"))
@@ -88,11 +89,12 @@ def merge(text):
         name = lines[first].split()[0]
         model = key[0]
         gate, bulk = key[1], key[2]
+        count = len(fingers)
         words = [name, drain, gate, source, bulk, model]
-        words += [f"{field}={totals[field]:.6g}" for field in SUMMED if field != "w"]
-        words += [f"w={totals['w']:.6g}", f"l={parameters['l']}", f"ng={len(fingers)}"]
+        words += [f"{field}={totals[field] / count:.9g}" for field in AREAS]
+        words += [f"w={parameters['w']}", f"l={parameters['l']}", f"m={count}"]
         words += [f"{field}={value}" for field, value in parameters.items()
-                  if field not in SUMMED + ("l", "ng")]
+                  if field not in AREAS + ("w", "l", "ng", "m")]
         merged[first] = " ".join(words)
         dropped.update(index for index, _, _, _ in fingers[1:])
 
