@@ -25,8 +25,9 @@ echo "x1_dc_v = $&x1_dc"
 * ramp
 alterparam ramp = 1
 reset
-* The VBIC follower in nt_bias fails to converge when a long step is cut short at a sharp edge
-tran 1n 510.0402u 0 40n
+* The VBIC follower in nt_bias fails to converge when a long step is cut short at a sharp edge.
+* At ss it stopped with 40 ns steps and ran with 30 ns.
+tran 1n 510.0402u 0 30n
 let settle_error = abs(v(out)-$out_dc_text)
 let x1_error = v(xfix.xdut.x1)-$x1_dc_text
 let vbc_delayed = v(xfix.in_l)-v(xfix.xdut.xcore.xinbuf.cl)
