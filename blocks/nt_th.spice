@@ -29,15 +29,22 @@ XMdn dgate trk vss vss sg13_hv_nmos w=1u l=0.45u
 
 * BOOTSTRAP
 XCb top bot cap_cmim w=26u l=26u                           ; 1 pF, ten times the gate-side load
+* bot floats for a moment when XMpass opens, and the gate's charge pulls it below vss until XMin
+* conducts. XCbot keeps that undershoot near 0.2 V, so that XMpgd and XMpgu stay under the supply.
+XCbot bot vss cap_cmim w=10u l=10u                         ; 150 fF
 XMchg vboot gate top top sg13_hv_pmos w=4u l=0.4u ng=1     ; recharges Cb to vboot while holding
 XMpass gate pgate top top sg13_hv_pmos w=8u l=0.4u ng=2
 XMin bot gate vo vss sg13_hv_nmos w=8u l=0.45u ng=2        ; lifts the bottom plate onto vo
-XMbot bot trk_n vss vss sg13_hv_nmos w=4u l=0.45u
+XMbot bot trk_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2     ; holds bot near vss while XMoff pulls top down through XMpass
 XMoff off trk_n vss vss sg13_hv_nmos w=8u l=0.45u ng=2     ; switch turn-off, sets the sampling edge
 * The cascode gate sits at vboot rather than vdd to keep its V_GS under 3.3 V at 3.6 V supply.
-XMcas gate vboot off vss sg13_hv_nmos w=8u l=0.45u ng=2
-XMpgu pgate trk vboot vdd sg13_hv_pmos w=2u l=0.4u
-XMpgd pgate trk bot vss sg13_hv_nmos w=2u l=0.45u
+XMcas gate vboot off vss sg13_hv_nmos w=16u l=0.45u ng=4   ; wide, so the gate follows off down within the supply
+* pgate's drivers take trk_boot, a copy of trk that swings to vboot only. A dip of bot then adds
+* to vboot rather than to vdd across XMpgd and XMpgu.
+XMpgu pgate trk_boot vboot vdd sg13_hv_pmos w=2u l=0.4u
+XMpgd pgate trk_boot bot vss sg13_hv_nmos w=2u l=0.45u
+XMtp trk_boot trk_n vboot vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; XMpass opens 0.15 ns after XMoff is off, as with trk
+XMtn trk_boot trk_n vss vss sg13_hv_nmos w=2u l=0.45u      ; XMpass closes as early as with trk
 
 * HOLD CAPACITOR
 XCh hold vss cap_cmim w=36.5u l=36.5u                      ; 2 pF

@@ -34,11 +34,14 @@ DEVICES = {
     "Mchg":  ("pmosHV", "4u", "0.4u", 1, "vboot gate top top"),
     "Mpass": ("pmosHV", "8u", "0.4u", 2, "gate pgate top top"),
     "Min":   ("nmosHV", "8u", "0.45u", 2, "bot gate vo vss"),
-    "Mbot":  ("nmosHV", "4u", "0.45u", 1, "bot trk_n vss vss"),
+    "Mbot":  ("nmosHV", "8u", "0.45u", 2, "bot trk_n vss vss"),
     "Moff":  ("nmosHV", "8u", "0.45u", 2, "off trk_n vss vss"),
-    "Mcas":  ("nmosHV", "8u", "0.45u", 2, "gate vboot off vss"),
-    "Mpgu":  ("pmosHV", "2u", "0.4u", 1, "pgate trk vboot vdd"),
-    "Mpgd":  ("nmosHV", "2u", "0.45u", 1, "pgate trk bot vss"),
+    "Mcas":  ("nmosHV", "16u", "0.45u", 4, "gate vboot off vss"),
+    "Mpgu":  ("pmosHV", "2u", "0.4u", 1, "pgate trk_boot vboot vdd"),
+    "Mpgd":  ("nmosHV", "2u", "0.45u", 1, "pgate trk_boot bot vss"),
+    "Mtp":   ("pmosHV", "4u", "0.4u", 2, "trk_boot trk_n vboot vdd"),
+    "Mtn":   ("nmosHV", "2u", "0.45u", 1, "trk_boot trk_n vss vss"),
+    "Cbot":  ("cmim", "10u", "10u", 1, "bot vss"),
     "M1":    ("pmosHV", "40u", "2u", 4, "mir vped tail tail"),
     "M2":    ("pmosHV", "40u", "2u", 4, "vrdc rep tail tail"),
     "M3":    ("nmosHV", "8u", "4u", 1, "mir mir vss vss"),
@@ -53,7 +56,8 @@ ROWS = [
     ["Mbd", "Mbm", "Mpd", "Mct", "Cpb", "M3", "M1", "M2", "M4", "Cc"],
     ["Mcs1", "Mcr1", "Mcr2", "Mcs2"],
     ["Mf1", "Mr1", "Mr2", "Mf2"],
-    ["Mdn", "Mdp", "Ch", "Mdum", "Msw", "Min", "Mcas", "Moff", "Mbot", "Mpgd", "Mpgu", "Mpass", "Mchg", "Cb"],
+    ["Mdn", "Mdp", "Ch", "Mdum", "Msw", "Min", "Mcas", "Moff", "Mbot", "Mtn", "Mtp", "Mpgd", "Mpgu", "Mpass", "Mchg",
+     "Cbot", "Cb"],
 ]
 PORTS = "vo trk trk_n vboot vped vrdc vrdc_fb out ib vdd vss".split()
 
