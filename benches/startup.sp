@@ -26,8 +26,8 @@ echo "x1_dc_v = $&x1_dc"
 alterparam ramp = 1
 reset
 * The VBIC follower in nt_bias fails to converge when a long step is cut short at a sharp edge.
-* At ss it stopped with 40 ns steps and ran with 30 ns.
-tran 1n 510.0402u 0 30n
+* Steps of 30 and 40 ns each stopped there at one of the three corners, 20 ns ran at all three.
+tran 1n 510.0402u 0 20n
 let settle_error = abs(v(out)-$out_dc_text)
 let x1_error = v(xfix.xdut.x1)-$x1_dc_text
 let vbc_delayed = v(xfix.in_l)-v(xfix.xdut.xcore.xinbuf.cl)
