@@ -1,0 +1,135 @@
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import ratings  # noqa: E402
+import stress  # noqa: E402
+from stress import StressError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "ratings")
+PRODUCT = {"nt_demo"}
+BENCH = ("fixture", ["out", "vdd", "0"], "xfix")
+STOP = 5e-9
+
+# Largest |V_GS|, |V_GD| and |V_DS| of each product device in bench.sp, from its sources
+KNOWN = {
+    ("xfix.xdut.xmn", "vgs"): 0.7,
+    ("xfix.xdut.xmn", "vgd"): 2.1,
+    ("xfix.xdut.xmn", "vds"): 2.8,
+    ("xfix.xdut.xmp", "vgs"): 2.3,
+    ("xfix.xdut.xmp", "vgd"): 2.8,
+    ("xfix.xdut.xmp", "vds"): 3.6,
+    ("xfix.xpart.xinner.xmn", "vgs"): 0.0,
+    ("xfix.xpart.xinner.xmn", "vgd"): 0.4,
+    ("xfix.xpart.xinner.xmn", "vds"): 0.4,
+    ("xfix.xpart.xinner.xmp", "vgs"): 2.9,
+    ("xfix.xpart.xinner.xmp", "vgd"): 0.4,
+    ("xfix.xpart.xinner.xmp", "vds"): 3.3,
+}
+
+
+def read(name):
+    return open(os.path.join(CASES, name)).read()
+
+
+@pytest.fixture
+def devices():
+    return ratings.product_devices(stress.parse_subcircuits([read("channel.spice")]), PRODUCT, *BENCH)
+
+
+def run(devices, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    body = read("bench.sp").replace(".include channel.spice",
+                                    f".include {os.path.join(CASES, 'channel.spice')}")
+    return ratings.simulate(str(folder / "bench.sp"), body, devices, STOP)
+
+
+def test_only_product_devices_are_kept(devices):
+    assert sorted(name for name, _, _ in devices) == [
+        "xfix.xdut.xmn", "xfix.xdut.xmp", "xfix.xpart.xinner.xmn", "xfix.xpart.xinner.xmp"]
+    with pytest.raises(StressError):
+        ratings.product_devices(stress.parse_subcircuits([read("channel.spice")]), {"nt_other"}, *BENCH)
+
+
+def test_probes_take_each_pair_of_terminals(devices):
+    probes = {(name, kind): expression for name, kind, expression in ratings.rating_probes(devices)}
+    assert len(probes) == 12
+    assert probes[("xfix.xdut.xmn", "vgs")] == "abs(v(xfix.b)-v(xfix.c))"
+    assert probes[("xfix.xdut.xmn", "vgd")] == "abs(v(xfix.b)-v(xfix.a))"
+    assert probes[("xfix.xdut.xmn", "vds")] == "abs(v(xfix.a)-v(xfix.c))"
+    assert probes[("xfix.xpart.xinner.xmn", "vgs")] == "abs(0-0)"
+
+
+def test_known_maxima_from_ngspice(devices, tmp_path):
+    maxima = run(devices, tmp_path)
+    assert set(maxima) == set(KNOWN)
+    for key, value in KNOWN.items():
+        assert maxima[key] == pytest.approx(value, abs=0.005), key
+    value, name, kind = ratings.ranked(maxima)[0]
+    assert (name, kind) == ("xfix.xdut.xmp", "vds")
+    assert value == pytest.approx(3.6, abs=0.005)
+
+
+def test_a_node_that_the_circuit_lacks_fails_the_run(devices, tmp_path):
+    name, cell, nodes = devices[0]
+    moved = [(name, cell, ["xfix.nowhere"] + nodes[1:])] + devices[1:]
+    with pytest.raises(StressError):
+        run(moved, tmp_path)
+
+
+def test_worst_is_found_in_either_order():
+    pairs = [(("xfix.xa", "vgs"), 3.1), (("xfix.xb", "vds"), 3.4), (("xfix.xc", "vgd"), 3.39)]
+    for order in (pairs, pairs[::-1]):
+        assert ratings.ranked(dict(order))[0] == (3.4, "xfix.xb", "vds")
+        assert ratings.ranked(dict(order))[-1] == (3.1, "xfix.xa", "vgs")
+
+    text = read("output.txt")
+    probes = [(name, kind, "") for name, kind in
+              ((line.split()[1], line.split()[2]) for line in text.splitlines() if line.startswith("PROBE"))]
+    lines = text.splitlines()
+    for lines_in_order in (lines, [lines[0]] + lines[:0:-1]):
+        maxima = ratings.read_maxima("\n".join(lines_in_order), probes, STOP)
+        assert ratings.ranked(maxima)[0] == (3.6, "xfix.xdut.xmp", "vds")
+
+
+def test_missing_or_garbled_output_fails():
+    text = read("output.txt")
+    probes = [(line.split()[1], line.split()[2], "") for line in text.splitlines() if line.startswith("PROBE")]
+    assert len(ratings.read_maxima(text, probes, STOP)) == 6
+    broken = [
+        text.replace("PROBE xfix.xdut.xmp vgd 2.8\n", ""),
+        text.replace("vds 3.6", "vds 3.6V"),
+        text.replace("vds 3.6", "vds nan"),
+        text.replace("vds 3.6", "vds $&probe_3"),
+        text.replace("STOP 5e-09\n", ""),
+        text.replace("STOP 5e-09", "STOP 2.1e-09"),
+    ]
+    for case in broken:
+        with pytest.raises(StressError):
+            ratings.read_maxima(case, probes, STOP)
+
+
+def test_extracted_devices_get_their_schematic_names(devices):
+    extracted = ratings.product_devices(
+        stress.parse_subcircuits([read("channel.spice"), read("extracted.spice")]), PRODUCT, *BENCH)
+    names = ratings.schematic_names(extracted, devices)
+    assert names["xfix.xdut.x0"] == "xmn"
+    assert names["xfix.xdut.x7"] == "xmp"
+    assert names["xfix.xpart.xinner.x0"] == "xmn"
+    assert ratings.schematic_names(devices, devices) == {}
+
+
+def test_terminals_name_each_voltage():
+    nodes = ["d", "g", "s", "b"]
+    assert ratings.terminals("vgs", nodes) == ("g", "s")
+    assert ratings.terminals("vgd", nodes) == ("g", "d")
+    assert ratings.terminals("vds", nodes) == ("d", "s")
+
+
+def test_unset_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert ratings.main() == 1
