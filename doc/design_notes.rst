@@ -813,3 +813,109 @@ vbi follower without a load
    The first track-and-hold deck had nt_bias without nt_inbuf, so vbi's follower ran at no current, and
    ngspice stopped with a double free after the fourth point. With 470 ohm on vbi the same deck ran
    through. The track-and-hold is now extracted with the front end in place.
+
+Device voltages
+---------------
+
+The ratings bench (``tools/ratings.py``, row ``hv_ratings``) runs one full-scale crossing of the channel on
+its board with the pulse bench's timing and gives the largest absolute V_GS, V_GD or V_DS of any hv MOS of the
+product over the 90 ns run (``hv_max_v``), its excess over the corner's supply (``hv_over_supply_v``) and the
+five largest probes with their nets. It flattens the netlist that signoff simulates, so inside the extracted
+nt_th the devices carry the extraction's names, and the bench matches them to their schematic names by their
+nets. The board's parts (ADC model, clock source, lines and sources) are not counted, and the level shifters
+are. XMsw's gate-to-bulk voltage is never probed, because that gate rises above vdd against the substrate by
+design. Note that a device of a rail-to-rail gate sees the whole supply, so ``hv_max_v`` never falls below
+the corner's supply.
+
+Bottom plate below vss at the track edge
+   When XMpass opens, the gate's charge comes from Cb while bot floats, because XMbot is already off and
+   XMin conducts only once the gate is a threshold above bot. On the schematic at ff, bot fell to -0.53 V
+   and pgate to -0.48 V about 0.4 ns after the track edge, and with trk at 3.6 V XMpgd saw 4.08 V of V_GS
+   and XMpgd and XMpgu 4.05 V of V_GD. At ss XMpgu also saw 3.21 V of V_DS (vboot against pgate). The
+   extracted nt_th has about 35 fF of wiring on bot and dipped to -0.26 V, which still gave XMpgd 3.78 V
+   at ff.
+
+   XMpgu and XMpgd now take trk_boot, a copy of trk that an inverter on vboot (XMtp, XMtn) makes from
+   trk_n inside nt_th, the way dgate is made, so a dip of bot adds to vboot and not to vdd. XCbot (a
+   150 fF MIM from bot to vss) keeps the dip to -0.17 V at ff in the extracted nt_th. In a hand-built deck
+   of nt_th and nt_thclk with the th bench's integrator stand-in (not committed), trk_boot opens XMpass
+   0.14 to 0.17 ns after XMoff is off, against 0.11 to 0.15 ns with trk, and the gate falls through 2 V at
+   the sampling edge within 10 ps of its old time.
+
+Bottom plate below vss at the sampling edge
+   While XMoff and XMcas pull the gate down, XMpass stays on as long as top is more than a threshold
+   above pgate, so the top plate is discharged through it and drags bot below vss (-0.15 V at ff,
+   extracted). With trk_n already at vdd, XMbot saw 3.73 V of V_GD. XMbot is now 8 um wide, bot stays
+   above -0.10 V, and XMbot's V_GD (3.635 V at ff) is set by the kick on trk_n described below.
+
+Cascode V_DS at ss
+   At the sampling edge XMoff pulls off down faster than the gate can follow through XMcas. In the
+   hand-built deck, with vo 1.15 V above the pedestal, the gate was at 4.07 V while off was already at
+   1.0 V, 3.07 V across XMcas at ss (2.81 V in the channel). A first fix with XCbot and the 8 um XMcas
+   gave 3.09 V there. XMcas is now 16 um wide and gives 2.73 V at ss in the channel.
+
+trk past the rails
+   The rising trk_n kicks trk through the gate-drain overlap of XN3 and XP3 before the stage switches.
+   trk reached 3.68 V at ff (3.67 V extracted, on XN3's V_DS, XMdn's V_GS and the V_GD of XMdp and
+   XMdn), and the falling edge took it to -0.06 V. XR3, a 20 kohm rppd from trk_n to the stage's gates,
+   slows the edge that XN3 and XP3 see, and trk now stays within 27 mV of the rails at ff (extracted).
+   trk only drives the dummy's inverter now, and follows trk_n 0.4 to 0.5 ns later than before in the
+   hand-built deck.
+
+The table gives ``hv_max_v`` from ``signoff sim signoff/natis.toml ratings --corner
+tt,ss_3v0_m20,ff_3v6_85 --samples 0 -j 3`` with the extracted nt_th, before and after these changes.
+
+==========  ======  ========================  ======  =====================================
+Corner      Before  Worst before              After   Worst after
+==========  ======  ========================  ======  =====================================
+tt          3.484   XMpgd V_GS, trk to bot    3.343   XMtn V_GS and XN2 V_DS, trk_n to vss
+ss_3v0_m20  3.184   XMpgd V_GS, trk to bot    3.050   XMtn V_GS and XN2 V_DS, trk_n to vss
+ff_3v6_85   3.780   XMpgd V_GS, trk to bot    3.637   XN1 V_DS, n1 to vss
+==========  ======  ========================  ======  =====================================
+
+With the schematic nt_th (``--schematic``) the figures before were 3.802, 3.507 and 4.077 V.
+Among the bootstrap's own devices the largest after the change is 3.05 V at tt (XMpass), 3.03 V at ss
+(XMpass) and 2.89 V at ff (XMpgu).
+
+What is left over the supply is not a bias but a kick of a few tens of picoseconds:
+
+- n1 and trk_n are kicked 37 to 50 mV past the rails by the stage before them, through the same
+  gate-drain overlap (XN1 and XN2 at 3.637 V at ff, trk_n at 3.050 V at ss). These are the edges that set
+  the sampling instant, and we did not slow them. A narrower XP1 (1 um) took the kick on trk_n at ss from
+  55 to 35 mV in the hand-built deck and made the track edge 0.3 ns later.
+- pgate is kicked 0.3 V above vboot at the track edge, so XMpass sees 3.03 V between pgate and gate at
+  ss. The coupling is in the layout: the gate and drain stubs of Mpgd and Mpgu run side by side up the
+  last row, 10.8 fF from pgate to trk_boot (7.6 fF to trk before). It was 3.04 V before the change.
+- Outside nt_th and nt_thclk, b4n of nt_integ's trim inverter dips to -18 mV and b4 rises 9 mV over vdd
+  at ff while the integrator charges, which puts nt_integ's and nt_lvlsh's bit inverters 18 and 9 mV over
+  the supply.
+
+``hv_ratings`` (at most 3.6 V) is therefore missed at ff by 37 mV, and every corner stays 37 to 50 mV
+over its own supply.
+
+The channel's figures on the extracted nt_th, from ``signoff sim signoff/natis.toml pulse edge --corner
+tt,ss_3v0_m20,ff_3v6_85 --samples 0 -j 3``, moved as follows (before, after).
+
+==========================  ================  ================  ================
+Figure                      tt                ss_3v0_m20        ff_3v6_85
+==========================  ================  ================  ================
+pulse held_fs_v (V)         0.9880, 0.9891    0.8647, 0.8653    1.1270, 1.1296
+pulse residue_pct (%)       0.155, 0.141      0.204, 0.189      0.073, 0.063
+pulse pedestal_v (V)        1.5693, 1.5695    1.6105, 1.6109    1.4283, 1.4278
+pulse power_mw (mW)         55.71, 55.75      45.77, 45.80      63.39, 63.45
+edge edge_shift_pct (%)     0.081, 0.079      0.074, 0.072      0.090, 0.108
+==========================  ================  ================  ================
+
+``signoff run signoff/nt_th.toml`` passes with the new devices drawn (Mtp and Mtn beside Mpgd and Mpgu,
+Cbot beside Cb, Mcas and Mbot widened): DRC clean, LVS 36 devices and 11 ports matched, 35,403 um2,
+947 fF of wiring, th_linearity 0.037, 0.033 and 0.068 % FS at tt, ss and ff, and the planted replica
+fault caught by LVS.
+
+The row stays in ``signoff/pending`` for ff, and the work above is its first recorded attempt. A node
+that sits at a rail and is coupled to a moving node leaves that rail by the injected current times the
+resistance of the device that holds it, so a faster or stronger stage makes the kick smaller but never
+zero, and a limit equal to the supply is then exceeded by every such node at ff. We see two ways to meet
+it that are not made yet. The clock driver and the trim-bit inverters could run from a rail some 100 mV
+below vdd, so that their kicks stay inside the supply (a change of nt_thclk's and nt_integ's supplies,
+which needs its own review first), or their edges could be slowed until the kicks fall below the
+simulator's resolution, which moves the sampling instant.
