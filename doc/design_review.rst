@@ -345,3 +345,116 @@ ports and constraints, the level shifter's topology, the logic bench's checks an
      - No change. Benches share no results, so the model bench runs its own trim and sweep. CI's wall
        time is recorded in the README.
      - CI wall time
+
+Second review of the plan: four channels, run time and overload
+---------------------------------------------------------------
+
+A fresh reviewer read the specification and the plan's sections on run time, the four-channel macro and
+the work beyond the specification, and worked the cases below by hand, without simulation. Cases 39 to 42
+are that review's cases 13 to 16. Only case 40 is closed by work done so far; the others name the bench
+that is to cover them, and each stands in ``signoff/pending`` until that bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - A full-scale crossing steps one channel's out pin by 1 V, and every tail is a 50:1 copy of the
+       shared reference, so 1.9 fF from that pin or its route to the reference node puts 0.5 % into
+       every quiet channel. A package part with only L, R and M carries no net charge and would hide it.
+     - Breaks crosstalk
+     - The package part carries the capacitance between neighbouring leads and wires, each channel's
+       copy of the reference is low-passed over a few microseconds, and iref sits between ground pins.
+     - not built: crosstalk bench at every corner (``natis:spec:crosstalk`` and ``quad_macro`` in
+       ``signoff/pending``)
+   * - 40
+     - The run-time plan left out the drawn block's configuration and the planted faults, each of which
+       reruns its row at every corner. With them and a four-channel bench the run reaches 185 to 215
+       core-minutes.
+     - Risk to CI's time limit
+     - Every bench, configuration and fault has a measured line in the design notes (Run time), the run
+       aims near 140 core-minutes before the four-channel bench, and the model-moving fault is caught by
+       the AC decay row, not the model bench.
+     - CI's core and wall time in the README, run-time table in the design notes
+   * - 41
+     - The pair clips both copies alike at about 1.33 times full scale, yet a triangular 5x crossing
+       clipped there still carries some 2.3 full scales of charge, more than the integrator holds above
+       its pedestal at 3.0 V, and at 5x each termination draws 100 mA from a vbi follower sized for 40 mA.
+     - Overload not recovered
+     - Recovery is to come from a charge-conserving path after the subtraction or from restoring the
+       lost charge at once, run at 5x and 20x at ss_3v0_m20 and ff_3v6_85 with the clock running.
+     - not built: overload bench (``stress_overload`` in ``signoff/pending``)
+   * - 42
+     - vped follows the reference current one to one. An uncascoded copy on a quiet ground sees some
+       0.8 V more V_DS than its diode, which moves vped by 9 to 14 mV from cold to hot, and channels at
+       3.0 and 3.6 V differ by 19 to 28 mV.
+     - Breaks pedestal drift in the macro
+     - The copies and their PMOS mirrors are cascoded, and the pedestal is checked on the macro at both
+       temperatures with the neighbours at 3.0 and 3.6 V.
+     - not built: pedestal bench on the macro (``quad_macro`` in ``signoff/pending``)
+
+Review of the landed channel
+----------------------------
+
+A review of the landed channel ran ``.ci/run`` on a clean clone of dc0cdaf with an empty HOME, ran review
+decks with ``signoff sim``, and read the layout, the model, the tests and the documents. Cases 43 to 48 are
+its findings on the run's cost and on device voltages. Its findings on the track-and-hold's layout and on
+the model's tail are later work and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 43
+     - ``signoff run signoff/natis.toml`` alone took 390 core-minutes, 58 minutes on 8 cores, so the run
+       could not land on a 2-core machine within CI's two hours.
+     - Breaks CI on 2 cores
+     - nt_th is simulated from Magic's extraction with each device's fingers merged into m copies of one
+       finger (246 transistors become 24), the channel benches start their operating points from
+       nodesets, the transient benches step trapezoidally at 40 ps, and the start-up bench at 20 ns.
+       Every figure was compared with its value before at the three corners (design notes, Run time).
+     - CI's core and wall time in the README
+   * - 44
+     - With no PYTHON_EXE in the environment, ``.ci/run`` installs KLayout into build/venv and points
+       PYTHON_EXE there, the stock flow runs its own scripts with that Python, which has no PyYAML, and the
+       flow rows give no value.
+     - Breaks CI on a new machine
+     - ``.ci/run`` installs PyYAML beside KLayout whenever the machine's Python lacks either, and the flow
+       bench stops at once, with the reason, when the flow's Python has no PyYAML.
+     - clean-clone ``.ci/run`` with PYTHON_EXE unset (README), ``tests/test_flow.py``
+   * - 45
+     - At the track edge the bootstrap's bottom plate floats and the gate's charge pulls it below vss
+       (-0.53 V on the schematic at ff), so the pgate pull-down with trk at 3.6 V saw 4.08 V of V_GS and
+       4.05 V of V_GD.
+     - Overstress in every crossing
+     - pgate's drivers take a copy of trk that swings to vboot only, a 150 fF MIM holds the bottom plate,
+       and XMbot and XMcas are wider (design notes, Device voltages).
+     - ratings ``hv_max_v`` at every corner, row hv_ratings
+   * - 46
+     - The clock driver's trk was kicked to 3.67 V, past vdd, by trk_n's edge through the gate-drain
+       overlap of the trk stage.
+     - Overstress in every crossing
+     - A 20 kohm rppd slows the edge at the trk stage's gates. The kicks on n1 and trk_n, and on the
+       trim-bit inverters in the crossing, remain, 37 mV past vdd at ff.
+     - ratings ``hv_max_v``; missed at ff, ``natis:spec:hv_ratings`` in ``signoff/pending``
+   * - 47
+     - The switch gate peaks at 3.97 V in a full-scale crossing at ff.
+     - Checked, no overstress
+     - No change. The gate rises above the supply against the substrate by design while the channel is
+       on, and no device sees that as V_GS, V_GD or V_DS.
+     - ratings ``hv_max_v`` (the switch's V_GS, V_GD and V_DS are probed)
+   * - 48
+     - In the 5x overload the bootstrap cascode saw 4.10 V of V_DS.
+     - Overstress in overload
+     - Not mended yet. It belongs to the overload work and is not rerun since the bootstrap changed.
+     - ``make stress``, outside CI (``stress_overload`` in ``signoff/pending``)
