@@ -37,11 +37,15 @@ build/merged/nt_th.spice: build/gds/nt_th.gds tools/merge_fingers.py
 layout_png: layout
 	$(PYTHON_EXE) layout/nt_th_png.py build/gds/nt_th.gds doc/nt_th_layout.png
 
-# starting guesses for the channel benches' operating points, from one at typical
+# starting guesses for the channel benches' operating points, from one at typical, and for the
+# x1 servo's start-up state, from the stability_fast bench at ss, where it is hardest to find
 nodeset: extract
 	signoff sim signoff/natis.toml operating_point --corner tt --samples 0 --out build/nodeset
+	signoff sim signoff/natis.toml stability_fast --corner ss_3v0_m20 --samples 0 --out build/nodeset_fast
 	python3 tools/nodeset.py build/nodeset/spec/operating_point/tt/operating_point.txt \
 		benches/parts/nodeset.spice --run "make nodeset on $$(git rev-parse --short HEAD)"
+	python3 tools/nodeset.py build/nodeset_fast/spec/stability_fast/ss_3v0_m20/operating_point_fast.txt \
+		benches/parts/nodeset_fast.spice --run "make nodeset on $$(git rev-parse --short HEAD)"
 
 # outside CI: each block's bench and the pulse bench at the crossings of the ranges
 crossings: extract

@@ -21,15 +21,16 @@ Ibr_servo 0 vload_in dc 0 ac 0
 Rset set xch.xcore.xcouple.fast 1
 Vset set 0 {vdd}
 
-* The operating point with the latch held set fails at ss (gmin and source stepping both stop) once
-* the level shifters are in the fixture. Their latch states at code 16 are given as starting guesses,
-* with 3 V for a high node at every supply.
-.nodeset v(xch.xtrim.xls0.xn)=3 v(xch.xtrim.xls0.x)=0 v(xch.xtrim.xls1.xn)=3 v(xch.xtrim.xls1.x)=0 v(xch.xtrim.xls2.xn)=3
-+ v(xch.xtrim.xls2.x)=0 v(xch.xtrim.xls3.xn)=3 v(xch.xtrim.xls3.x)=0 v(xch.xtrim.xls4.xn)=0 v(xch.xtrim.xls4.x)=3
+* The operating point with the latch held set fails at ss (gmin and source stepping both stop, and the
+* transient operating point finds vo at its rail), so every node starts from this state's operating
+* point at ss, which make nodeset takes from this bench.
+.include benches/parts/nodeset_fast.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
+op
+print all > operating_point_fast.txt
 
 alter vbr_servo acmag=1
 ac dec 20 0.01 100meg
