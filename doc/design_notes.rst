@@ -919,3 +919,90 @@ it that are not made yet. The clock driver and the trim-bit inverters could run 
 below vdd, so that their kicks stay inside the supply (a change of nt_thclk's and nt_integ's supplies,
 which needs its own review first), or their edges could be slowed until the kicks fall below the
 simulator's resolution, which moves the sampling instant.
+
+Run time
+--------
+
+The whole ``.ci/run`` must land on a 2-core machine within CI's two hours, so we hold it to 180
+core-minutes of user and system time. A clean-clone run of dc0cdaf spent 390 core-minutes in ``signoff run
+signoff/natis.toml`` alone, 58 minutes on 8 cores. ngspice's own timing (``rusage all`` after the
+analysis) of the pulse bench at tt showed where a channel run's time went:
+
+- The channel had 454 transistors and HBTs, and 246 of them were the extracted nt_th, because Magic
+  extracts every finger of a multi-finger PCell as a device of its own. Loading the devices took 79 of the
+  transient's 102 s.
+- ``tran 20p 90.2n 0 20p`` forced 20 ps steps throughout, 5085 time points and 13,543 iterations.
+- The operating point took 12.6 s and 1827 iterations of dynamic gmin stepping.
+
+The start-up bench forced 10 ns steps over 510 us, and the trim, linearity and model benches run each
+charge as a transient of its own, each with its own operating point.
+
+Fingers merged
+   ``make extract`` takes Magic's extraction of nt_th from ``signoff extract``, and
+   ``tools/merge_fingers.py`` turns each set of parallel fingers (same gate, bulk, model, length and
+   finger width, source and drain on the same two nets) into m copies of one finger with the fingers'
+   mean junction areas and perimeters. natis.toml simulates that netlist (its ``extracted`` key), which
+   signoff checks against the schematic and against Magic's capacitance. 246 devices become 24, and the
+   pulse run at tt took 49 s in place of 106 s.
+
+   A first version made one device of ng fingers with the summed areas. The model then gives other
+   junction perimeters than the separate fingers: the follower's out node had 276 fF in place of 243 fF,
+   and the held values moved by up to 0.2 %. With m copies the hold and out nodes' capacitances agree
+   with the separate fingers to ten digits, and the mismatch of m copies (one draw scaled by the total
+   area) has the spread of the separate fingers' mean.
+
+   The merge moves one figure beyond the simulator's tolerance, idle power, by -0.18 % (55.81 to
+   55.71 mW at tt). The cause is the option rshunt=1e10, which ngspice also puts on each device's
+   internal nodes. The extraction's 128 fingers on pbias drew 30 nA through the 100 kohm filter and held
+   pbias 3 mV below pdiode. nt_th alone without rshunt gives pbias equal to pdiode within 7 uV with and
+   without the merge, so the merged netlist is the closer one.
+
+Nodesets
+   ``make nodeset`` runs an operating point of the channel on its board at tt
+   (``benches/operating_point.sp``), and ``tools/nodeset.py`` writes a ``.nodeset`` line for each node
+   into ``benches/parts/nodeset.spice``, which every deck that places the fixture as Xfix includes. The
+   operating point then takes 15 iterations at tt and 19 at ff in place of some 1800. The ff solution
+   agreed with that of gmin stepping within 0.1 mV on the switch's floating nodes and closer elsewhere.
+   A node that a later netlist lacks is skipped by ngspice with a warning, so a stale file costs time
+   only.
+
+   With the merged netlist the stability_fast bench's operating point (the x1 servo's start-up latch
+   held set) failed at ss in the first clean-clone CI run: gmin and source stepping both stopped, and
+   the transient operating point ended with "timestep too small". The five latches' starting guesses
+   that had mended it before were no longer enough. Nodesets for every node taken from tt brought
+   Newton to a solution with vo at its rail, vbi at 1.80 V and the servo's crossover at 9 Hz in place of
+   12 kHz, a wrong state. Nodesets taken from this state at ss itself (first from Magic's netlist, which
+   still converged there, then from the merged one) give the margins of the run before at all three
+   corners: 89.5, 94.2 and 78.3 degrees. ``make nodeset`` therefore takes the stability_fast bench's
+   listing at ss into ``benches/parts/nodeset_fast.spice``.
+
+Trapezoidal steps
+   The residue converges slowly with the step, because gear damps the board's LC ladder, whose 0.5 ns
+   sections ring near 640 MHz. Trapezoidal integration at 40 ps gives what gear gives at 20 ps in
+   about 60 % of the iterations. The pulse, pileup, edge and waveform benches, the trim procedure's
+   deck and the model's block decks now step that way (``option method=trap`` in their control
+   blocks). The pulse bench at tt, before the merge:
+
+   ===========  =========  ===========  =====================
+   Method       Step (ps)  Time points  residue_pct (%)
+   ===========  =========  ===========  =====================
+   gear         5          18,179       0.1588
+   gear         10         9,258        0.1586
+   gear         20         5,085        0.1544 (the bench before)
+   gear         40         3,378        0.1329
+   gear         100        3,057        0.1140
+   trap         20         4,824        0.1591
+   trap         40         2,823        0.1529
+   trap         100        2,177        0.1385
+   ===========  =========  ===========  =====================
+
+   Replacing the ladder by ngspice's lossless line (T) stopped with "timestep too small" at 8 ns with
+   gear, and a line part is the board's, so the ladder stays.
+
+Start-up steps
+   The start-up bench's 10 ns steps are there because nt_bias's npn13G2v follower stops with "timestep
+   too small" when a long step is cut short. With 40 ns it stopped at ss (43 us into the run), with
+   30 ns at ff (28 us) and with 100 ns at ff (29 us). 20 ns ran at all three corners and gave, on the
+   merged netlist, the figures of 10 ns within 0.1 us: 11.61 mV off at tt (10 ns: 11.61), 405.2 us at ss
+   (405.1) and 494.2 us at ff (494.2). The 0.4 mV between these and the 12.0 mV of the run before came
+   with the merge, which we did not isolate further.

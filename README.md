@@ -87,7 +87,10 @@ here, most of it in the three 510 us start-up transients, the 60 mismatch sample
 
 nt_th is drawn from the kit's PCells by `layout/nt_th.py`, which `make layout` runs into
 `build/gds/nt_th.gds`. Every channel bench now simulates nt_th from that layout, extracted with its wiring
-capacitance, and the other blocks from their schematics. `signoff/nt_th.toml` checks the block alone: DRC,
+capacitance, and the other blocks from their schematics. `make extract` takes Magic's extraction from
+`signoff extract` and merges each device's parallel fingers into m copies of one finger
+(`tools/merge_fingers.py`, 246 transistors into 24), which the channel benches simulate; signoff checks
+that netlist against the schematic and Magic's capacitance. `signoff/nt_th.toml` checks the block alone: DRC,
 LVS, extraction and the linearity of the held output over the 1 V range (`benches/th.sp`). The design notes
 (section nt_th layout) describe the floorplan and the figures before and after extraction.
 
@@ -107,7 +110,9 @@ make pulse     # a full-scale crossing at typical: held value, residue, pedestal
 make test      # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 ```
 
-`make layout` draws nt_th into `build/gds/nt_th.gds`, and both commands above run it first. Some runs are
+`make layout` draws nt_th into `build/gds/nt_th.gds` and `make extract` makes the merged netlist from it,
+and both commands above run them first. `make nodeset` remakes `benches/parts/nodeset.spice`, the
+starting guesses for the channel benches' operating points, from one operating point at typical. Some runs are
 too long for CI and are recorded in doc/: `make crossings` (each block's bench and the pulse bench at four
 more corners), `make stress` (a 5x crossing at ff_3v6_85 followed by full-scale crossings) and
 `make startup-mismatch` (the start-up bench on five mismatch samples at tt), in the design notes, and
@@ -126,12 +131,12 @@ and calls `make test`.
 |---|---|
 | blocks/ | One leaf subcircuit a file, and the top level natis_channel.spice |
 | benches/ | ngspice testbenches, one for each group of rows, the trim register's SystemVerilog testbench, and crossings.toml (the extra corners of `make crossings`) |
-| benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the trim inputs through the level shifters, the channel on its board (fixture) and with its loops opened (probed) |
+| benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the trim inputs through the level shifters, the channel on its board (fixture) and with its loops opened (probed), and the nodesets (generated) |
 | layout/ | nt_th.py (the nt_th layout), nt_th_png.py (its picture, `make layout_png`) |
 | model/ | nt_channel_model.sv (the real-number model), nt_model_tb.sv (its sweep and train driver), parameters_tt.txt (typical parameters for the logic bench, generated) |
 | rtl/ | nt_trimreg.sv, the serial trim register |
 | flow/ | flow.py and its ORFS configuration, SDC and Tcl hooks (`make flow`) |
-| tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure), linearity.py (the trim procedure, then the sweep at its code), stress.py (the overload train), model.py (the model bench), model_runs.py (the model's long runs), logic.py (the logic bench), plots.py and results_table.py (the datasheet's curves and table) |
+| tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure), linearity.py (the trim procedure, then the sweep at its code), stress.py (the overload train), ratings.py (the hv devices' largest voltages in a crossing), merge_fingers.py (the extracted nt_th's fingers merged), nodeset.py (nodesets from an operating point), model.py (the model bench), model_runs.py (the model's long runs), logic.py (the logic bench), plots.py and results_table.py (the datasheet's curves and table) |
 | tests/ | pytest tests of the measurement code and of the bench lines, their inputs (cases/), planted faults (faults/) |
 | signoff/ | natis.toml and nt_th.toml, the locked natis.limits.toml and nt_th.limits.toml copies, pending |
 | doc/ | datasheet.rst with its results table and plots, design_review.rst, design_notes.rst, model_runs.rst |
