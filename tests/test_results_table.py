@@ -51,3 +51,9 @@ def test_missing_or_garbled_input_fails(tmp_path):
         results_table.build(str(tmp_path), "run", ROWS)
     with pytest.raises(TableError):
         results_table.build(CASES, "run", [str(tmp_path / "none.toml")])
+
+
+def test_escaped_pipes_in_a_row_stay_one_cell():
+    text = results_table.build(CASES, "a test run", ROWS)
+    assert cells(text, "Largest \\|V_GS\\| of any device (V)") == [
+        "at most 3.6", "3.34", "3.05", "3.64", "", "missed"]

@@ -8,6 +8,7 @@ corner and one for the worst mismatch sample.
 import argparse
 import csv
 import os
+import re
 import sys
 import tomllib
 
@@ -18,6 +19,11 @@ class TableError(Exception):
     pass
 
 
+def cells_of(line):
+    """The cells of one Markdown table line, where a pipe within a cell is escaped."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+
+
 def read_rows(path):
     """(about, limit, unit, status) of each row of table.md, in order."""
     if not os.path.isfile(path):
@@ -26,10 +32,10 @@ def read_rows(path):
         lines = [line.rstrip("\n") for line in handle if line.startswith("|")]
     if len(lines) < 3 or not lines[0].startswith("| Row | Limit |"):
         raise TableError(f"{path}: not a signoff table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(header):
             raise TableError(f"{path}: row with {len(cells)} cells: {line}")
         entry = dict(zip(header, cells))
@@ -101,7 +107,7 @@ def build(spec_folder, run, configs):
             raise TableError(f"no values for the row about '{about}'")
         corners = [row_values.get(corner) for corner in CORNERS]
         samples = [value for where, value in row_values.items() if " sample " in where]
-        label = f"{about} ({unit})" if unit else about
+        label = (f"{about} ({unit})" if unit else about).replace("|", "\\|")
         lines += [f"   * - {label}", f"     - {limit}"]
         lines += [f"     - {number(value)}" for value in corners]
         sample = worst(samples, limit)

@@ -13,3 +13,7 @@ about = "Phase margin in mismatch"
 [[spec]]
 name = "model_agreement"
 about = "Model agreement"
+
+[[spec]]
+name = "ratings"
+about = "Largest |V_GS| of any device"
