@@ -123,15 +123,17 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit 09b7bb2, which ended in SIGNOFF OPEN with start-up at tt as its one open row. Every channel bench simulates nt_th extracted from its layout with its wiring
-capacitance, and the other blocks from their schematics with their wire estimates. The corners are tt
+commit 6f4e156, which ended in SIGNOFF OPEN with start-up at tt, the hv device voltages at ff and the
+four-channel macro's crosstalk (not built) open. Every channel bench simulates nt_th extracted from its
+layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
+the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
 3.6 V, 85 C, bcs). Mismatch runs 20 fixed-seed samples at each corner for the residue. The noise figure
 is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The model
 agreement compares the real-number model (``model/``), whose parameters come from block simulations at
 the same corner, with the transistors over the linearity sweep. The rows of the trim register sit at one
 corner because Icarus and the flow's Liberty corners are not SPICE corners. nt_th alone, extracted, holds
-a straight line within 0.036, 0.031 and 0.066 % of full scale at tt, ss and ff (``signoff run
+a straight line within 0.037, 0.033 and 0.068 % of full scale at tt, ss and ff (``signoff run
 signoff/nt_th.toml`` in the same CI run, SIGNOFF PASS with DRC, LVS and extraction clean).
 
 .. include:: results.rst
@@ -169,12 +171,15 @@ Limits of use
 -------------
 
 - At 3.6 V the rail-to-rail clock and trim inverters and the level shifters see 3.6 V between gate and
-  source, and the bootstrap's pgate pull-down sees 3.78 V at each full-scale crossing, against the 3.3 V
-  of the process specification (``make stress`` at ff_3v6_85 on 971aa22, extracted nt_th).
+  source, against the 3.3 V of the process specification. In a full-scale crossing the clock edges kick
+  the clock driver's internal nodes up to 37 mV past the rails for tens of picoseconds, so the largest
+  V_DS is 3.637 V at ff_3v6_85, and the trim-bit inverters see up to 18 mV past the supply (ratings
+  bench, extracted nt_th, in the CI run on 6f4e156). The bootstrap's devices stay below 3.1 V, 30 mV above the supply
+  at ss_3v0_m20 on the pass device.
 - After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (the same
   run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- At tt the output settles to within 12 mV of its pedestal 505 us after the supply ramp, 10 mV being
+- At tt the output settles to within 11.6 mV of its pedestal 505 us after the supply ramp, 10 mV being
   the specification's. It settles within 500 us at ss and ff. These are the start-up bench's
   transients with extracted nt_th (design notes, Start-up row); the CI run reports tt as not settled.
 - The baseline follows the rate. Each crossing leaves about -0.3 % of its held value, which the DC loop

@@ -746,18 +746,18 @@ With the integrator and the track-and-hold extracted together, ``make model-runs
 model bench at the three corners) gave the figures below. The transistors' figures are the whole channel
 with nt_th extracted, the model's are the model's with parameters from that run's block simulations.
 
-==========================  =====  ==========  =========
-Figure                      tt     ss_3v0_m20  ff_3v6_85
-==========================  =====  ==========  =========
-Code picked (transistors)   15     6           26
-model_error_pct (%)         0.38   0.51        0.19
-at the charge of (% FS)     30     20          70
-Held full scale, model (V)  1.002  0.992       0.999
-Held full scale, trans. (V) 1.001  0.991       0.998
-Zero-charge held (mV)       -5.8   -5.8        -4.7
-Model INL (% FS)            0.42   0.60        0.35
-Model residue (%)           -0.32  -0.27       -0.43
-==========================  =====  ==========  =========
+===========================  =====  ==========  =========
+Figure                       tt     ss_3v0_m20  ff_3v6_85
+===========================  =====  ==========  =========
+Code picked (transistors)    15     6           26
+model_error_pct (%)          0.38   0.51        0.19
+at the charge of (% FS)      30     20          70
+Held full scale, model (V)   1.002  0.992       0.999
+Held full scale, trans. (V)  1.001  0.991       0.998
+Zero-charge held (mV)        -5.8   -5.8        -4.7
+Model INL (% FS)             0.42   0.60        0.35
+Model residue (%)            -0.32  -0.27       -0.43
+===========================  =====  ==========  =========
 
 The planted circuit fault (the DC loop's degeneration drawn 255 um a section instead of 555 um) was run
 once through the model bench at tt on a patched copy of 4b0ff5f, which still had the first
@@ -1006,3 +1006,76 @@ Start-up steps
    merged netlist, the figures of 10 ns within 0.1 us: 11.61 mV off at tt (10 ns: 11.61), 405.2 us at ss
    (405.1) and 494.2 us at ff (494.2). The 0.4 mV between these and the 12.0 mV of the run before came
    with the merge, which we did not isolate further.
+
+Figures before and after
+   The table compares every row's figure before (the clean-clone CI run of 09b7bb2, the results table
+   of that time) with the same benches after the measures above, on the same circuit (``signoff sim``
+   on 533499f with 20 mismatch samples at each corner, not committed as a run of its own). The circuit
+   changes of the section Device voltages came after that run, and the CI run on 6f4e156 (README)
+   includes both.
+
+   ================================  ======================  ======================  ======================
+   Figure                            tt                      ss_3v0_m20              ff_3v6_85
+   ================================  ======================  ======================  ======================
+   pulse held_fs_v (V)               0.9889, 0.9889          0.8652, 0.8651          1.129, 1.129
+   pulse residue_pct (%)             0.1544, 0.1539          0.1995, 0.2008          0.0736, 0.0733
+   residue, worst of 20 (%)          0.4044, 0.4041          0.4487, 0.4515          0.3483, 0.3489
+   pulse pedestal_v (V)              1.569, 1.569            1.611, 1.611            1.428, 1.428
+   pulse power_mw (mW)               55.81, 55.71
+   pulse vce_direct_v (V)            1.094, 1.094            1.134, 1.134            1.044, 1.044
+   pileup pileup_pct (%)             0.176, 0.179            0.208, 0.193            0.155, 0.155
+   edge edge_shift_pct (%)           0.081, 0.079            0.074, 0.091            0.090, 0.095
+   linearity inl_pct (% FS)          0.400, 0.409            0.669, 0.664            0.316, 0.314
+   trim gain_error_pct (%), code     0.559, 0.575; 15        0.074, 0.116; 6         0.023, 0.033; 26
+   trim spread_pct (%)               -0.70, -0.68            -12.92, -12.93          13.03, 13.04
+   noise noise_uv (uV)               218.5, 218.5            179.5, 179.6            264.9, 265.0
+   pedestal drift_mv (mV)            2.24, 2.27              8.88, 8.84              2.83, 2.85
+   model model_error_pct (%)         0.376, 0.366            0.511, 0.511            0.190, 0.184
+   stability, every margin (deg)     within 0.02             within 0.02             within 0.06
+   stability_fast (deg)              89.53, 89.52            94.20, 94.20            78.37, 78.30
+   lowfreq tau and decay (us)        equal to 0.01           equal to 0.01           equal to 0.02
+   lvlsh figures                     equal                   equal                   equal
+   startup (us, or mV off at tt)     12.0 mV, 11.6 mV        405.2, 405.2            495.4, 494.2
+   ================================  ======================  ======================  ======================
+
+   The stability_fast figures after are from the benches as now committed (6f4e156), because on 533499f
+   its operating point at ss still failed (above), and the start-up figures are from the CI run on
+   6f4e156. The held values and the residue move by no more than their own integration error (0.02 %
+   of a held value between gear at 20 ps and trapezoidal steps at 40 ps at tt, table above). The edge
+   shift at ss, the pile-up at ss and the trimmed gain at ss, which move by 0.02 to 0.04 %, are each a
+   difference of held values from separate runs or separate crossings, and each held value carries that
+   error. Power moved with the merge (rshunt, above), and the start-up figures with the merge too.
+
+Run time by bench
+   Core-minutes before and after. Before is from the run folders' times of the clean-clone CI run of
+   dc0cdaf where marked (a), and otherwise from the user and system time of ``signoff sim`` of that bench
+   alone at the three corners on dc0cdaf here (b). After is from the run folders' times of the
+   clean-clone CI run of 6f4e156 (eight runs at a time on 8 cores, which puts a little more than one
+   core's time on each run).
+
+   ===============================================  ====  ============  =====
+   Bench, configuration or fault                    Runs  Before        After
+   ===============================================  ====  ============  =====
+   pulse, three corners and 60 mismatch samples     63    150 (a)       37.8
+   model                                            3     90 (a)        27.0
+   startup                                          3     67 (a)        18.1
+   linearity                                        3     54 (a)        13.3
+   trim                                             3     20 (a)        4.2
+   edge                                             3     17 (a)        3.3
+   stability                                        3     6.4 (b)       4.1
+   pileup                                           3     5.3 (b)       1.6
+   pedestal                                         3     3.5 (b)       1.8
+   noise                                            3     3.0 (b)       1.7
+   lowfreq                                          3     1.7 (b)       0.8
+   stability_fast                                   3     1.5 (b)       0.4
+   lvlsh                                            3     1.4 (b)       1.2
+   ratings (new)                                    3                   2.7
+   logic and flow                                   2     not measured  1.9
+   natis.toml faults (residue, decay, logic rows)   7     not measured  3.3
+   nt_th.toml: DRC, LVS, extraction, th, fault      3     19.7 (b)      14.4
+   ===============================================  ====  ============  =====
+
+   The whole ``.ci/run`` took 390 core-minutes for natis.toml alone before and 58 minutes on 8 cores
+   (a). On 6f4e156 it took 135.6 core-minutes in all, builds and unit tests included (user and system
+   time of ``/usr/bin/time bash .ci/run``), and 22.0 minutes on 8 cores. On a 2-core machine that is
+   some 70 minutes, inside CI's two hours. The four-channel bench is still to be added.

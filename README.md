@@ -34,54 +34,60 @@ of the channel (`model/`) takes its parameters from block simulations at each co
 ## Results
 
 The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
-09b7bb2 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
-layout, with its wiring capacitance, and the other blocks, the level shifters included, from their
-schematics with their wire estimates. The column "tt, schematic nt_th" is `signoff sim --schematic` at tt
-on commit 1edcd18, for the benches that are not command benches. That commit had the same blocks and drove
-the trim bits from ideal 3.3 V sources. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C, resistors, capacitors
-and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at each corner for the
-residue. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the same run.
+6f4e156 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+layout, with its wiring capacitance and its fingers merged, and the other blocks, the level shifters
+included, from their schematics with their wire estimates. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C,
+resistors, capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at
+each corner for the residue. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives every row of the
+same run.
 
-| Row | Limit | tt, schematic nt_th | tt, extracted nt_th | ss, extracted nt_th | ff, extracted nt_th | Status |
-|---|---|---|---|---|---|---|
-| Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.986 | 0.989 | 0.865 | 1.129 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.223 | 0.154 | 0.199 | 0.074 | met (stretch 0.5 met) |
-| Residue, worst of 20 mismatch samples (%) | 1 | | 0.404 | 0.449 | 0.348 | met |
-| Held value change, sampling edge moved 2 ns (%) | 1 | 0.022 | 0.081 | 0.074 | 0.090 | met |
-| Linearity over the 1 V range at the trimmed code (% FS) | 1 | | 0.40 | 0.67 | 0.32 | met (stretch 0.5 missed at ss) |
-| Gain error after trim (%), code chosen | 1 | | 0.56, 15 | 0.07, 6 | 0.02, 26 | met |
-| Gain error before trim, mid code (%) | reported | | -0.7 | -12.9 | +13.0 | |
-| Noise, pedestal-subtracted, estimate (uV rms) | 300 | 220.9 | 218.5 | 179.5 | 264.9 | met |
-| Pedestal drift, -20 to 85 C (mV) | 30 | 2.2 | 2.2 | 8.9 | 2.8 | met |
-| Power at idle (mW) | 65 at tt | 55.7 | 55.8 | | | met |
-| Integrator phase margin, codes 0 and 31 (deg) | 60 | 70.5 | 70.7 | 70.8 | 71.9 | met |
-| DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 90.1 | 91.1 | met |
-| x1 servo phase margin (deg) | 60 | 70.2 | 70.2 | 71.9 | 70.3 | met |
-| x1 servo phase margin, start-up state (deg) | 60 | | 89.5 | 94.2 | 78.4 | met |
-| Replica loop phase margin (deg) | 60 | 69.3 | 69.0 | 70.1 | 67.9 | met |
-| Coupling time constant (us) | at least 20 | 79.3 | 79.3 | 96.3 | 57.1 | met |
-| DC loop decay (us) | 7 to 14 | 10.1 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal (us) | 500 | | not settled | 405 | 495 | missed at tt (12.0 mV off at 505 us) |
-| Pedestal at zero input (V) | 1.35 to 1.75 | 1.572 | 1.569 | 1.611 | 1.428 | met |
-| Second crossing 25 ns later against the first (%) | 1 | 0.24 | 0.18 | 0.21 | 0.15 | met |
-| Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.09 | 1.13 | 1.04 | met |
-| Model against transistors, worst of the linearity sweep (%) | 2 | | 0.38 | 0.51 | 0.19 | met (model with block parameters) |
-| Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | | 0, 3.2, 0.015 | 0, 3.4, 0.0003 | 0, 3.1, 2.2 | met |
-| nt_th alone, linearity over 1 V (% FS) | 1 | | 0.036 | 0.031 | 0.066 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.989 | 0.865 | 1.130 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.141 | 0.189 | 0.062 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | 0.392 | 0.440 | 0.337 | met |
+| Held value change, sampling edge moved 2 ns (%) | 1 | 0.079 | 0.072 | 0.108 | met |
+| Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.41 | 0.66 | 0.31 | met (stretch 0.5 missed at ss) |
+| Gain error after trim (%), code chosen | 1 | 0.60, 15 | 0.10, 6 | 0.07, 26 | met |
+| Gain error before trim, mid code (%) | reported | -0.7 | -12.9 | +13.1 | |
+| Noise, pedestal-subtracted, estimate (uV rms) | 300 | 218.4 | 179.5 | 264.8 | met |
+| Pedestal drift, -20 to 85 C (mV) | 30 | 2.3 | 8.8 | 2.9 | met |
+| Power at idle (mW) | 65 at tt | 55.8 | | | met |
+| Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.0 | 71.1 | 72.2 | met |
+| DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 91.0 | met |
+| x1 servo phase margin (deg) | 60 | 70.2 | 71.9 | 70.3 | met |
+| x1 servo phase margin, start-up state (deg) | 60 | 89.5 | 94.2 | 78.3 | met |
+| Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 67.9 | met |
+| Coupling time constant (us) | at least 20 | 79.3 | 96.3 | 57.1 | met |
+| DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
+| Start-up to within 10 mV of the pedestal (us) | 500 | not settled | 405 | 494 | missed at tt (11.6 mV off at 505 us) |
+| Pedestal at zero input (V) | 1.35 to 1.75 | 1.569 | 1.611 | 1.428 | met |
+| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.17 | 0.16 | met |
+| Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
+| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.343 | 3.050 | 3.637 | missed at ff (clock edges kick nt_thclk's nodes 37 mV past vdd) |
+| Model against transistors, worst of the linearity sweep (%) | 2 | 0.37 | 0.50 | 0.21 | met (model with block parameters) |
+| Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.2, 0.015 | 0, 3.4, 0.0003 | 0, 3.1, 2.2 | met |
+| nt_th alone, linearity over 1 V (% FS) | 1 | 0.037 | 0.033 | 0.068 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
 
 The trim register's rows sit at one corner: the logic bench around the model gave 0 failures and 0
 outputs unknown after reset in Icarus, and the kit's stock OpenROAD flow routed it with 0 violations,
 5.06 ns of setup slack and 0.10 ns of hold slack (20 ns clocks, slow and fast Liberty with a 5 % derate).
 
 Every row that is not met and every part of the specification that is not built stands in
-`signoff/pending` with its reason. That run ended in SIGNOFF OPEN, with start-up at tt as its one open row. The three planted faults of natis.toml are caught: a long
-termination by the residue row, the DC loop's degeneration drawn short by the decay row (the model's decay
-and residue move with it), and a shift register that shifts the wrong way by the logic bench. The nt_th row
-is from `signoff run signoff/nt_th.toml` in the same CI run, which also catches the planted layout fault in
-LVS. The noise figure is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise
-analysis. It is weighted by the 25 ns subtraction that the readout applies, and the raw sample's noise is
-printed beside it (`noise.noise_raw_uv`) without a limit. The whole `make test` took 55 minutes of wall time on the 8-core machine
-here, most of it in the three 510 us start-up transients, the 60 mismatch samples and the model bench.
+`signoff/pending` with its reason. That run ended in SIGNOFF OPEN, with start-up at tt, the hv ratings at
+ff and the four-channel macro's crosstalk (not built) as its open rows. The three planted faults of
+natis.toml are caught: a long termination by the residue row, the DC loop's degeneration drawn short by the
+decay row, and a shift register that shifts the wrong way by the logic bench. The nt_th row is from
+`signoff run signoff/nt_th.toml` in the same CI run, which also catches the planted layout fault in LVS.
+The noise figure is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis. It
+is weighted by the 25 ns subtraction that the readout applies, and the raw sample's noise is printed
+beside it (`noise.noise_raw_uv`) without a limit.
+
+The whole `.ci/run` of that commit, on a clean clone with an empty HOME and no PYTHON_EXE in the
+environment (so that it installed KLayout and PyYAML into build/venv), took 22.0 minutes of wall time on
+the 8-core machine here and 135.6 core-minutes of user and system time (134.5 and 1.1), within the 180
+that a 2-core machine needs to finish inside CI's two hours. The design notes (Run time) give each bench's
+share before and after the run was brought back within that budget.
 
 ## Layout
 
