@@ -547,6 +547,12 @@ Temperature in a control block
    gave NaN in the isolbox diodes at ss, so the pedestal bench resets before each temperature and sets
    it with ``option temp`` after the reset.
 
+Results table with a pipe in a row's text
+   The hv_ratings row's text names \|V_GS\|, and signoff's table.md escapes the pipes within that cell,
+   which ``tools/results_table.py`` split as cells of their own, so the datasheet's table could not be
+   made from the CI run on 6f4e156. It now splits on unescaped pipes only and escapes the pipes again for
+   reStructuredText.
+
 nt_th layout
 ------------
 
