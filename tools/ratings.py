@@ -146,8 +146,7 @@ def simulate(deck, body, devices, stop=STOP):
 
 
 def main():
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if name not in os.environ]
+    missing = stress.missing_environment()
     if missing:
         print(f"ratings: not set: {' '.join(missing)}", file=sys.stderr)
         return 1

@@ -319,14 +319,19 @@ def worst(maxima, kind):
     return max(found)
 
 
+def missing_environment():
+    """What signoff must set for a command bench's decks and is not set."""
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    return [name for name in needed if name not in os.environ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--first", type=float, default=5.0, help="first crossing in full scales")
     parser.add_argument("--crossings", type=int, default=12, help="full-scale crossings after it")
     parser.add_argument("--quiet-us", type=float, default=60.0, help="length of the overload-alone run")
     arguments = parser.parse_args(argv)
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if name not in os.environ]
+    missing = missing_environment()
     if missing:
         print(f"stress: not set: {' '.join(missing)}", file=sys.stderr)
         return 1
