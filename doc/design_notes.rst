@@ -985,7 +985,7 @@ Nodesets
 Trapezoidal steps
    The residue converges slowly with the step, because gear damps the board's LC ladder, whose 0.5 ns
    sections ring near 640 MHz. Trapezoidal integration at 40 ps gives what gear gives at 20 ps in
-   about 60 % of the iterations. The pulse, pileup, edge and waveform benches, the trim procedure's
+   about two thirds of the iterations (10,032 against 15,532 on the merged netlist at tt). The pulse, pileup, edge and waveform benches, the trim procedure's
    deck and the model's block decks now step that way (``option method=trap`` in their control
    blocks). The pulse bench at tt, before the merge:
 
