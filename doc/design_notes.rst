@@ -987,7 +987,8 @@ Trapezoidal steps
    sections ring near 640 MHz. Trapezoidal integration at 40 ps gives what gear gives at 20 ps in
    about two thirds of the iterations (10,032 against 15,532 on the merged netlist at tt). The pulse, pileup, edge and waveform benches, the trim procedure's
    deck and the model's block decks now step that way (``option method=trap`` in their control
-   blocks). The pulse bench at tt, before the merge:
+   blocks). The pulse bench at tt with the extracted nt_th before the merge, in hand-edited copies of
+   the deck that ``signoff sim`` wrote on dc0cdaf (not committed):
 
    ===========  =========  ===========  =====================
    Method       Step (ps)  Time points  residue_pct (%)
@@ -1015,8 +1016,9 @@ Start-up steps
 
 Figures before and after
    The table compares every row's figure before (the clean-clone CI run of 09b7bb2, the results table
-   of that time) with the same benches after the measures above, on the same circuit (``signoff sim``
-   on 533499f with 20 mismatch samples at each corner, not committed as a run of its own). The circuit
+   of that time) with the same benches after the measures above, on the same circuit with the
+   extracted nt_th (``signoff sim`` on 533499f with 20 mismatch samples at each corner, not committed as
+   a run of its own). The circuit
    changes of the section Device voltages came after that run, and the CI run on 6f4e156 (README)
    includes both.
 
