@@ -1086,6 +1086,6 @@ Run time by bench
    The whole ``.ci/run`` took 390 core-minutes for natis.toml alone before and 58 minutes on 8 cores
    (a). On 6f4e156 it took 135.6 core-minutes in all, builds and unit tests included (user and system
    time of ``/usr/bin/time bash .ci/run``, with KLayout and PyYAML installed by the run), and 22.0
-   minutes on 8 cores. On bd8b55c, with the machine's PYTHON_EXE, it took 116.6 core-minutes and 19.3
-   minutes. On a 2-core machine that is some 60 to 70 minutes, inside CI's two hours. The four-channel
+   minutes on 8 cores. With the machine's PYTHON_EXE it took 116.6 core-minutes and 19.3 minutes on
+   bd8b55c, and 131.4 core-minutes and 21.9 minutes on cf923ee. On a 2-core machine that is some 60 to 70 minutes, inside CI's two hours. The four-channel
    bench is still to be added.

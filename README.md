@@ -86,10 +86,11 @@ beside it (`noise.noise_raw_uv`) without a limit.
 The whole `.ci/run` of that commit, on a clean clone with an empty HOME and no PYTHON_EXE in the
 environment (so that it installed KLayout and PyYAML into build/venv), took 22.0 minutes of wall time on
 the 8-core machine here and 135.6 core-minutes of user and system time (134.5 and 1.1), within the 180
-that a 2-core machine needs to finish inside CI's two hours. The same `.ci/run` on a clean clone of
-bd8b55c, which changes only documents and the datasheet's table generator, with the machine's PYTHON_EXE
-(KLayout and PyYAML already there), ended the same way in 19.3 minutes and 116.6 core-minutes (115.7 and
-0.9). The design notes (Run time) give each bench's share before and after the run was brought back
+that a 2-core machine needs to finish inside CI's two hours. The same `.ci/run` with the machine's
+PYTHON_EXE (KLayout and PyYAML already there) ended the same way on a clean clone of bd8b55c, which
+changes only documents and the datasheet's table generator, in 19.3 minutes and 116.6 core-minutes, and
+on cf923ee, which also moves the stress and ratings benches' environment check into one function, in
+21.9 minutes and 131.4 core-minutes (130.3 and 1.1). The design notes (Run time) give each bench's share before and after the run was brought back
 within that budget.
 
 ## Layout
