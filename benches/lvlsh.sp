@@ -3,20 +3,16 @@ Natis level shifter bench: five trim bits up and down with the largest bit's loa
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vload vload 0 {vdd}
-Vmid vmid 0 {vdd/2}
 
 * The project's 10 Gohm node shunt would draw some 6 nA per bit from vdd, about a thousand times the
 * leakage that this bench reports, so it is made negligible here.
 .option rshunt=1e15
 
-* The load of b4 in nt_integ: its bit inverter and the gate of its nmos bank switch. The switch
-* channel sits at mid-supply, as on vf. The loads have their own supply, so Vdd carries the level
-* shifters alone.
-.subckt bit_load b vdd vmid vss
-Xinv_p  bn  b   vdd   vdd  sg13_hv_pmos w=4u l=0.45u ng=1
-Xinv_n  bn  b   vss   vss  sg13_hv_nmos w=2u l=0.45u ng=1
-Xsw_n   vmid b  vmid  vss  sg13_hv_nmos w=32u l=0.45u ng=8
-Xsw_p   vmid bn vmid  vdd  sg13_hv_pmos w=64u l=0.4u ng=8
+* The load of each bit in nt_integ: the first inverter of its buffer chain. The load has its own
+* supply, so Vdd carries the level shifters alone.
+.subckt bit_load b vdd vss
+Xinv_p  bi  b   vdd   vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xinv_n  bi  b   vss   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 .ends bit_load
 
 * REGISTER OUTPUTS
@@ -27,23 +23,23 @@ Va_n a_n_src 0 PULSE({vddd} 0 20n 1n 1n 99n 400n)
 Ra0 a_src a0 1k
 Ra_n0 a_n_src a_n0 1k
 Xls0 a0 a_n0 y0 vdd 0 nt_lvlsh
-Xload0 y0 vload vmid 0 bit_load
+Xload0 y0 vload 0 bit_load
 Ra1 a_src a1 1k
 Ra_n1 a_n_src a_n1 1k
 Xls1 a1 a_n1 y1 vdd 0 nt_lvlsh
-Xload1 y1 vload vmid 0 bit_load
+Xload1 y1 vload 0 bit_load
 Ra2 a_src a2 1k
 Ra_n2 a_n_src a_n2 1k
 Xls2 a2 a_n2 y2 vdd 0 nt_lvlsh
-Xload2 y2 vload vmid 0 bit_load
+Xload2 y2 vload 0 bit_load
 Ra3 a_src a3 1k
 Ra_n3 a_n_src a_n3 1k
 Xls3 a3 a_n3 y3 vdd 0 nt_lvlsh
-Xload3 y3 vload vmid 0 bit_load
+Xload3 y3 vload 0 bit_load
 Ra4 a_src a4 1k
 Ra_n4 a_n_src a_n4 1k
 Xls4 a4 a_n4 y4 vdd 0 nt_lvlsh
-Xload4 y4 vload vmid 0 bit_load
+Xload4 y4 vload 0 bit_load
 
 .control
 save v(vdd) i(Vdd) v(y0) v(y1) v(y2) v(y3) v(y4)

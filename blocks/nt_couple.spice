@@ -38,15 +38,26 @@ Xmna na na vss vss sg13_hv_nmos w=60u l=80u ng=60
 Xmno vload na vss vss sg13_hv_nmos w=2u l=80u ng=2
 Xcv vload vdd cap_cmim w=283u l=283u
 
+* LOGIC RAILS
+* The hold timer's inverters, the fast-state latch's pull-up, the vg hold's mirror switch and its
+* load return to vdl and vsl, some 40 mV inside the supply. In every crossing x1, vg and vload kick
+* the nodes that these devices hold by up to a few mV through the gates on them, and a node kicked
+* past vdd or vss puts more than the supply across the devices between it and the other rail.
+Xrs_t vdd vdl vss rppd w=2u l=7.7u  ; 1 kohm
+Xrs_m vdl vsl vss rppd w=0.5u l=154u  ; 80 kohm, 40 uA
+Xrs_b vsl vss vss rppd w=2u l=7.7u  ; 1 kohm
+Xcs_t vdl vss cap_cmim w=36u l=36u  ; 2 pF
+Xcs_b vsl vss cap_cmim w=36u l=36u
+
 * START-UP TIMERS
 * Both releases are slowed by long pull-downs, because sharp release edges stopped the start-up
 * transient with "timestep too small" in the vbi follower of nt_bias.
 Xmtd2 tmh ib vss vss sg13_hv_nmos w=1u l=40u
 Xct2 tmh vdd cap_cmim w=45u l=45u  ; 3 pF
-Xmhp hold_n tmh vdd vdd sg13_hv_pmos w=8u l=1u  ; trips near 2.2 V
-Xmhn hold_n tmh vss vss sg13_hv_nmos w=1u l=4u
+Xmhp hold_n tmh vdl vdd sg13_hv_pmos w=8u l=1u  ; trips near 2.2 V
+Xmhn hold_n tmh vsl vss sg13_hv_nmos w=1u l=4u
 Xmhp2 hold hold_n vdd vdd sg13_hv_pmos w=2u l=1u
-Xmhn2 hold hold_n vss vss sg13_hv_nmos w=1u l=10u  ; slow release edge
+Xmhn2 hold hold_n vsl vss sg13_hv_nmos w=1u l=10u  ; slow release edge
 
 * The fast-state ramp starts at vss and is charged to vdd by a 31 nA copy of ib, so it sits at vdd
 * in a DC solution and after a supply dip.
@@ -67,7 +78,7 @@ Xmdn clr clr_n vss vss sg13_hv_nmos w=1u l=1u
 * point.
 Xcs fast vdd cap_cmim w=18u l=18u
 Xcn fast_n vss cap_cmim w=18u l=18u
-Xmlp fast_n fast vdd vdd sg13_hv_pmos w=1u l=2u
+Xmlp fast_n fast vdl vdd sg13_hv_pmos w=1u l=2u
 Xmln fast_n fast vss vss sg13_hv_nmos w=1u l=2u
 Xmlk fast fast_n vss vss sg13_hv_nmos w=1u l=2u
 Xmlc fast clr vss vss sg13_hv_nmos w=1u l=10u  ; slow release edge
@@ -107,8 +118,8 @@ Xmgs gs ib vss vss sg13_hv_nmos w=20u l=1u  ; 100 uA
 Xmge gp hold gs vss sg13_hv_nmos w=10u l=0.45u
 Xmgp gp gp vdd vdd sg13_hv_pmos w=20u l=1u
 Xmgo vgl gp vdd vdd sg13_hv_pmos w=20u l=1u
-Xmgt gp hold vdd vdd sg13_hv_pmos w=1u l=0.4u
-Xrgl vgl vss vss rppd w=2u l=75.5u  ; trimmed for the mirror error, 20 to 65 mV above vref
+Xmgt gp hold vdl vdd sg13_hv_pmos w=1u l=0.4u
+Xrgl vgl vsl vss rppd w=2u l=64.8u  ; trimmed for the mirror error and vsl (140 mV while the mirror runs), 20 to 65 mV above vref
 Xmvg vg hold vgl vss sg13_hv_nmos w=10u l=0.45u
 
 .ends nt_couple

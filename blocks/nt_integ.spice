@@ -91,30 +91,73 @@ Xbank2    vg    t2    cap_cmim w={sqrt(4*cunit/1.5m)} l={sqrt(4*cunit/1.5m)}
 Xbank3    vg    t3    cap_cmim w={sqrt(8*cunit/1.5m)} l={sqrt(8*cunit/1.5m)}
 Xbank4    vg    t4    cap_cmim w={sqrt(16*cunit/1.5m)} l={sqrt(16*cunit/1.5m)}
 
-* BIT INVERTERS
-Xinv0p    b0n   b0    vdd  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
-Xinv0n    b0n   b0    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
-Xinv1p    b1n   b1    vdd  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
-Xinv1n    b1n   b1    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
-Xinv2p    b2n   b2    vdd  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
-Xinv2n    b2n   b2    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
-Xinv3p    b3n   b3    vdd  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
-Xinv3n    b3n   b3    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
-Xinv4p    b4n   b4    vdd  vdd  sg13_hv_pmos w=4u l=0.45u ng=1
-Xinv4n    b4n   b4    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+* LOGIC RAILS
+* The bit buffers run inside the supply. The bank switches couple the swing of vf into the nodes
+* that drive their gates, and a node kicked past vdd or vss puts more than the supply across the
+* devices of the inverter that holds it. The switch drivers run from vdb, about 4 % below vdd, and
+* the first inverters between vdl and vsl, about 4 % and 1 % inside the supply, on a string of their
+* own so that the drivers' kicks on vdb do not reach b0 to b4.
+Xrb_s     vdd   vdb   vss  rhigh w=1u l=7.4u b=0                   ; 10 kohm
+Xrb_b     vdb   vss   vss  rhigh w=0.5u l=85u b=0                  ; 230 kohm, 14 uA
+Xcb_d     vdb   vss   cap_cmim w=58u l=58u                        ; 5 pF
+Xrl_s     vdd   vdl   vss  rhigh w=1u l=7.4u b=0                   ; 10 kohm
+Xrl_b     vdl   vsl   vss  rhigh w=0.5u l=82u b=0                  ; 222 kohm, 14 uA
+Xrl_g     vsl   vss   vss  rhigh w=1u l=1.9u b=0                   ; 2.6 kohm
+Xcl_d     vdl   vss   cap_cmim w=58u l=58u
+Xcl_s     vsl   vss   cap_cmim w=58u l=58u
+
+* BIT BUFFERS
+* The switches take their gates from the second and third inverters of each chain, so the level
+* shifters and the first inverter see none of the switches' coupling. The capacitors on the
+* first inverter's outputs keep what the second inverter couples back from reaching b0 to b4.
+Xinv0p    b0i   b0    vdl  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xinv0n    b0i   b0    vsl  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xci0      b0i   vss   cap_cmim w=14u l=14u                        ; 0.3 pF
+Xbuf0p    b0p   b0i   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbuf0n    b0p   b0i   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xbar0p    b0n   b0p   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbar0n    b0n   b0p   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xinv1p    b1i   b1    vdl  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xinv1n    b1i   b1    vsl  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xci1      b1i   vss   cap_cmim w=14u l=14u                        ; 0.3 pF
+Xbuf1p    b1p   b1i   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbuf1n    b1p   b1i   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xbar1p    b1n   b1p   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbar1n    b1n   b1p   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xinv2p    b2i   b2    vdl  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xinv2n    b2i   b2    vsl  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xci2      b2i   vss   cap_cmim w=14u l=14u                        ; 0.3 pF
+Xbuf2p    b2p   b2i   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbuf2n    b2p   b2i   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xbar2p    b2n   b2p   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbar2n    b2n   b2p   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xinv3p    b3i   b3    vdl  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xinv3n    b3i   b3    vsl  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xci3      b3i   vss   cap_cmim w=14u l=14u                        ; 0.3 pF
+Xbuf3p    b3p   b3i   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbuf3n    b3p   b3i   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xbar3p    b3n   b3p   vdb  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xbar3n    b3n   b3p   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xinv4p    b4i   b4    vdl  vdd  sg13_hv_pmos w=2u l=0.45u ng=1
+Xinv4n    b4i   b4    vsl  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+Xci4      b4i   vss   cap_cmim w=14u l=14u                        ; 0.3 pF
+Xbuf4p    b4p   b4i   vdb  vdd  sg13_hv_pmos w=4u l=0.45u ng=1
+Xbuf4n    b4p   b4i   vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+Xbar4p    b4n   b4p   vdb  vdd  sg13_hv_pmos w=4u l=0.45u ng=1
+Xbar4n    b4n   b4p   vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 
 * BANK SWITCHES
 * The switches sit on the vf side, so their junctions hang on the driven output and not on vg.
 * Their on-resistance scales with the capacitor they connect.
-Xsw0n     t0    b0    vf   vss  sg13_hv_nmos w=2u l=0.45u ng=1
+Xsw0n     t0    b0p   vf   vss  sg13_hv_nmos w=2u l=0.45u ng=1
 Xsw0p     t0    b0n   vf   vdd  sg13_hv_pmos w=4u l=0.4u ng=1
-Xsw1n     t1    b1    vf   vss  sg13_hv_nmos w=4u l=0.45u ng=1
+Xsw1n     t1    b1p   vf   vss  sg13_hv_nmos w=4u l=0.45u ng=1
 Xsw1p     t1    b1n   vf   vdd  sg13_hv_pmos w=8u l=0.4u ng=1
-Xsw2n     t2    b2    vf   vss  sg13_hv_nmos w=8u l=0.45u ng=2
+Xsw2n     t2    b2p   vf   vss  sg13_hv_nmos w=8u l=0.45u ng=2
 Xsw2p     t2    b2n   vf   vdd  sg13_hv_pmos w=16u l=0.4u ng=2
-Xsw3n     t3    b3    vf   vss  sg13_hv_nmos w=16u l=0.45u ng=4
+Xsw3n     t3    b3p   vf   vss  sg13_hv_nmos w=16u l=0.45u ng=4
 Xsw3p     t3    b3n   vf   vdd  sg13_hv_pmos w=32u l=0.4u ng=4
-Xsw4n     t4    b4    vf   vss  sg13_hv_nmos w=32u l=0.45u ng=8
+Xsw4n     t4    b4p   vf   vss  sg13_hv_nmos w=32u l=0.45u ng=8
 Xsw4p     t4    b4n   vf   vdd  sg13_hv_pmos w=64u l=0.4u ng=8
 
 * UNUSED BANK CAPACITORS
