@@ -38,14 +38,17 @@ layout_png: layout
 	$(PYTHON_EXE) layout/nt_th_png.py build/gds/nt_th.gds doc/nt_th_layout.png
 
 # starting guesses for the channel benches' operating points, from one at typical, and for the
-# x1 servo's start-up state, from the stability_fast bench at ss, where it is hardest to find
+# x1 servo's start-up state, from the end of a supply ramp with its latch held set at ss, where
+# that state is hardest to find (some 3 core-minutes)
 nodeset: extract
 	signoff sim signoff/natis.toml operating_point --corner tt --samples 0 --out build/nodeset
-	signoff sim signoff/natis.toml stability_fast --corner ss_3v0_m20 --samples 0 --out build/nodeset_fast
+	signoff sim signoff/natis.toml operating_point_fast --corner ss_3v0_m20 --samples 0 --out build/nodeset_fast
 	python3 tools/nodeset.py build/nodeset/spec/operating_point/tt/operating_point.txt \
-		benches/parts/nodeset.spice --run "make nodeset on $$(git rev-parse --short HEAD)"
-	python3 tools/nodeset.py build/nodeset_fast/spec/stability_fast/ss_3v0_m20/operating_point_fast.txt \
-		benches/parts/nodeset_fast.spice --run "make nodeset on $$(git rev-parse --short HEAD)"
+		benches/parts/nodeset.spice \
+		--run "the operating_point bench at tt, make nodeset on $$(git rev-parse --short HEAD)"
+	python3 tools/nodeset.py build/nodeset_fast/spec/operating_point_fast/ss_3v0_m20/operating_point_fast.txt \
+		benches/parts/nodeset_fast.spice \
+		--run "the operating_point_fast bench at ss_3v0_m20, make nodeset on $$(git rev-parse --short HEAD)"
 
 # outside CI: each block's bench and the pulse bench at the crossings of the ranges
 crossings: extract
@@ -59,6 +62,16 @@ stress: extract
 # outside CI: start-up from a supply ramp on five fixed mismatch draws at typical
 startup-mismatch: extract
 	signoff sim signoff/natis.toml startup --corner tt --samples 5 -j 3 --out build/startup_mismatch
+
+# outside CI: the held zero-input output against the replica on ten fixed mismatch draws at typical,
+# on Magic's netlist of nt_th and on the merged one
+.PHONY: merge-mismatch
+merge-mismatch: extract
+	signoff sim benches/merge_mismatch.toml replica_offset --corner tt --samples 10 -j 2 \
+		--out build/merge_mismatch/unmerged
+	signoff sim signoff/natis.toml replica_offset --corner tt --samples 10 -j 2 --out build/merge_mismatch/merged
+	python3 tools/figure_table.py samples --figures replica_offset:offset_mv,replica_mv --corner tt \
+		--samples 10 merged=build/merge_mismatch/merged/spec unmerged=build/merge_mismatch/unmerged/spec
 
 # the trim register's testbench in Icarus
 logic:
@@ -92,6 +105,27 @@ plots: extract
 	PATH="$$PWD/build/venv_plots/bin:$$PATH" python3 tools/plots.py --model build/model_runs/sim/spec/model \
 		--spice build/plots/spec --out doc --model-run "make model-runs, model bench" \
 		--spice-run "make plots on $$(git rev-parse --short HEAD)"
+
+# outside CI: the pulse and edge benches in gear at 5 ps steps beside CI's trapezoidal 40 ps steps.
+# The CI run's exit status is ignored, because signoff sim judges every row at the corners that it
+# is given, tt-only rows too. Its folder is removed first, so a failed run leaves no figures. The
+# table fails on a missing figure, and on two runs whose blocks differ (they may be edited meanwhile).
+CONVERGED_CORNERS := tt,ss_3v0_m20,ff_3v6_85
+PULSE_FIGURES := held_fs_v,residue_pct,residue_signed_pct,pedestal_v,power_mw,vce_direct_v,vce_delayed_v
+.PHONY: converged
+converged: extract
+	mkdir -p build/converged/decks
+	python3 tools/swap_lines.py benches/pulse.sp build/converged/decks/pulse.sp --note "make converged" \
+		--line "option method=trap" "option method=gear" --line "tran 40p 90.2n 0 40p" "tran 5p 90.2n 0 5p"
+	python3 tools/swap_lines.py benches/edge.sp build/converged/decks/edge.sp --note "make converged" \
+		--line "option method=trap" "option method=gear" --line "tran 40p 42.2n 0 40p" "tran 5p 42.2n 0 5p"
+	signoff sim benches/converged.toml pulse edge --corner $(CONVERGED_CORNERS) --samples 0 -j 2 \
+		--out build/converged/sim
+	rm -rf build/converged_ci
+	-signoff sim signoff/natis.toml pulse edge --corner $(CONVERGED_CORNERS) --samples 0 -j 2 \
+		--out build/converged_ci
+	python3 tools/figure_table.py corners --corners $(CONVERGED_CORNERS) --figures pulse:$(PULSE_FIGURES) \
+		--figures edge:edge_shift_pct ci=build/converged_ci/spec gear=build/converged/sim/spec
 
 # the trim register through the stock OpenROAD flow, routed, into build/flow
 flow:

@@ -22,8 +22,8 @@ Rset set xch.xcore.xcouple.fast 1
 Vset set 0 {vdd}
 
 * The operating point with the latch held set fails at ss (gmin and source stepping both stop, and the
-* transient operating point finds vo at its rail), so every node starts from this state's operating
-* point at ss, which make nodeset takes from this bench.
+* transient operating point finds vo at its rail), so every node starts from the state that the
+* operating_point_fast bench reaches at ss at the end of a supply ramp, which make nodeset writes.
 .include benches/parts/nodeset_fast.spice
 
 .control

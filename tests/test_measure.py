@@ -265,6 +265,23 @@ def test_stability_fast_known_margin_and_missing_file(tmp_path):
     assert measure.main(["stability_fast", "--dir", str(tmp_path)]) == 1
 
 
+FAST_CROSSOVER_MIN_MHZ = 0.001  # the servo_fast_crossover row
+
+
+@pytest.mark.parametrize("unity, passes", [(12e3, True), (9.0, False)])
+def test_stability_fast_wrong_state_fails_on_crossover_only(tmp_path, unity, passes):
+    frequencies = log_sweep(1e-2, 1e8, 20)
+
+    # the right state crosses near 12 kHz, the wrong one near 9 Hz, both with a wide margin
+    write_loop(tmp_path, "servo_fast", lambda f: unity / (1j * f) / (1 + 1j * f / 1e6),
+               1.0, 1e9, frequencies)
+    figures = measure.bench_stability_fast(str(tmp_path))
+    assert figures["servo_fast_fc_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+    assert figures["servo_fast_pm_deg"] == pytest.approx(90 - math.degrees(math.atan(unity / 1e6)), abs=0.5)
+    assert figures["servo_fast_pm_deg"] > 60
+    assert (figures["servo_fast_fc_mhz"] >= FAST_CROSSOVER_MIN_MHZ) == passes
+
+
 def write_noise(folder, points, scalars):
     """White spectra of 2 nV (tracking) and 1 nV (holding) per root hertz,
     from 1 MHz in 1 MHz steps."""

@@ -16,7 +16,8 @@ def read(name):
 
 
 def test_node_voltages_in_order_without_branch_currents():
-    voltages = nodeset.node_voltages(read("listing.txt"))
+    voltages, left_out = nodeset.node_voltages(read("listing.txt"))
+    assert left_out == []
     assert [name for name, _ in voltages] == ["out", "vdd", "xfix.xdut.xcore.xth.pbias", "xfix.xdut.vo"]
     assert dict(voltages)["xfix.xdut.xcore.xth.pbias"] == pytest.approx(2.3295422866)
     assert dict(voltages)["xfix.xdut.vo"] == pytest.approx(-0.64415743414)
@@ -32,7 +33,35 @@ def test_written_lines_keep_name_and_sign(tmp_path):
     assert not any("#" in line for line in lines if line.startswith(".nodeset"))
 
 
-@pytest.mark.parametrize("name", ["garbled.txt", "no_equals.txt", "branches_only.txt"])
+def test_nodes_inside_magic_devices_left_out():
+    voltages, left_out = nodeset.node_voltages(read("magic_devices.txt"))
+    assert left_out == ["xfix.xdut.xcore.xth.x153.1", "xfix.xdut.xcore.xth.x112.dt",
+                        "xch.xcore.xth.x185.1", "xth.x208.1"]
+
+    # our own parts, nets named like instances, and other blocks' instances stay
+    assert [name for name, _ in voltages] == [
+        "xfix.xdut.x1", "xfix.xld.x1.m", "xfix.xll.x1.x1.m", "xfix.xdut.xcore.xth.hold",
+        "xfix.xdut.xcore.xth.net_1_1", "xth.vrdc", "xfix.xdut.xcore.xthclk.x4.n"]
+
+
+def test_magic_device_rule_reads_instances_only():
+    assert nodeset.in_magic_device("xch.xcore.xth.x153.1")
+    assert nodeset.in_magic_device("XCH.XCORE.XTH.X153.1")
+    assert not nodeset.in_magic_device("xch.xcore.xth.x153")
+    assert not nodeset.in_magic_device("xch.xcore.x153.xth.hold")
+    assert not nodeset.in_magic_device("xch.xcore.xth.xq1.n")
+
+
+def test_transient_listing_drops_its_scale(tmp_path):
+    target = tmp_path / "nodeset.spice"
+    assert nodeset.main([os.path.join(CASES, "magic_devices.txt"), str(target), "--run", "a test"]) == 0
+    lines = target.read_text().splitlines()
+    assert ".nodeset v(xth.vrdc)=0.605655" in lines
+    assert not any("time" in line or "x153" in line for line in lines if line.startswith(".nodeset"))
+    assert len([line for line in lines if line.startswith(".nodeset")]) == 7
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "no_equals.txt", "branches_only.txt", "two_points.txt"])
 def test_garbled_or_empty_listings_fail(name):
     with pytest.raises(NodesetError):
         nodeset.node_voltages(read(name))

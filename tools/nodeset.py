@@ -2,22 +2,42 @@
 """Nodesets for the channel benches from one operating point.
 
 Reads what `print all` wrote after an operating point of the channel on its
-board and writes one .nodeset line for every node voltage. With them the
-operating point converges in a few Newton iterations at every corner,
-where it otherwise needs dynamic gmin stepping.
+board, or after a transient that kept its last point only, and writes one
+.nodeset line for every node voltage. With them the operating point
+converges in a few Newton iterations at every corner, where it otherwise
+needs dynamic gmin stepping.
+
+Nodes inside the devices of a drawn block are left out. Magic numbers those
+devices (x153 in xch.xcore.xth.x153.1), and a layout edit can move a number
+onto another device, whose inner node would then start from a wrong guess.
 """
 import argparse
 import math
+import re
 import sys
+
+DRAWN = ("xth",)  # instances of the blocks simulated from their extraction
+MAGIC_DEVICE = re.compile(r"x[0-9]+")
 
 
 class NodesetError(Exception):
     pass
 
 
+def in_magic_device(node):
+    """True for a node below a numbered instance inside a drawn block."""
+    instances = node.lower().split(".")[:-1]
+    for index, instance in enumerate(instances):
+        if instance in DRAWN:
+            return any(MAGIC_DEVICE.fullmatch(each) for each in instances[index + 1:])
+    return False
+
+
 def node_voltages(text):
-    """(node, volts) for every node in a `print all` listing, in its order."""
+    """(node, volts) for every node in a `print all` listing, in its order,
+    and the nodes left out as inside Magic's devices."""
     voltages = []
+    left_out = []
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
@@ -30,12 +50,16 @@ def node_voltages(text):
             raise NodesetError(f"line {number}: not a number: {value}")
         if not math.isfinite(volts) or not name or " " in name:
             raise NodesetError(f"line {number}: unusable: {line.strip()}")
-        if "#" in name:
+        # branch currents, and the transient's scale
+        if "#" in name or name == "time":
+            continue
+        if in_magic_device(name):
+            left_out.append(name)
             continue
         voltages.append((name, volts))
     if not voltages:
         raise NodesetError("no node voltages")
-    return voltages
+    return voltages, left_out
 
 
 def main(argv=None):
@@ -46,7 +70,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.listing) as handle:
-            voltages = node_voltages(handle.read())
+            voltages, left_out = node_voltages(handle.read())
     except (OSError, NodesetError) as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
@@ -55,7 +79,7 @@ def main(argv=None):
         handle.write("* Starting guesses only: a node that a later netlist lacks is ignored by ngspice.\n")
         for name, volts in voltages:
             handle.write(f".nodeset v({name})={volts:.6g}\n")
-    print(f"nodeset: {len(voltages)} nodes")
+    print(f"nodeset: {len(voltages)} nodes, {len(left_out)} inside Magic's devices left out")
     return 0
 
 
