@@ -1,0 +1,4 @@
+* The cells of bench edge
+.subckt nt_a a b
+R1 a b 1k
+.ends nt_a
