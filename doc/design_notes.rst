@@ -883,21 +883,17 @@ With the schematic nt_th (``--schematic``) the figures before were 3.802, 3.507 
 Among the bootstrap's own devices the largest after the change is 3.05 V at tt (XMpass), 3.03 V at ss
 (XMpass) and 2.89 V at ff (XMpgu).
 
-What is left over the supply is not a bias but a kick of a few tens of picoseconds:
+After this first attempt what was left over the supply was not a bias but a kick of a few tens of
+picoseconds:
 
-- n1 and trk_n are kicked 37 to 50 mV past the rails by the stage before them, through the same
-  gate-drain overlap (XN1 and XN2 at 3.637 V at ff, trk_n at 3.050 V at ss). These are the edges that set
-  the sampling instant, and we did not slow them. A narrower XP1 (1 um) took the kick on trk_n at ss from
-  55 to 35 mV in the hand-built deck and made the track edge 0.3 ns later.
+- n1 and trk_n were kicked 37 to 50 mV past the rails by the stage before them, through the same
+  gate-drain overlap (XN1 and XN2 at 3.637 V at ff, trk_n at 3.050 V at ss).
 - pgate is kicked 0.3 V above vboot at the track edge, so XMpass sees 3.03 V between pgate and gate at
   ss. The coupling is in the layout: the gate and drain stubs of Mpgd and Mpgu run side by side up the
-  last row, 10.8 fF from pgate to trk_boot (7.6 fF to trk before). It was 3.04 V before the change.
-- Outside nt_th and nt_thclk, b4n of nt_integ's trim inverter dips to -18 mV and b4 rises 9 mV over vdd
-  at ff while the integrator charges, which puts nt_integ's and nt_lvlsh's bit inverters 18 and 9 mV over
-  the supply.
-
-``hv_ratings`` (at most 3.6 V) is therefore missed at ff by 37 mV, and every corner stays 37 to 50 mV
-over its own supply.
+  last row, 10.8 fF from pgate to trk_boot (7.6 fF to trk before).
+- Outside nt_th and nt_thclk, b4n of nt_integ's trim inverter dipped to -18 mV and b4 rose 9 mV over
+  vdd at ff while the integrator charged, which put nt_integ's and nt_lvlsh's bit inverters 18 and 9 mV
+  over the supply.
 
 The channel's figures on the extracted nt_th, from ``signoff sim signoff/natis.toml pulse edge --corner
 tt,ss_3v0_m20,ff_3v6_85 --samples 0 -j 3``, moved as follows (before, after).
@@ -917,14 +913,60 @@ Cbot beside Cb, Mcas and Mbot widened): DRC clean, LVS 36 devices and 11 ports m
 947 fF of wiring, th_linearity 0.037, 0.033 and 0.068 % FS at tt, ss and ff, and the planted replica
 fault caught by LVS.
 
-The row stays in ``signoff/pending`` for ff, and the work above is its first recorded attempt. A node
-that sits at a rail and is coupled to a moving node leaves that rail by the injected current times the
-resistance of the device that holds it, so a faster or stronger stage makes the kick smaller but never
-zero, and a limit equal to the supply is then exceeded by every such node at ff. We see two ways to meet
-it that are not made yet. The clock driver and the trim-bit inverters could run from a rail some 100 mV
-below vdd, so that their kicks stay inside the supply (a change of nt_thclk's and nt_integ's supplies,
-which needs its own review first), or their edges could be slowed until the kicks fall below the
-simulator's resolution, which moves the sampling instant.
+Logic rails
+   A node that sits at a rail and is coupled to a moving node leaves that rail by the injected current
+   times the resistance of the device that holds it, so a faster or stronger stage makes the kick
+   smaller but never zero. With the limit equal to the supply at ff, every such node breaks the row. A
+   listing of every probe above 3.6 V at ff on 32bbffe (``signoff sim`` of the ratings bench, 93 probes)
+   showed, besides the clock driver and the trim-bit inverters, sub-millivolt kicks on nt_couple's hold
+   timer and vg hold (hold 3.3 mV below vss, vgl and hold_n 0.3 mV past their rails) and 0.1 to 0.2 mV
+   on the level shifters' latches and outputs, all through the gates that these nodes drive.
+
+   The second attempt therefore moves every rail-to-rail node that a crossing can kick inside the
+   supply, each block on rails of its own made from vdd by rppd or rhigh strings with MIM decoupling,
+   so no port changes. The operating point (``signoff sim`` of the operating_point bench) gives these
+   rails:
+
+   ==========  ===================================  ==============  ==============  ==============
+   Block       Rail and what runs on it             tt              ss_3v0_m20      ff_3v6_85
+   ==========  ===================================  ==============  ==============  ==============
+   nt_thclk    vdl and vsl, every stage             3.154, 0.074    2.868, 0.067    3.441, 0.081
+   nt_integ    vdl and vsl, first bit inverters     3.169, 0.035    2.881, 0.031    3.457, 0.039
+   nt_integ    vdb, the switch drivers              3.172           2.884           3.460
+   nt_couple   vdl and vsl, hold timer and vg hold  3.258, 0.042    2.962, 0.038    3.554, 0.046
+   ==========  ===================================  ==============  ==============  ==============
+
+   - nt_thclk runs its three stages between vdl and vsl, so trk and trk_n swing 0.07 to 3.15 V at tt.
+     No PMOS with its source at vdd takes trk or trk_n (the bootstrap's inverters and the dummy's
+     driver run from vboot). XMoff and XMbot keep 70 to 80 mV on their gates while off. In hand-made
+     copies of the pulse deck at tt (nt_thclk before and after, nothing else changed) trk_n rises
+     232 ps after the clock's mid-edge (220 ps before) and the switch gate falls through 1 V 20 ps
+     later than before, and the held full-scale output moves by 3 uV.
+   - In nt_integ each bit passes three inverters. The first, on vdl and vsl, is the only load of the
+     level shifter, with 0.3 pF on its output. The second and third drive the NMOS and PMOS bank
+     switches from vdb and vss. The switches' coupling lands on the drivers' nodes, which have 128 mV of
+     room below vdd at tt, and the drivers' own kicks stay on vdb, off the string that feeds the first
+     inverters. A first try with the drivers on the first inverters' rails left the level shifters'
+     outputs 10 uV past their rails through those rails.
+   - In nt_couple the hold timer's inverters, the fast-state latch's pull-up, gp's pull-up and the vg
+     hold's load (Xrgl, shortened from 75.5 to 64.8 um for the 140 mV that vsl carries while the
+     mirror runs) return to vdl and vsl. The timer's ramp still ends at vss (below).
+
+   The bench for the level shifters now loads each bit with the first inverter alone, which is what
+   it drives in the channel.
+
+   ``signoff sim signoff/natis.toml ratings --corner tt,ss_3v0_m20,ff_3v6_85`` then gives hv_max_v of
+   3.3001, 3.0075 and 3.6000 V, with nothing above 3.6 V at ff (``hv_over_supply_v`` 0, the largest
+   probe exactly at the supply: a static node at its rail). The largest at tt is nt_couple's Xmge between
+   gp and gs, and at ss XMpass's V_GS in the bootstrap.
+
+   A first version had Xmtd2, the timer's pull-down, return to vsl. Its gate sits near its threshold,
+   so the 140 mV on vsl while the vg hold runs cut its current, and the hold released much later than
+   the 35 us of the design (after 120 us at tt in a hand-made 120 us copy of the start-up bench). That
+   version happened to settle at 451, 406 and 414 us at tt, ss and ff (``signoff sim`` of the start-up
+   bench), a lead for the start-up work. Xmtd2 is back on vss, and the hold releases at 35.5 us in the
+   same copy (35.0 us before), with vgl 94.6 mV above vref during the hold (93.0 mV before).
+
 
 Run time
 --------
@@ -948,14 +990,36 @@ Fingers merged
    ``tools/merge_fingers.py`` turns each set of parallel fingers (same gate, bulk, model, length and
    finger width, source and drain on the same two nets) into m copies of one finger with the fingers'
    mean junction areas and perimeters. natis.toml simulates that netlist (its ``extracted`` key), which
-   signoff checks against the schematic and against Magic's capacitance. 246 devices become 24, and the
-   pulse run at tt took 49 s in place of 106 s.
+   signoff checks against the schematic and against Magic's capacitance. On dc0cdaf 246 devices became
+   24, and the pulse run at tt took 49 s in place of 106 s. With the devices that the bootstrap change
+   added (section Device voltages) Magic's 252 fingers merge into 26 devices.
 
    A first version made one device of ng fingers with the summed areas. The model then gives other
    junction perimeters than the separate fingers: the follower's out node had 276 fF in place of 243 fF,
    and the held values moved by up to 0.2 %. With m copies the hold and out nodes' capacitances agree
-   with the separate fingers to ten digits, and the mismatch of m copies (one draw scaled by the total
-   area) has the spread of the separate fingers' mean.
+   with the separate fingers to ten digits.
+
+   Mismatch is not the same. The kit draws each instance's width and length once, with a fixed sigma of
+   3 nm that m does not scale, and only the threshold and mobility draws scale with the area
+   (sqrt(m w l)). m copies of one finger therefore share one width and one length draw, as the
+   schematic's multi-finger device shares one, while Magic's separate fingers draw their own and their
+   mean spreads sqrt(m) times less in W and L. The threshold and mobility spreads are the same in all
+   three. ``make merge-mismatch`` (``benches/replica_offset.sp``, the held zero-input output against the
+   replica output at 40 ns, ten fixed mismatch samples at tt on each netlist, run on 1886b45's blocks
+   before they were committed) gives:
+
+   ==========================  ================  ================  ===========
+   Figure (mV)                 Merged            Magic's fingers   Nominal
+   ==========================  ================  ================  ===========
+   out - rep, mean and sigma   12.96, 3.78       13.12, 3.17       13.27, 13.30
+   rep - vped, mean and sigma  1.49, 1.10        -0.12, 0.96       0.92, 0.93
+   ==========================  ================  ================  ===========
+
+   The merged netlist's spread is about a fifth wider, which ten samples cannot tell from chance (F of
+   1.42 against 3.18 at 5 % for 9 and 9 degrees of freedom). The two netlists take their random numbers
+   over different device lists, so the samples are not paired, and the replica means differ by 1.6 mV,
+   about 3.5 standard errors, which we did not follow up. The merged netlist is not optimistic for this
+   offset.
 
    The merge moves one figure beyond the simulator's tolerance, idle power, by -0.18 % (55.81 to
    55.71 mW at tt). The cause is the option rshunt=1e10, which ngspice also puts on each device's
@@ -966,21 +1030,34 @@ Fingers merged
 Nodesets
    ``make nodeset`` runs an operating point of the channel on its board at tt
    (``benches/operating_point.sp``), and ``tools/nodeset.py`` writes a ``.nodeset`` line for each node
-   into ``benches/parts/nodeset.spice``, which every deck that places the fixture as Xfix includes. The
-   operating point then takes 15 iterations at tt and 19 at ff in place of some 1800. The ff solution
-   agreed with that of gmin stepping within 0.1 mV on the switch's floating nodes and closer elsewhere.
-   A node that a later netlist lacks is skipped by ngspice with a warning, so a stale file costs time
-   only.
+   into ``benches/parts/nodeset.spice``. The operating point then takes 15 iterations at tt and 19 at
+   ff in place of some 1800. The ff solution agreed with that of gmin stepping within 0.1 mV on the
+   switch's floating nodes and closer elsewhere. A node that a later netlist lacks is skipped by ngspice
+   with a warning, so a stale file costs time only. Nodes inside Magic's numbered devices of nt_th
+   (``xth.x153.1`` and five more) are left out, because a layout edit can give that number to another
+   device.
 
-   With the merged netlist the stability_fast bench's operating point (the x1 servo's start-up latch
-   held set) failed at ss in the first clean-clone CI run: gmin and source stepping both stopped, and
-   the transient operating point ended with "timestep too small". The five latches' starting guesses
-   that had mended it before were no longer enough. Nodesets for every node taken from tt brought
-   Newton to a solution with vo at its rail, vbi at 1.80 V and the servo's crossover at 9 Hz in place of
-   12 kHz, a wrong state. Nodesets taken from this state at ss itself (first from Magic's netlist, which
-   still converged there, then from the merged one) give the margins of the run before at all three
-   corners: 89.5, 94.2 and 78.3 degrees. ``make nodeset`` therefore takes the stability_fast bench's
-   listing at ss into ``benches/parts/nodeset_fast.spice``.
+   The pulse, pileup, edge, waveform and replica_offset decks and the trim procedure's deck include
+   ``nodeset.spice``. The operating_point deck that makes it, the pedestal and start-up decks (which
+   sweep temperature or ramp the supply) and the ratings and stress benches do not.
+
+   The stability_fast bench holds the x1 servo's start-up latch set, and only it includes
+   ``benches/parts/nodeset_fast.spice``. Without nodesets its operating point fails at ss (gmin and
+   source stepping both stop), and from nodesets of the tt operating point ngspice fell back to a
+   transient operating point that ended with vo at its rail, vbi at 1.80 V and the servo's crossover at
+   9.4 Hz in place of 12 kHz, a margin of 100.8 degrees. The ramp and hold-timer capacitors were still at
+   2.05 and 0.68 V there, where any DC solution has them at vdd and 0, so that wrong state is where the
+   fallback stopped rather than a second DC solution. The row servo_fast_crossover (at least 1 kHz)
+   fails it.
+
+   ``make nodeset`` takes ``nodeset_fast.spice`` from ``benches/operating_point_fast.sp`` at ss, which
+   does not include it. That deck ramps the supply from 0 in 10 us with the latch held set and runs
+   to 600 us at steps of at most 20 ns (50 ns stopped in the vbi follower), keeping the last point only.
+   It ended at vo 0.606 V, x1 2.144 V and vbi 1.923 V (make nodeset on 1886b45's blocks). From that
+   file stability_fast gives 89.5, 94.2 and 78.3 degrees and crossovers of 12.8, 12.1 and 13.2 kHz at
+   tt, ss and ff. At ff Newton reaches that state through source stepping, after both gmin steppings
+   fail. The same deck's listing at tt instead steered ss into the wrong state above (crossover
+   9.4 Hz, trial run not committed), which the crossover row failed.
 
 Trapezoidal steps
    The residue converges slowly with the step, because gear damps the board's LC ladder, whose 0.5 ns
@@ -1005,6 +1082,25 @@ Trapezoidal steps
 
    Replacing the ladder by ngspice's lossless line (T) stopped with "timestep too small" at 8 ns with
    gear, and a line part is the board's, so the ladder stays.
+
+   ``make converged`` runs the pulse and edge benches with gear at 5 ps beside the CI setting
+   (trapezoidal at 40 ps) on the same blocks (1886b45's, before they were committed). The integration
+   error of each CI figure is the difference:
+
+   ======================  ===========================  ===========================  ===========================
+   Figure                  tt: CI, gear 5 ps            ss_3v0_m20: CI, gear 5 ps    ff_3v6_85: CI, gear 5 ps
+   ======================  ===========================  ===========================  ===========================
+   held_fs_v (V)           0.98914, 0.98924             0.86522, 0.86541             1.12969, 1.12961
+   residue_pct (%)         0.1441, 0.1478               0.1937, 0.1935               0.0644, 0.0697
+   pedestal_v (V)          1.56945, 1.56945             1.61090, 1.61089             1.42781, 1.42786
+   vce_delayed_v (V)       1.0832, 1.0830               1.1260, 1.1258               1.0334, 1.0332
+   edge_shift_pct (%)      0.0788, 0.0809               0.0800, 0.0735               0.1085, 0.0894
+   ======================  ===========================  ===========================  ===========================
+
+   The CI steps read the residue 2.5 % of its value low at tt and 7.5 % low at ff (0.004 and 0.005 %
+   of the held value), and the held value within 0.2 mV. The edge shift, a difference of three held
+   values, is 0.019 % high at ff and within 0.007 % elsewhere. Power and vce_direct_v agree within
+   0.1 uW and 0.03 mV. Each is far inside its row.
 
 Start-up steps
    The start-up bench's 10 ns steps are there because nt_bias's npn13G2v follower stops with "timestep
@@ -1055,14 +1151,15 @@ Figures before and after
    error. Power moved with the merge (rshunt, above), and the start-up figures with the merge too.
 
 Run time by bench
-   Core-minutes before and after. Before is from the run folders' times of the clean-clone CI run of
-   dc0cdaf where marked (a), and otherwise from the user and system time of ``signoff sim`` of that bench
-   alone at the three corners on dc0cdaf here (b). After is from the run folders' times of the
-   clean-clone CI run of 6f4e156 (eight runs at a time on 8 cores, which puts a little more than one
-   core's time on each run).
+   Minutes of run time before and after, summed over each bench's runs. The rows marked (a) and the
+   after column are the run folders' wall times in a clean-clone CI run (dc0cdaf before, 6f4e156
+   after), in which eight runs shared the 8 cores. They are close to core time but are not core time:
+   the (a) rows add up to 398 against the 390 core-minutes that run measured for natis.toml, and the
+   after column to 137.6 against 135.6 for the whole ``.ci/run``. The rows marked (b) are user and
+   system time of ``signoff sim`` of that bench alone at the three corners on dc0cdaf here.
 
    ===============================================  ====  ============  =====
-   Bench, configuration or fault                    Runs  Before        After
+   Bench, configuration or fault                    Runs  Before (min)  After (min)
    ===============================================  ====  ============  =====
    pulse, three corners and 60 mismatch samples     63    150 (a)       37.8
    model                                            3     90 (a)        27.0

@@ -420,7 +420,7 @@ the model's tail are later work and are not listed here.
        could not land on a 2-core machine within CI's two hours.
      - Breaks CI on 2 cores
      - nt_th is simulated from Magic's extraction with each device's fingers merged into m copies of one
-       finger (246 transistors become 24), the channel benches start their operating points from
+       finger (246 transistors became 24, and the 252 fingers of the later layout become 26), the channel benches start their operating points from
        nodesets, the transient benches step trapezoidally at 40 ps, and the start-up bench at 20 ns.
        Every figure was compared with its value before at the three corners (design notes, Run time).
      - CI's core and wall time in the README
@@ -444,9 +444,10 @@ the model's tail are later work and are not listed here.
      - The clock driver's trk was kicked to 3.67 V, past vdd, by trk_n's edge through the gate-drain
        overlap of the trk stage.
      - Overstress in every crossing
-     - A 20 kohm rppd slows the edge at the trk stage's gates. The kicks on n1 and trk_n, and on the
-       trim-bit inverters in the crossing, remain, 37 mV past vdd at ff.
-     - ratings ``hv_max_v``; missed at ff, ``natis:spec:hv_ratings`` in ``signoff/pending``
+     - A 20 kohm rppd slows the edge at the trk stage's gates. That left the kicks on n1 and trk_n, and
+       on the trim-bit inverters in the crossing, 37 mV past vdd at ff. The clock driver, the trim-bit
+       buffers and nt_couple's hold chain now run on rails inside the supply (case 53).
+     - ratings ``hv_max_v`` at every corner, row hv_ratings
    * - 47
      - The switch gate peaks at 3.97 V in a full-scale crossing at ff.
      - Checked, no overstress
@@ -458,3 +459,96 @@ the model's tail are later work and are not listed here.
      - Overstress in overload
      - Not mended yet. It belongs to the overload work and is not rerun since the bootstrap changed.
      - ``make stress``, outside CI (``stress_overload`` in ``signoff/pending``)
+
+Review of the run-cost and ratings work
+---------------------------------------
+
+A review of 32bbffe ran ``.ci/run`` on a clean clone with an empty HOME and no PYTHON_EXE (24.3 minutes on
+8 cores, 144.1 core-minutes, natis.toml SIGNOFF OPEN on 32 of 35 rows, nt_th.toml SIGNOFF PASS), ran
+review copies of the ratings and pulse benches, and read the change. Cases 49 to 59 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 49
+     - The stability_fast bench has a second solution at ss (vo at its rail, vbi at 1.80 V, the servo's
+       crossover at 9 Hz in place of 12 kHz), and its margin above 60 degrees passes there too. Its
+       nodesets were taken from the same bench, so a rerun kept whatever state the file steered it into.
+     - Row passes on a wrong state
+     - Project row servo_fast_crossover (at least 1 kHz at every corner). The nodesets of the fast state
+       come from ``benches/operating_point_fast.sp``, which does not include them.
+     - row servo_fast_crossover; the wrong-state case of ``tests/test_measure.py``; ``make nodeset``
+   * - 50
+     - Three nodeset lines named nodes inside Magic's numbered device instances (``xth.x153.1`` and two
+       more), which a layout edit can move onto another device without a warning.
+     - Silent wrong start
+     - ``tools/nodeset.py`` leaves out every node inside an instance of the extracted netlist that is
+       named by its number.
+     - ``tests/test_nodeset.py``
+   * - 51
+     - The ratings bench gave no gate-, drain- or source-to-bulk voltage, although the switch's gate node
+       rises above the supply and XMcas sees it from drain to bulk.
+     - Not shown
+     - The bench prints hv_gb_max_v, hv_db_max_v and hv_sb_max_v with their devices, without a limit.
+       The design notes (Device voltages) say which pairs the row counts and why.
+     - ratings figures at every corner
+   * - 52
+     - The ratings bench checked only that each product instance holds at least one hv MOS, so a device
+       lost by the flattening or the model filter could leave the row unseen.
+     - Check that cannot fail
+     - Each product instance must hold exactly as many hv MOS as its definition in the simulated
+       netlist, counted from the definition's text. The bench prints the count per cell (nt_th 26).
+     - ``tests/test_ratings.py`` (lost-device cases)
+   * - 53
+     - A copy of the ratings bench at ff with a 5 ps step gave 3.6375 V (3.6372 V at 20 ps), so the
+       kick past the rail is real, and the row stayed missed at ff.
+     - Overstress in every crossing
+     - Every rail-to-rail node that a crossing kicks now sits inside the supply: nt_thclk runs between
+       its own vdl and vsl, nt_integ buffers each trim bit through three inverters on rails of their
+       own, and nt_couple's hold chain and vg hold return to a vdl and vsl 40 mV inside the supply.
+       No ports change (design notes, Device voltages).
+     - row hv_ratings, met at every corner
+   * - 54
+     - The design notes said that the mismatch of m merged copies has the spread of the separate
+       fingers' mean. The kit draws width and length once per instance, unscaled by m, so the m copies
+       share one draw.
+     - Wrong statement
+     - Corrected. ``make merge-mismatch`` compares the follower against the replica over ten samples at
+       tt on both netlists: 12.96 and 13.12 mV mean, 3.78 and 3.17 mV sigma.
+     - ``make merge-mismatch``, outside CI (design notes, Run time)
+   * - 55
+     - Trapezoidal steps of 40 ps give a residue of 0.1529 % at tt against 0.1587 % converged, 3.7 % of
+       the figure low.
+     - Figure error not stated
+     - ``make converged`` runs the pulse and edge benches with gear at 5 ps beside the CI setting, and the
+       design notes give each figure's integration error at the three corners.
+     - ``make converged``, outside CI (design notes, Trapezoidal steps)
+   * - 56
+     - The run-time table was labelled core-minutes but summed run folders' wall times of runs that
+       shared the cores.
+     - Wrong label
+     - The columns are labelled as what they are, with their totals against the measured core time.
+     - design notes, Run time by bench
+   * - 57
+     - "246 transistors into 24" was stale: the extraction has 252 fingers, merged into 26 devices.
+     - Stale figure
+     - Corrected in the README and the design notes.
+     - ``make extract`` prints the count
+   * - 58
+     - The nodesets are not included by every deck that places the fixture, and the notes said they
+       were.
+     - Wrong statement
+     - The design notes (Nodesets) list the decks that include each file.
+     - design notes
+   * - 59
+     - ``make startup-mismatch`` on 32bbffe: one of five samples settled at tt, and one at ss stopped at
+       9.8 us with "timestep too small" in nt_bias's vbi follower.
+     - Start-up not met under mismatch
+     - Not mended here. It is the start-up work's starting point, with samples at ss as well as at tt.
+     - ``natis:spec:startup`` in ``signoff/pending``

@@ -99,7 +99,7 @@ nt_th is drawn from the kit's PCells by `layout/nt_th.py`, which `make layout` r
 `build/gds/nt_th.gds`. Every channel bench now simulates nt_th from that layout, extracted with its wiring
 capacitance, and the other blocks from their schematics. `make extract` takes Magic's extraction from
 `signoff extract` and merges each device's parallel fingers into m copies of one finger
-(`tools/merge_fingers.py`, 246 transistors into 24), which the channel benches simulate; signoff checks
+(`tools/merge_fingers.py`, Magic's 252 fingers into 26 devices), which the channel benches simulate; signoff checks
 that netlist against the schematic and Magic's capacitance. `signoff/nt_th.toml` checks the block alone: DRC,
 LVS, extraction and the linearity of the held output over the 1 V range (`benches/th.sp`). The design notes
 (section nt_th layout) describe the floorplan and the figures before and after extraction.
@@ -122,12 +122,17 @@ make test      # unit tests, then signoff run on every configuration in signoff/
 
 `make layout` draws nt_th into `build/gds/nt_th.gds` and `make extract` makes the merged netlist from it,
 and both commands above run them first. `make nodeset` remakes `benches/parts/nodeset.spice`, the
-starting guesses for the channel benches' operating points, from one operating point at typical. Some runs are
+starting guesses for the channel benches' operating points, from one operating point at typical, and
+`benches/parts/nodeset_fast.spice`, those of the stability_fast bench, from the end of a supply ramp
+with the start-up latch held set at ss. Some runs are
 too long for CI and are recorded in doc/: `make crossings` (each block's bench and the pulse bench at four
 more corners), `make stress` (a 5x crossing at ff_3v6_85 followed by full-scale crossings) and
 `make startup-mismatch` (the start-up bench on five mismatch samples at tt), in the design notes, and
 `make model-runs` (the model bench at the three corners, then the trim procedure, a 1000-charge sweep and
-a 10,000-crossing random train on the model), in doc/model_runs.rst. `make plots` draws the datasheet's
+a 10,000-crossing random train on the model), in doc/model_runs.rst. `make merge-mismatch` (the follower
+against the replica on ten mismatch samples at typical, with nt_th's fingers merged and as Magic
+extracts them) and `make converged` (the pulse and edge benches with gear at 5 ps beside the CI steps)
+are recorded in the design notes. `make plots` draws the datasheet's
 curves (it installs matplotlib into build/venv_plots). `make logic` and `make flow` run the trim
 register's testbench in Icarus and the kit's stock OpenROAD flow on it, and `make model-parameters`
 remakes the typical parameters that the logic bench's model reads.
