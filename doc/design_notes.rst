@@ -820,6 +820,17 @@ vbi follower without a load
    ngspice stopped with a double free after the fourth point. With 470 ohm on vbi the same deck ran
    through. The track-and-hold is now extracted with the front end in place.
 
+Backend operating point at one code
+   In the first clean-clone CI run after the logic rails (0ca25a2) the model bench stopped at ff: the
+   backend deck's operating point at code 2 failed, with dynamic and true gmin stepping and source
+   stepping all exhausted and the transient operating point stopping in nt_inbuf's isolation diode.
+   Codes 0, 1, 4, 8 and 16 converged, and a copy with any one of nt_integ, nt_thclk or nt_couple put
+   back as before also converged, so the deck was close to failing before and the new rail nodes tipped
+   it. Raising itl1, gminsteps or srcsteps or stepping with gear did not help. The deck now starts from
+   the channel's nodesets renamed for its top level, without the trim bits and their buffers, and the
+   model bench then ran at all three corners (``signoff sim`` on 0ca25a2 with the change): model_error_pct
+   0.373, 0.500 and 0.221 %.
+
 Device voltages
 ---------------
 

@@ -9,6 +9,7 @@ transistors' value. Runs as a signoff command bench.
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -24,6 +25,8 @@ RISE_S = 3e-9
 BASE_S = 10e-9
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ("model/nt_channel_model.sv", "model/nt_model_tb.sv")
+CHANNEL_NODESETS = os.path.join(ROOT, "benches", "parts", "nodeset.spice")
+CHANNEL_PREFIXES = ("xfix.xdut.xcore.", "xfix.xdut.", "xfix.")
 PARAMETERS = ("fe_gain", "fe_curv2", "fe_curv3", "delayed_gain", "sub_ns", "coupling_us",
               "decay_us", "cf_base", "cf_bit0", "cf_bit1", "cf_bit2", "cf_bit3", "cf_bit4",
               "vo_rest", "th_gain", "th_curv", "th_ped", "droop_v_per_us")
@@ -31,6 +34,31 @@ PARAMETERS = ("fe_gain", "fe_curv2", "fe_curv3", "delayed_gain", "sub_ns", "coup
 
 class ModelError(Exception):
     pass
+
+
+# STARTING GUESSES
+
+def backend_nodesets(text):
+    """The channel's nodesets renamed for the backend deck, which places the blocks at its top
+    level. The trim bits and their buffers are left out, because the deck steps the code."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.nodeset v\(([^()\s]+)\)=(\S+)", line.strip())
+        if not match:
+            raise ModelError(f"nodesets, line {number}: not '.nodeset v(node)=value': {line.strip()}")
+        name, value = match.groups()
+        prefix = next((prefix for prefix in CHANNEL_PREFIXES if name.startswith(prefix)), None)
+        if prefix is None:
+            continue
+        name = name[len(prefix):]
+        if re.fullmatch(r"b[0-4]", name) or re.match(r"xinteg\.b[0-4]", name) or name.startswith("xtrim."):
+            continue
+        lines.append(f".nodeset v({name})={value}")
+    if not lines:
+        raise ModelError("nodesets: none for the channel")
+    return "\n".join(lines) + "\n"
 
 
 # PULSE SHAPE
@@ -369,6 +397,7 @@ Vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 Vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 Vb3 b3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
 Vb4 b4 0 {{vdd*(floor(code/16)-2*floor(code/32))}}
+.include {nodesets}
 .control
 save v(vo) v(out) v(xth.hold)
 compose code values {codes}
@@ -472,7 +501,17 @@ def extract(folder, environment):
     full = parameters["fe_gain"] * FULL_SCALE_A * BASE_S / 2
     runs = [(code, 0.5 * full) for code in BANK_CODES] + [(16, share * full)
                                                           for share in BACKEND_SHARES]
-    spice(folder, "backend", BACKEND.format(
+    # The backend's operating point stopped at one code at ff with every stepping exhausted, so it
+    # starts from the channel's nodesets.
+    try:
+        with open(CHANNEL_NODESETS) as handle:
+            nodesets = backend_nodesets(handle.read())
+    except OSError as error:
+        raise ModelError(f"nodesets: {error}")
+    nodeset_path = os.path.join(folder, "backend_nodeset.spice")
+    with open(nodeset_path, "w") as handle:
+        handle.write(nodesets)
+    spice(folder, "backend", BACKEND.format(nodesets=nodeset_path,
         title="integrator and track-and-hold",
         codes=" ".join(str(code) for code, _ in runs),
         charges=" ".join(f"{charge:.6g}" for _, charge in runs), **fill))
