@@ -93,7 +93,7 @@ Operating conditions
      - 2 pF behind a transmission gate
      - reset to mid-span after each sampling edge in the benches
    * - Supply power
-     - 55.8 mW at typical
+     - 56.1 mW at typical
      - idle, from a transient (results table, extracted nt_th)
 
 Board requirements
@@ -123,8 +123,8 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit 6f4e156, which ended in SIGNOFF OPEN with start-up at tt, the hv device voltages at ff and the
-four-channel macro's crosstalk (not built) open. Every channel bench simulates nt_th extracted from its
+commit 2151461, which ended in SIGNOFF OPEN with start-up at tt and the four-channel macro's crosstalk
+(not built) open. Every channel bench simulates nt_th extracted from its
 layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
 the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
@@ -170,17 +170,20 @@ Curves
 Limits of use
 -------------
 
-- At 3.6 V the rail-to-rail clock and trim inverters and the level shifters see 3.6 V between gate and
-  source, against the 3.3 V of the process specification. In a full-scale crossing the clock edges kick
-  the clock driver's internal nodes up to 37 mV past the rails for tens of picoseconds, so the largest
-  V_DS is 3.637 V at ff_3v6_85, and the trim-bit inverters see up to 18 mV past the supply (ratings
-  bench, extracted nt_th, in the CI run on 6f4e156). The bootstrap's devices stay below 3.1 V, 30 mV above the supply
-  at ss_3v0_m20 on the pass device.
+- No hv device sees more than 3.6 V as V_GS, V_GD or V_DS in a full-scale crossing at any corner
+  (ratings bench, extracted nt_th, largest 3.300, 3.008 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
+  the CI run on 2151461). The clock driver, the trim-bit buffers and the start-up hold chain run on
+  rails inside the supply for this. The level shifters and the detector that ends the fast start-up
+  state still see the whole supply between gate and source, 3.6 V at the highest supply against the
+  3.3 V of the process specification, and at ss the bootstrap's pass device sees 3.008 V, 8 mV above that corner's supply.
+  Against the substrate the switch's gate reaches 3.89 V at tt, and at ff the bootstrap's pgate and
+  trk_boot dip 0.39 and 0.30 V below vss at the track edge (drain- and gate-to-bulk figures of the
+  same run).
 - After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (the same
   run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- At tt the output settles to within 11.6 mV of its pedestal 505 us after the supply ramp, 10 mV being
-  the specification's. It settles within 500 us at ss and ff. These are the start-up bench's
+- At tt the output settles to within 15.0 mV of its pedestal 505 us after the supply ramp, 10 mV being
+  the specification's. It settles within 500 us at ss and ff (406 and 489 us). These are the start-up bench's
   transients with extracted nt_th (design notes, Start-up row); the CI run reports tt as not settled.
 - The baseline follows the rate. Each crossing leaves about -0.3 % of its held value, which the DC loop
   restores in about 10 us. In the model, a 40 MHz train with 30 % of the crossings filled with a

@@ -408,6 +408,12 @@ The row stays in ``signoff/pending`` for tt. What is left there is x1's settling
 ends near 300 us. An earlier end failed in attempt 6, but that was before the assist's slow relaxation
 was found, and it was not tried again.
 
+The logic rails (section Device voltages) left the row at 15.0 mV off at tt, 405.6 us at ss and 489.5 us
+at ff (CI run on 2151461), with x1 15.6 mV high and falling 0.12 mV/us at 500 us. They are not an
+attempt at this row. One figure from their first version is a lead for it: with the vg hold released
+after more than 120 us instead of 35 us (Xmtd2 on a raised rail, by mistake), the start-up bench settled
+at 451, 406 and 414 us at tt, ss and ff (``signoff sim`` during that work, not committed).
+
 Five mismatch samples at tt with the design of attempt 8 (``make startup-mismatch``):
 
 ======  =========  ===============  ===========  ==============  ===========  ==================================
@@ -844,6 +850,21 @@ are. XMsw's gate-to-bulk voltage is never probed, because that gate rises above 
 design. Note that a device of a rail-to-rail gate sees the whole supply, so ``hv_max_v`` never falls below
 the corner's supply.
 
+The row counts |V_GS|, |V_GD| and |V_DS|, the pairs that the process specification rates and that
+stress the gate oxide and the channel. The bench also prints the largest gate-, drain- and
+source-to-bulk voltages (``hv_gb_max_v``, ``hv_db_max_v``, ``hv_sb_max_v``) with their devices and nets,
+without a limit, because here they exceed the supply by construction. Every NMOS bulk is the substrate
+at vss, so the switch's bootstrapped gate appears against it at XMsw's gate and XMcas's drain (3.889 and
+3.768 V at tt and ss). The PMOS wells sit at vdd or on their own source, so a well at vdd sees the whole
+supply against any node that goes low (Xmsl in nt_couple, 3.51 V from cl to vdd at ff), and the new
+logic rails below put their drop from source to bulk on the PMOS of nt_thclk and nt_integ. At ff the
+largest are XMpgu's gate and drain against its well at vdd, 3.901 and 3.991 V, because trk_boot and
+pgate dip 0.30 and 0.39 V below vss for a moment at the track edge, which forward-biases XMtn's and
+XMpgd's drain junctions that far (ratings bench in the CI run on 2151461). Each product instance must
+hold exactly as many hv MOS as its definition in the simulated netlist has, counted from the
+definition's text (nt_th 26, the channel 212, each level shifter 6), so that a device lost by the
+flattening or the model filter fails the bench instead of leaving the row.
+
 Bottom plate below vss at the track edge
    When XMpass opens, the gate's charge comes from Cb while bot floats, because XMbot is already off and
    XMin conducts only once the gate is a threshold above bot. On the schematic at ff, bot fell to -0.53 V
@@ -966,10 +987,38 @@ Logic rails
    The bench for the level shifters now loads each bit with the first inverter alone, which is what
    it drives in the channel.
 
-   ``signoff sim signoff/natis.toml ratings --corner tt,ss_3v0_m20,ff_3v6_85`` then gives hv_max_v of
-   3.3001, 3.0075 and 3.6000 V, with nothing above 3.6 V at ff (``hv_over_supply_v`` 0, the largest
-   probe exactly at the supply: a static node at its rail). The largest at tt is nt_couple's Xmge between
-   gp and gs, and at ss XMpass's V_GS in the bootstrap.
+   The ratings bench then gives hv_max_v of 3.300, 3.008 and 3.600 V at tt, ss and ff (CI run on
+   2151461). At tt and ff the largest is a static node at its rail, exactly the supply (nt_couple's
+   clr_n, in the detector that ends the fast state), and nothing exceeds it (``hv_over_supply_v`` 0). At
+   ss it is XMpass's V_GS, pgate to gate, 8 mV over that corner's supply and far inside the row. A
+   ratings run at ff after the first two steps (thclk and the bit buffers, ``signoff sim`` during the
+   work, not committed) still gave 3.6033 V from nt_couple's hold, and 10 to 60 uV past the rails
+   remained on the level shifters' outputs, nt_couple's gp and gs and the fast latch's fast_n until
+   the drivers got vdb and gp and fast_n their pull-ups on vdl.
+
+   Against the CI run on 6f4e156 the channel's figures moved as follows (before, after). Every other
+   row moved by less than its last printed digit.
+
+   ==========================  ================  ================  ================
+   Figure                      tt                ss_3v0_m20        ff_3v6_85
+   ==========================  ================  ================  ================
+   residue_pct (%)             0.1408, 0.1441    0.1893, 0.1937    0.0615, 0.0645
+   residue, worst of 20 (%)    0.392, 0.387      0.440, 0.436      0.337, 0.332
+   edge_shift_pct (%)          0.0790, 0.0788    0.0720, 0.0800    0.1079, 0.1087
+   pileup_pct (%)              0.179, 0.184      0.171, 0.166      0.156, 0.152
+   power_mw (mW)               55.75, 56.13
+   startup                     11.6, 15.0 mV     405.2, 405.6 us   494.2, 489.5 us
+   model_error_pct (%)         0.371, 0.373      0.501, 0.500      0.213, 0.221
+   lvlsh delay_ns (ns)         3.19, 3.07        3.43, 3.29        3.07, 2.96
+   hv_max_v (V)                3.343, 3.300      3.050, 3.008      3.637, 3.600
+   ==========================  ================  ================  ================
+
+   The residues move by 0.003 to 0.004 %, inside their integration error (section Trapezoidal steps),
+   and the edge shift and pile-up, each a difference of held values, by up to 0.008 %. Power rises by
+   the rails' 124 uA at tt. The level shifters' delay falls because each now drives one small inverter
+   in place of the b4 load. The start-up row at tt ends 3.4 mV further off. A copy of the start-up
+   bench at tt with the fast latch's pull-up back on vdd gave 14.6 mV, and the rest of the change was
+   not separated.
 
    A first version had Xmtd2, the timer's pull-down, return to vsl. Its gate sits near its threshold,
    so the 140 mV on vsl while the vg hold runs cut its current, and the hold released much later than
@@ -1195,5 +1244,7 @@ Run time by bench
    (a). On 6f4e156 it took 135.6 core-minutes in all, builds and unit tests included (user and system
    time of ``/usr/bin/time bash .ci/run``, with KLayout and PyYAML installed by the run), and 22.0
    minutes on 8 cores. With the machine's PYTHON_EXE it took 116.6 core-minutes and 19.3 minutes on
-   bd8b55c, and 131.4 core-minutes and 21.9 minutes on cf923ee. On a 2-core machine that is some 60 to 70 minutes, inside CI's two hours. The four-channel
-   bench is still to be added.
+   bd8b55c, and 131.4 core-minutes and 21.9 minutes on cf923ee. On 2151461 (the logic rails and the
+   nodesets remade from them), with PYTHON_EXE unset and nothing else running on the machine, it took
+   108.3 core-minutes (107.3 user, 0.9 system) and 17.3 minutes. On a 2-core machine that is some 55 to
+   70 minutes, inside CI's two hours. The four-channel bench is still to be added.

@@ -34,7 +34,7 @@ of the channel (`model/`) takes its parameters from block simulations at each co
 ## Results
 
 The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
-6f4e156 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+2151461 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
 layout, with its wiring capacitance and its fingers merged, and the other blocks, the level shifters
 included, from their schematics with their wire estimates. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C,
 resistors, capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at
@@ -44,29 +44,30 @@ same run.
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.989 | 0.865 | 1.130 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.141 | 0.189 | 0.062 | met (stretch 0.5 met) |
-| Residue, worst of 20 mismatch samples (%) | 1 | 0.392 | 0.440 | 0.337 | met |
-| Held value change, sampling edge moved 2 ns (%) | 1 | 0.079 | 0.072 | 0.108 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.144 | 0.194 | 0.064 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | 0.387 | 0.436 | 0.332 | met |
+| Held value change, sampling edge moved 2 ns (%) | 1 | 0.079 | 0.080 | 0.109 | met |
 | Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.41 | 0.66 | 0.31 | met (stretch 0.5 missed at ss) |
 | Gain error after trim (%), code chosen | 1 | 0.60, 15 | 0.10, 6 | 0.07, 26 | met |
 | Gain error before trim, mid code (%) | reported | -0.7 | -12.9 | +13.1 | |
 | Noise, pedestal-subtracted, estimate (uV rms) | 300 | 218.4 | 179.5 | 264.8 | met |
-| Pedestal drift, -20 to 85 C (mV) | 30 | 2.3 | 8.8 | 2.9 | met |
-| Power at idle (mW) | 65 at tt | 55.8 | | | met |
+| Pedestal drift, -20 to 85 C (mV) | 30 | 2.3 | 8.8 | 2.8 | met |
+| Power at idle (mW) | 65 at tt | 56.1 | | | met |
 | Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.0 | 71.1 | 72.2 | met |
 | DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 91.0 | met |
 | x1 servo phase margin (deg) | 60 | 70.2 | 71.9 | 70.3 | met |
 | x1 servo phase margin, start-up state (deg) | 60 | 89.5 | 94.2 | 78.3 | met |
+| x1 servo crossover, start-up state (kHz) | at least 1 | 12.8 | 12.1 | 13.2 | met |
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 67.9 | met |
 | Coupling time constant (us) | at least 20 | 79.3 | 96.3 | 57.1 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal (us) | 500 | not settled | 405 | 494 | missed at tt (11.6 mV off at 505 us) |
+| Start-up to within 10 mV of the pedestal (us) | 500 | not settled | 406 | 489 | missed at tt (15.0 mV off at 505 us) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.569 | 1.611 | 1.428 | met |
-| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.17 | 0.16 | met |
+| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.17 | 0.15 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
-| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.343 | 3.050 | 3.637 | missed at ff (clock edges kick nt_thclk's nodes 37 mV past vdd) |
-| Model against transistors, worst of the linearity sweep (%) | 2 | 0.37 | 0.50 | 0.21 | met (model with block parameters) |
-| Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.2, 0.015 | 0, 3.4, 0.0003 | 0, 3.1, 2.2 | met |
+| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.300 | 3.008 | 3.600 | met |
+| Model against transistors, worst of the linearity sweep (%) | 2 | 0.37 | 0.50 | 0.22 | met (model with block parameters) |
+| Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.1, 0.015 | 0, 3.3, 0.0003 | 0, 3.0, 2.2 | met |
 | nt_th alone, linearity over 1 V (% FS) | 1 | 0.037 | 0.033 | 0.068 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
 
 The trim register's rows sit at one corner: the logic bench around the model gave 0 failures and 0
@@ -74,24 +75,24 @@ outputs unknown after reset in Icarus, and the kit's stock OpenROAD flow routed 
 5.06 ns of setup slack and 0.10 ns of hold slack (20 ns clocks, slow and fast Liberty with a 5 % derate).
 
 Every row that is not met and every part of the specification that is not built stands in
-`signoff/pending` with its reason. That run ended in SIGNOFF OPEN, with start-up at tt, the hv ratings at
-ff and the four-channel macro's crosstalk (not built) as its open rows. The three planted faults of
-natis.toml are caught: a long termination by the residue row, the DC loop's degeneration drawn short by the
-decay row, and a shift register that shifts the wrong way by the logic bench. The nt_th row is from
-`signoff run signoff/nt_th.toml` in the same CI run, which also catches the planted layout fault in LVS.
+`signoff/pending` with its reason. That run ended in SIGNOFF OPEN, with start-up at tt and the four-channel
+macro's crosstalk (not built) as its open rows. The three planted faults of natis.toml are caught: a long
+termination by the residue row, the DC loop's degeneration drawn short by the decay row, and a shift
+register that shifts the wrong way by the logic bench. The nt_th row is from `signoff run
+signoff/nt_th.toml` in the same CI run (SIGNOFF PASS), which also catches the planted layout fault in LVS.
 The noise figure is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis. It
 is weighted by the 25 ns subtraction that the readout applies, and the raw sample's noise is printed
-beside it (`noise.noise_raw_uv`) without a limit.
+beside it (`noise.noise_raw_uv`) without a limit. No hv device sees more than 3.6 V as V_GS, V_GD or
+V_DS in a full-scale crossing at any corner, because the clock driver, the trim-bit buffers and the
+start-up hold chain run on rails inside the supply. At ss the bootstrap's pass device sees 3.008 V
+between its gate and source, 8 mV above that corner's supply. The gate-, drain- and source-to-bulk
+voltages are printed without a limit (design notes, Device voltages).
 
-The whole `.ci/run` of that commit, on a clean clone with an empty HOME and no PYTHON_EXE in the
-environment (so that it installed KLayout and PyYAML into build/venv), took 22.0 minutes of wall time on
-the 8-core machine here and 135.6 core-minutes of user and system time (134.5 and 1.1), within the 180
-that a 2-core machine needs to finish inside CI's two hours. The same `.ci/run` with the machine's
-PYTHON_EXE (KLayout and PyYAML already there) ended the same way on a clean clone of bd8b55c, which
-changes only documents and the datasheet's table generator, in 19.3 minutes and 116.6 core-minutes, and
-on cf923ee, which also moves the stress and ratings benches' environment check into one function, in
-21.9 minutes and 131.4 core-minutes (130.3 and 1.1). The design notes (Run time) give each bench's share before and after the run was brought back
-within that budget.
+The whole `.ci/run` of that commit, on a clean clone beside `../shared` with an empty HOME and no
+PYTHON_EXE in the environment (so that it installed KLayout and PyYAML into build/venv), took 17.3 minutes
+of wall time on the 8-core machine here and 108.3 core-minutes of user and system time (107.3 and 0.9),
+within the 180 that a 2-core machine needs to finish inside CI's two hours. The design notes (Run time)
+give each bench's share.
 
 ## Layout
 
