@@ -1065,21 +1065,22 @@ Fingers merged
    schematic's multi-finger device shares one, while Magic's separate fingers draw their own and their
    mean spreads sqrt(m) times less in W and L. The threshold and mobility spreads are the same in all
    three. ``make merge-mismatch`` (``benches/replica_offset.sp``, the held zero-input output against the
-   replica output at 40 ns, ten fixed mismatch samples at tt on each netlist, run on 1886b45's blocks
-   before they were committed) gives:
+   replica output at 40 ns, ten fixed mismatch samples at tt on each netlist, run on aeb3996, with the
+   nominal figures from ``--samples 0`` runs of the same bench) gives:
 
-   ==========================  ================  ================  ===========
+   ==========================  ================  ================  =============
    Figure (mV)                 Merged            Magic's fingers   Nominal
-   ==========================  ================  ================  ===========
-   out - rep, mean and sigma   12.96, 3.78       13.12, 3.17       13.27, 13.30
-   rep - vped, mean and sigma  1.49, 1.10        -0.12, 0.96       0.92, 0.93
-   ==========================  ================  ================  ===========
+   ==========================  ================  ================  =============
+   out - rep, mean and sigma   11.53, 2.85       13.02, 1.71       13.26, 13.29
+   rep - vped, mean and sigma  1.50, 1.49        0.65, 1.02        0.92, 0.92
+   ==========================  ================  ================  =============
 
-   The merged netlist's spread is about a fifth wider, which ten samples cannot tell from chance (F of
-   1.42 against 3.18 at 5 % for 9 and 9 degrees of freedom). The two netlists take their random numbers
-   over different device lists, so the samples are not paired, and the replica means differ by 1.6 mV,
-   about 3.5 standard errors, which we did not follow up. The merged netlist is not optimistic for this
-   offset.
+   The merged netlist spreads wider, by 1.7 times in out - rep, the direction that one shared width
+   and length draw for each group of fingers leads one to expect. Ten samples cannot tell that ratio from chance at
+   5 % (F of 2.78 against 3.18 for 9 and 9 degrees of freedom), and an earlier run of the same target on
+   the blocks as they stood during the work gave 3.78 against 3.17 mV. The two netlists take their
+   random numbers over different device lists, so the samples are not paired. The merged netlist,
+   which CI simulates, does not understate this offset's spread.
 
    The merge moves one figure beyond the simulator's tolerance, idle power, by -0.18 % (55.81 to
    55.71 mW at tt). The cause is the option rshunt=1e10, which ngspice also puts on each device's

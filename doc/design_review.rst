@@ -520,7 +520,7 @@ review copies of the ratings and pulse benches, and read the change. Cases 49 to
        share one draw.
      - Wrong statement
      - Corrected. ``make merge-mismatch`` compares the follower against the replica over ten samples at
-       tt on both netlists: 12.96 and 13.12 mV mean, 3.78 and 3.17 mV sigma.
+       tt on both netlists: 11.53 and 13.02 mV mean, 2.85 and 1.71 mV sigma (merged, Magic's).
      - ``make merge-mismatch``, outside CI (design notes, Run time)
    * - 55
      - Trapezoidal steps of 40 ps give a residue of 0.1529 % at tt against 0.1587 % converged, 3.7 % of
