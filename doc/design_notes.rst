@@ -1145,7 +1145,7 @@ Trapezoidal steps
    gear, and a line part is the board's, so the ladder stays.
 
    ``make converged`` runs the pulse and edge benches with gear at 5 ps beside the CI setting
-   (trapezoidal at 40 ps) on the same blocks (1886b45's, before they were committed). The integration
+   (trapezoidal at 40 ps) on the same blocks (those of 1886b45). The integration
    error of each CI figure is the difference:
 
    ======================  ===========================  ===========================  ===========================
