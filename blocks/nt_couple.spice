@@ -119,7 +119,7 @@ Xmge gp hold gs vss sg13_hv_nmos w=10u l=0.45u
 Xmgp gp gp vdd vdd sg13_hv_pmos w=20u l=1u
 Xmgo vgl gp vdd vdd sg13_hv_pmos w=20u l=1u
 Xmgt gp hold vdl vdd sg13_hv_pmos w=1u l=0.4u
-Xrgl vgl vsl vss rppd w=2u l=64.8u  ; trimmed for the mirror error and vsl (140 mV while the mirror runs), 20 to 65 mV above vref
+Xrgl vgl vsl vss rppd w=2u l=64.8u  ; trimmed for the mirror error and vsl (155 mV while the mirror runs), 20 to 65 mV above vref
 Xmvg vg hold vgl vss sg13_hv_nmos w=10u l=0.45u
 
 .ends nt_couple

@@ -4,7 +4,7 @@
 * The stages run between vdl and vsl, some 4 % and 2 % of vdd inside the supply. Each edge kicks
 * the node that drives it some 40 mV past its rail through the gate-drain overlap, and a node kicked
 * past vdd or vss puts more than the supply across the devices on it. The capacitors carry the
-* edges' charge, so the rails move by a few mV.
+* edges' charge. With the clock running at tt, vdl swings 3.07 to 3.13 V and vsl 84 to 132 mV.
 XRs vdd vdl vss rppd w=2u l=15.4u                         ; 2 kohm
 XRb vdl vsl vss rppd w=0.5u l=84u                         ; 44 kohm, 70 uA
 XRg vsl vss vss rppd w=2u l=7.7u                          ; 1 kohm

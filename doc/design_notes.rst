@@ -968,8 +968,13 @@ Logic rails
    nt_couple   vdl and vsl, hold timer and vg hold  3.258, 0.042    2.962, 0.038    3.554, 0.046
    ==========  ===================================  ==============  ==============  ==============
 
-   - nt_thclk runs its three stages between vdl and vsl, so trk and trk_n swing 0.07 to 3.15 V at tt.
-     No PMOS with its source at vdd takes trk or trk_n (the bootstrap's inverters and the dummy's
+   The operating point has the clock stopped. With the clock running, nt_thclk's rails carry the
+   stages' charge as well: in a hand-made copy of the pulse deck at tt vdl swung 3.07 to 3.13 V and vsl
+   84 to 132 mV from 5 ns on, and in a hand-made copy of the start-up bench at tt nt_couple's vsl stood
+   at 155 mV while the vg hold's mirror ran (20 us).
+
+   - nt_thclk runs its three stages between vdl and vsl, so trk and trk_n swing inside 0.08 to 3.13 V
+     at tt with the clock running. No PMOS with its source at vdd takes trk or trk_n (the bootstrap's inverters and the dummy's
      driver run from vboot). XMoff and XMbot keep 70 to 80 mV on their gates while off. In hand-made
      copies of the pulse deck at tt (nt_thclk before and after, nothing else changed) trk_n rises
      232 ps after the clock's mid-edge (220 ps before) and the switch gate falls through 1 V 20 ps
@@ -981,7 +986,7 @@ Logic rails
      inverters. A first try with the drivers on the first inverters' rails left the level shifters'
      outputs 10 uV past their rails through those rails.
    - In nt_couple the hold timer's inverters, the fast-state latch's pull-up, gp's pull-up and the vg
-     hold's load (Xrgl, shortened from 75.5 to 64.8 um for the 140 mV that vsl carries while the
+     hold's load (Xrgl, shortened from 75.5 to 64.8 um for the 155 mV that vsl carries while the
      mirror runs) return to vdl and vsl. The timer's ramp still ends at vss (below).
 
    The bench for the level shifters now loads each bit with the first inverter alone, which is what
@@ -1021,7 +1026,7 @@ Logic rails
    not separated.
 
    A first version had Xmtd2, the timer's pull-down, return to vsl. Its gate sits near its threshold,
-   so the 140 mV on vsl while the vg hold runs cut its current, and the hold released much later than
+   so vsl's rise while the vg hold's mirror runs cut its current, and the hold released much later than
    the 35 us of the design (after 120 us at tt in a hand-made 120 us copy of the start-up bench). That
    version happened to settle at 451, 406 and 414 us at tt, ss and ff (``signoff sim`` of the start-up
    bench), a lead for the start-up work. Xmtd2 is back on vss, and the hold releases at 35.5 us in the
