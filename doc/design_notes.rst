@@ -956,8 +956,8 @@ Logic rails
 
    The second attempt therefore moves every rail-to-rail node that a crossing can kick inside the
    supply, each block on rails of its own made from vdd by rppd or rhigh strings with MIM decoupling,
-   so no port changes. The operating point (``signoff sim`` of the operating_point bench) gives these
-   rails:
+   so no port changes. The operating point (``signoff sim`` of the operating_point bench on 1886b45's
+   blocks, from their schematics) gives these rails:
 
    ==========  ===================================  ==============  ==============  ==============
    Block       Rail and what runs on it             tt              ss_3v0_m20      ff_3v6_85
@@ -1150,7 +1150,7 @@ Trapezoidal steps
    gear, and a line part is the board's, so the ladder stays.
 
    ``make converged`` runs the pulse and edge benches with gear at 5 ps beside the CI setting
-   (trapezoidal at 40 ps) on the same blocks (those of 1886b45). The integration
+   (trapezoidal at 40 ps) on the same blocks (those of 1886b45, nt_th extracted and merged). The integration
    error of each CI figure is the difference:
 
    ======================  ===========================  ===========================  ===========================

@@ -83,7 +83,7 @@ signoff/nt_th.toml` in the same CI run (SIGNOFF PASS), which also catches the pl
 The noise figure is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis. It
 is weighted by the 25 ns subtraction that the readout applies, and the raw sample's noise is printed
 beside it (`noise.noise_raw_uv`) without a limit. The transient benches step trapezoidally at 40 ps.
-Against gear at 5 ps on the same blocks (`make converged`) that reads the residue 0.0037 and 0.0052 % of
+Against gear at 5 ps on the same blocks with nt_th extracted (`make converged`) that reads the residue 0.0037 and 0.0052 % of
 the held value low at tt and ff and 0.0002 % high at ss (0.148, 0.194 and 0.070 % converged), the held
 value within 0.2 mV and the edge shift within 0.02 % (design notes, Trapezoidal steps). No hv device sees more than 3.6 V as V_GS, V_GD or
 V_DS in a full-scale crossing at any corner, because the clock driver, the trim-bit buffers and the
