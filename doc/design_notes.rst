@@ -1253,5 +1253,5 @@ Run time by bench
    bd8b55c, and 131.4 core-minutes and 21.9 minutes on cf923ee. On 2151461 (the logic rails and the
    nodesets remade from them), with PYTHON_EXE unset and nothing else running on the machine, it took
    108.3 core-minutes (107.3 user, 0.9 system) and 17.3 minutes, and with the machine's PYTHON_EXE on
-   e0dbdd6 (documents since 2151461) 106.6 core-minutes and 17.8 minutes. On a 2-core machine that is some 55 to
+   e0dbdd6 (documents since 2151461) 106.6 core-minutes and 17.8 minutes, and on fe41b56 107.0 and 16.9. On a 2-core machine that is some 55 to
    70 minutes, inside CI's two hours. The four-channel bench is still to be added.

@@ -96,7 +96,9 @@ PYTHON_EXE in the environment (so that it installed KLayout and PyYAML into buil
 of wall time on the 8-core machine here and 108.3 core-minutes of user and system time (107.3 and 0.9),
 within the 180 that a 2-core machine needs to finish inside CI's two hours. The same `.ci/run` with the
 machine's PYTHON_EXE on a clean clone of e0dbdd6, which changes only documents and one row's description
-since 2151461, gave the same figures and verdicts in 17.8 minutes and 106.6 core-minutes (105.6 and 1.0).
+since 2151461, gave the same figures and verdicts in 17.8 minutes and 106.6 core-minutes (105.6 and 1.0), and so did
+fe41b56 (comments in nt_thclk and nt_couple and documents since) in 16.9 minutes and 107.0 core-minutes
+(106.1 and 0.9).
 The design notes (Run time) give each bench's share.
 
 ## Layout
