@@ -1,12 +1,13 @@
-export DESIGN_NAME = nt_trimreg
+export DESIGN_NAME = nt_trimchain
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(NATIS_ROOT)/rtl/nt_trimreg.sv
-export SDC_FILE = $(NATIS_ROOT)/flow/nt_trimreg.sdc
+export VERILOG_FILES = $(NATIS_ROOT)/rtl/nt_trimreg.sv $(NATIS_ROOT)/rtl/nt_trimchain.sv
+export SDC_FILE = $(NATIS_ROOT)/flow/nt_trimchain.sdc
 
 # FLOORPLAN
-# The core is far larger than the cells need, because the platform's power grid needs 54 um of
-# core width for its TopMetal2 straps.
+# The core is sized by the platform's power grid, which needs 54 um of core width for its
+# TopMetal2 straps. The four channels fill 44 % of it after CTS and route clean, so the die is
+# not grown.
 export DIE_AREA = 0 0 120 120
 export CORE_AREA = 17.5 17.5 102.5 102.5
 export PLACE_DENSITY = 0.5

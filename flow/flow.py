@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DESIGN = "nt_trimreg"
+DESIGN = "nt_trimchain"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 
@@ -120,7 +120,7 @@ def figures(work):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Stock OpenROAD flow on the trim register")
+    parser = argparse.ArgumentParser(description="Stock OpenROAD flow on the trim chain")
     parser.add_argument("--reports-only", action="store_true",
                         help="read the reports of the last run without running the flow")
     args = parser.parse_args()

@@ -80,8 +80,8 @@ def test_bad_route_reports_fail(metrics, drc):
 # REPORT TREE
 
 def report_tree(work, slack="corner_slack.rpt"):
-    reports = work / "reports" / "ihp-sg13g2" / "nt_trimreg" / "base"
-    logs = work / "logs" / "ihp-sg13g2" / "nt_trimreg" / "base"
+    reports = work / "reports" / "ihp-sg13g2" / "nt_trimchain" / "base"
+    logs = work / "logs" / "ihp-sg13g2" / "nt_trimchain" / "base"
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     shutil.copy(os.path.join(CASES, "route_two.json"), logs / "5_2_route.json")

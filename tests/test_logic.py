@@ -76,7 +76,30 @@ def test_runner_fails_on_a_garbled_summary(tmp_path):
     assert result.stdout == ""
 
 
+def rtl_paths():
+    return [os.path.join(logic.ROOT, path) for path in logic.RTL]
+
+
 def test_missing_model_parameters_fail(tmp_path):
-    with pytest.raises(logic.LogicError):
-        logic.simulate(os.path.join(logic.ROOT, logic.RTL), str(tmp_path),
-                       str(tmp_path / "none.txt"))
+    with pytest.raises(LogicError):
+        logic.simulate(rtl_paths(), str(tmp_path), str(tmp_path / "none.txt"))
+
+
+def test_missing_rtl_fails(tmp_path):
+    rtl = rtl_paths()
+    rtl[-1] = str(tmp_path / "nt_trimchain.sv")
+    with pytest.raises(LogicError):
+        logic.simulate(rtl, str(tmp_path), os.path.join(logic.ROOT, logic.PARAMETERS))
+
+
+def test_icarus_compiles_the_bench_model_and_both_rtl_files(tmp_path, monkeypatch):
+    commands = []
+    monkeypatch.setenv("PATH", FAKE_PATH)
+    monkeypatch.setattr(logic, "run", lambda command, log_path: commands.append(command) or "")
+    logic.simulate(rtl_paths(), str(tmp_path), os.path.join(logic.ROOT, logic.PARAMETERS))
+    compile_command = commands[0]
+    assert compile_command[0] == "iverilog"
+    assert compile_command[-4:] == ["benches/nt_trimchain_tb.sv", "model/nt_channel_model.sv",
+                                    *rtl_paths()]
+    assert [os.path.basename(path) for path in rtl_paths()] == ["nt_trimreg.sv", "nt_trimchain.sv"]
+    assert commands[1][:3] == ["vvp", "-n", str(tmp_path / "nt_trimchain_tb.vvp")]

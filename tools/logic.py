@@ -7,8 +7,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = "benches/nt_trimreg_tb.sv"
-RTL = "rtl/nt_trimreg.sv"
+BENCH = "benches/nt_trimchain_tb.sv"
+RTL = ("rtl/nt_trimreg.sv", "rtl/nt_trimchain.sv")
 MODEL = "model/nt_channel_model.sv"
 PARAMETERS = "model/parameters_tt.txt"
 SUMMARY = re.compile(
@@ -60,16 +60,19 @@ def simulate(rtl, work, parameters):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not on PATH")
     os.makedirs(work, exist_ok=True)
-    image = os.path.join(work, "nt_trimreg_tb.vvp")
-    if not os.path.isfile(parameters):
-        raise LogicError(f"{parameters}: missing")
-    run(["iverilog", "-g2012", "-o", image, BENCH, MODEL, rtl], os.path.join(work, "iverilog.log"))
+    image = os.path.join(work, "nt_trimchain_tb.vvp")
+    for path in (os.path.join(ROOT, BENCH), os.path.join(ROOT, MODEL), parameters, *rtl):
+        if not os.path.isfile(path):
+            raise LogicError(f"{path}: missing")
+    run(["iverilog", "-g2012", "-o", image, BENCH, MODEL, *rtl],
+        os.path.join(work, "iverilog.log"))
     return run(["vvp", "-n", image, f"+params={parameters}"], os.path.join(work, "vvp.log"))
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim register testbench in Icarus")
-    parser.add_argument("--rtl", default=os.path.join(ROOT, RTL), help="register source")
+    parser = argparse.ArgumentParser(description="Trim chain testbench in Icarus")
+    parser.add_argument("--rtl", nargs="+", default=[os.path.join(ROOT, path) for path in RTL],
+                        help="register and chain sources")
     parser.add_argument("--params", default=os.path.join(ROOT, PARAMETERS),
                         help="channel model parameters")
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR or build/logic)")
@@ -78,7 +81,8 @@ def main():
                            or os.path.join(ROOT, "build", "logic"))
 
     try:
-        figures = parse_summary(simulate(os.path.abspath(args.rtl), work, os.path.abspath(args.params)))
+        rtl = [os.path.abspath(path) for path in args.rtl]
+        figures = parse_summary(simulate(rtl, work, os.path.abspath(args.params)))
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

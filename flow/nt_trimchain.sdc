@@ -1,4 +1,4 @@
-current_design nt_trimreg
+current_design nt_trimchain
 
 set clk_period 20.0
 
@@ -21,7 +21,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# sdi changes after the falling edge of sclk, from the controller or from the previous channel.
+# sdi changes after the falling edge of sclk, like sdo.
 set_input_delay -clock sclk -clock_fall -max 4.0 [get_ports sdi]
 set_input_delay -clock sclk -clock_fall -min 0.0 [get_ports sdi]
 set_output_delay -clock sclk -max 4.0 [get_ports sdo]
