@@ -27,6 +27,10 @@ alterparam ramp = 1
 reset
 * The VBIC follower in nt_bias fails to converge when a long step is cut short at a sharp edge.
 * Steps of 30 and 40 ns each stopped there at one of the three corners, 20 ns ran at all three.
+* At the end of the ramp the follower carries some 60 mA into the board's blocking capacitors, and
+* at ss_3v0_m20 it stopped there with the default truncation tolerance. trtol=1 runs through it
+* in about the same number of steps.
+option trtol=1
 tran 1n 510.0402u 0 20n
 let settle_error = abs(v(out)-$out_dc_text)
 let x1_error = v(xfix.xdut.x1)-$x1_dc_text

@@ -99,6 +99,11 @@ Xmpox vload gpx vdd vdd sg13_hv_pmos w=98u l=50u ng=98
 Xmnox vload gnx vss vss sg13_hv_nmos w=98u l=80u ng=98
 Xcl cl vload cap_cmim w=169u l=169u  ; 43 pF
 Xmsl x1 fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
+* The extra outputs' gates step by some 0.8 V as the fast state ends, and their 98-unit overlap
+* kicks vload 2.3 mV down at every corner, which sent x1 some 30 mV past its run-state value. Xck
+* from fast_n returns about half of it. The rest moves x1 towards its run-state value, which sits
+* some 25 mV above the fast state's because vload loses a fixed current.
+Xck vload fast_n cap_cmim w=5.5u l=5.5u  ; 0.045 pF
 
 * VLOAD PRESET
 * A 1:4 replica of the load holds vload where the load carries the mirror deficit, because Cv

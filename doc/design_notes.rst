@@ -404,9 +404,8 @@ follows vg through its 25 pF coupler, so the gates relaxed about four times slow
    their rows at the three corners (residue at most 0.20 %, noise at most 265 uV, integrator margin at
    least 70.7 degrees).
 
-The row stays in ``signoff/pending`` for tt. What is left there is x1's settling after the fast state
-ends near 300 us. An earlier end failed in attempt 6, but that was before the assist's slow relaxation
-was found, and it was not tried again.
+After attempt 9 the row stayed in ``signoff/pending`` for tt, with x1's settling after the fast state
+as what was left.
 
 The logic rails (section Device voltages) left the row at 15.0 mV off at tt, 405.6 us at ss and 489.5 us
 at ff (CI run on 2151461), with x1 15.6 mV high and falling 0.12 mV/us at 500 us. They are not an
@@ -432,6 +431,68 @@ keep running. Sample 4 ends with x1 36 mV low and moving at 0.084 mV/us, the mos
 mismatch the x1 servo is again close to its 0.08 mV/us limit. The five samples were not run again on the
 design of attempt 9: a run was started, but three 510 us transients at a time did not fit beside the
 whole sign-off run, and it was stopped.
+
+Attempts 10 to 13 were run on the logic rails' design (2151461). Attempts 10 to 12 are hand-made copies
+of the start-up bench that also wrote every slow state against time, and attempt 13 is the start-up bench
+itself (``signoff sim`` at the three corners). The copies of the first start-up runs showed where the
+15 mV at tt came from:
+
+- The vg hold is released at 35 us, while x1 is still rising from 1.6 to 2.4 V with the board's blocking
+  capacitors. That pushes some 160 pC through Cc, and vo sits at its lower rail until 250 to 300 us.
+- When the fast state ends near 284 us, vload steps 2.25 mV down within 0.25 us, at every corner
+  (2.25 to 2.35 mV). x1 then rises by 56 mV in 100 us and comes back with the run-state servo, still
+  15.6 mV high and falling 0.12 mV/us at 500 us.
+- x1's run-state value sits some 25 mV above the fast state's, because vload loses a fixed current
+  (x1 offset from leakage, above).
+
+10. The fast state ended near 144 us (ramp capacitor 2.2 pF). At tt out was 72.8 mV off at 505 us and x1
+    94 mV low and rising 0.59 mV/us, because the input stage was still moving when the servo slowed. Not
+    kept.
+11. The vg hold released later. A separate timer of 15 pF for the vg hold (release near 150 us) stopped at
+    151 us at tt with "timestep too small" in the vbi follower. One timer of 10 pF for the hold and the
+    vload preset stopped at 8.0 us at tt and at 126 us at ss, and gave 22.6 mV at ff. With the kick of
+    attempt 12 balanced, a release at 77 us (7.5 pF) gave 21.6 mV at tt and one near 105 us (a 120 um
+    long discharge device) 21.5 mV: vo came back by 120 us, but x1 was then 35 mV low at 500 us and
+    rising 0.18 mV/us. Not kept.
+12. The kick. A short run from the fast state's operating point with the latch forced clear showed two
+    parts. The extra PMOS output's pull-up turned on before its gate switch opened, which pulled the
+    OTA's diode node d1 up by 0.22 V. A break-before-make order (two more inverters) removed that but
+    not the kick (2.42 mV at tt), which comes from the extra outputs' own gate steps: +5.5 mV from the
+    PMOS gates rising 0.82 V and -8 mV from the NMOS gates falling 0.69 V, through 98 units of overlap.
+    The break-before-make order was not kept. A capacitor from fast_n to vload puts back a step that
+    follows vdd: 0.11 pF gave out 11.2, 13.8 and 11.9 mV off at 505 us (tt, ss, ff) with x1 low and
+    rising, and 0.085 pF settled at 372 and 350 us at tt and ff and left 10.3 mV at ss. Without the
+    capacitor x1 overshoots its run-state value, with 0.085 pF it undershoots it.
+13. Xck of 0.045 pF (nt_couple) returns about half of the kick, which leaves x1 close to its run-state
+    value when the servo slows. With it the start-up bench settled at 380.7, 382.0 and 429.6 us at tt,
+    ss_3v0_m20 and ff_3v6_85 (out 2.9, 5.3 and 1.1 mV off at 505 us). The first run at ss stopped at
+    9.8 us with "timestep too small" in the vbi follower, which then carries some 60 mA into the
+    board's blocking capacitors at -20 C. ``option trtol=1`` in the start-up bench runs through it in
+    about the same number of steps (4.2 to 4.5 core-minutes a corner), and the bench keeps it.
+
+The row is met at every corner. It is not met under mismatch, where the x1 servo's offset moves its
+run-state value by some 50 to 75 mV and the balance no longer holds. ``make startup-mismatch`` on the
+design of attempt 13 (five samples at tt):
+
+======  =========  ===============  ===========  ==============  ===========
+Sample  settle_us  out at 505 us    x1_error_mv  x1_slope        vbc_delayed
+                   (mV)                          (mV/us)         max (V)
+======  =========  ===============  ===========  ==============  ===========
+1       404.7      9.9              -23.2        0.088           0.229
+2       1000       22.9             -74.1        0.204           0.229
+3       380.7      4.1              -9.9         0.038           0.232
+4       392.2      3.5              5.7          -0.025          0.227
+5       1000       17.9             52.3         -0.155          0.229
+======  =========  ===============  ===========  ==============  ===========
+
+Every sample ran to the end. Sample 3 gives the nominal run's settling time to the step, although its
+operating point differs (out 1.544 V against 1.556 V), because the last crossing of the 10 mV band falls
+on the same time step. Samples at ss were not run. The balance also rests on a leak on vload that is
+mostly the simulator's 10 Gohm shunt, so it may not hold on silicon, where that leak is junction leakage
+and grows with temperature. A run without the shunt and with an explicit leak was not made. What would
+remove both is a fast state that does not change the servo's offset, for example one that speeds the
+loop by switching part of Cv out rather than by raising the OTA's output current. That changes the
+servo loop and waits for its own review.
 
 Runs outside CI
 ---------------
