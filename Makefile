@@ -46,6 +46,10 @@ nodeset: extract
 	python3 tools/nodeset.py build/nodeset/spec/operating_point/tt/operating_point.txt \
 		benches/parts/nodeset.spice \
 		--run "the operating_point bench at tt, make nodeset on $$(git rev-parse --short HEAD)"
+	signoff sim signoff/natis.toml operating_point_quad --corner tt --samples 0 --out build/nodeset_quad
+	python3 tools/nodeset.py build/nodeset_quad/spec/operating_point_quad/tt/operating_point_quad.txt \
+		benches/parts/nodeset_quad.spice \
+		--run "the operating_point_quad bench at tt, make nodeset on $$(git rev-parse --short HEAD)"
 	python3 tools/nodeset.py build/nodeset_fast/spec/operating_point_fast/ss_3v0_m20/operating_point_fast.txt \
 		benches/parts/nodeset_fast.spice \
 		--run "the operating_point_fast bench at ss_3v0_m20, make nodeset on $$(git rev-parse --short HEAD)"

@@ -487,7 +487,21 @@ Sample  settle_us  out at 505 us    x1_error_mv  x1_slope        vbc_delayed
 
 Every sample ran to the end. Sample 3 gives the nominal run's settling time to the step, although its
 operating point differs (out 1.544 V against 1.556 V), because the last crossing of the 10 mV band falls
-on the same time step. Samples at ss were not run. The balance also rests on a leak on vload that is
+on the same time step. At ss_3v0_m20 every one of five samples settled (``signoff sim`` of the
+start-up bench with five samples, the same seeds):
+
+======  =========  ===============  ===========  ==============
+Sample  settle_us  out at 505 us    x1_error_mv  x1_slope
+                   (mV)                          (mV/us)
+======  =========  ===============  ===========  ==============
+1       387.2      0.1              -14.2        0.006
+2       479.9      1.0              -67.1        0.012
+3       406.1      9.4              -29.8        0.069
+4       409.4      5.0              -15.6        0.038
+5       465.9      8.3              -3.8         0.055
+======  =========  ===============  ===========  ==============
+
+The balance also rests on a leak on vload that is
 mostly the simulator's 10 Gohm shunt, so it may not hold on silicon, where that leak is junction leakage
 and grows with temperature. A run without the shunt and with an explicit leak was not made. What would
 remove both is a fast state that does not change the servo's offset, for example one that speeds the
@@ -791,6 +805,189 @@ First model sweep point low
    The model's first sweep point held 0.105 V where the second, equal one held 0.465 V. The model
    bench's clock first rose at 28 ns instead of 3 ns, so the sample before the crossing was read while
    the output still tracked it. The clock now rises at 3 ns, as in the transistor benches.
+
+Four-channel macro
+------------------
+
+natis_quad (``blocks/natis_quad.spice``) places four natis_channel instances side by side, each on its
+own vdd and vss. It adds nt_refdist, five level shifters per channel on that channel's supply, the
+clock's distribution, and the floorplan's wire and substrate estimates. The four trim registers form one
+chain (``rtl/nt_trimchain.sv``, sdi to channel 0 to channel 3 to sdo), whose codes are static while the
+channels run, so the analog benches drive the level shifters from constant levels on vddd and the chain is
+simulated in Icarus only. The chain's bench loads four different codes in one 20-bit shift and reads the
+old codes back on sdo. The kit's stock flow routes it with no violation, 5.01 ns of setup slack (sdo at
+the slow corner) and 0.09 ns of hold slack (a shift stage at the fast corner), 150 cells on the same
+120 um die (``signoff sim`` of the flow bench).
+
+The benches place the macro in its package on the board (``benches/parts/quad_fixture.spice``): each
+channel has its own sources, lines, ADC input and supply with a 100 nF ceramic at its pin, and the clock,
+the reference current and the trim levels are shared. The benches are crosstalk (below),
+quad_pedestal, quad_off and blk_refdist, and operating_point_quad makes the macro's nodesets.
+
+Reference distribution
+   The board's 100 uA enters iref into a wide-swing cascoded NMOS diode on vssr, the reference's own
+   ground pin. Four 1:1 NMOS copies, each with its own 280 kohm and 4.5 pF gate filter (2.0 us at tt),
+   feed four cascoded wide-swing PMOS mirrors, each on its own channel's vdd, whose outputs are the
+   channels' iref. No channel's supply current flows through another channel's pins, and vssr carries a
+   constant 0.5 mA. The main devices are 80/8 (NMOS) and 160/4 (PMOS) for matching, with 5.7 kohm in each
+   diode branch, so that every main device keeps at least 120 mV above V_dsat from -20 to 85 C at 3.0
+   and 3.6 V. Each channel's vdd gives 0.2 mA more.
+
+   ``blk_refdist`` at the three corners:
+
+   ==============================================  ========  ==========  =========
+   Figure                                          tt        ss_3v0_m20  ff_3v6_85
+   ==============================================  ========  ==========  =========
+   Copy against the board's current (%)            -0.049    -0.089      -0.005
+   Pedestal drift from the copy, -20 to 85 C (mV)  0.52      0.54        0.56
+   One neighbour from 3.0 to 3.6 V (%)             1e-9      2.5e-9      2.5e-10
+   One channel's supply off (%)                    0         0           2.5e-10
+   Neighbour's supply to a copy, 100 kHz (%/V)     0.0061    0.0050      0.0075
+   Copy within 1 % after a 10 us ramp (us)         11.4      15.0        8.5
+   ==============================================  ========  ==========  =========
+
+   Five mismatch samples at tt spread the 20 copies by 0.18 % (sigma), up to 8 mV of pedestal between
+   the channels of one sample, and the reference's share of the drift stays between 0.48 and 0.88 mV.
+   The copy errors include about -0.06 % from the simulator's node shunt on the filter nodes.
+
+Package
+   ``benches/parts/package.spice`` is a 48-lead plastic QFN, 7 x 7 mm, 0.5 mm pitch, with the die on an
+   exposed paddle. Each bonded lead is its wire and lead in series (1 nH/mm plus 0.3 nH, 50 mohm/mm plus
+   5 mohm, wires of 1.8 to 3.0 mm), 40 fF/mm plus 20 fF to the paddle, and the 60 fF of the kit's bond
+   pad at the die. Neighbouring leads on one edge couple with k = 0.25 and 12 fF/mm plus 15 fF, second
+   neighbours with k = 0.1 and 5 fF/mm. A 300 ohm resistor across each inductance stands for the loss
+   that damps the wires' resonances near 10 GHz.
+
+   ====================  ==============================================================================
+   Edge                  Leads in order
+   ====================  ==============================================================================
+   South, west to east   in_d0 in_l0 in_d1 in_l1 vss1 iref vssr vss2 in_l2 in_d2 in_l3 in_d3
+   North, west to east   vss0 out0 vdd0 vss1 out1 vdd1 vss2 out2 vdd2 vss3 out3 vdd3
+   West, south to north  five unbonded, vss0 clk vss0, four unbonded
+   East, south to north  vddd vssd sclk sdi load rst_n sdo, five unbonded
+   ====================  ==============================================================================
+
+Floorplan
+   The die is 3.0 by 1.7 mm, with a 2.6 by 1.3 mm core of four 650 um strips, channel 0 at the west.
+   Inputs enter each strip from the south and its output leaves 200 um north between its own vss and vdd
+   pads, so no output passes another channel. From south to north a strip holds the reference copies and
+   the trim bus, the front end with the bias block and the level shifters, Cv and the servo, Cc and Cl,
+   the integrator and Cf, and the track-and-hold with nt_thclk. The MIM capacitors take some 55 % of a
+   strip. Channels 2 and 3 mirror their front-end row, so that every bias block faces the reference
+   block in the middle of the south edge. The clock runs up the west edge and along the north edge to
+   each nt_thclk, the reference copies along the south edge, and the trim bus from the chain at the east
+   edge along the south edge.
+
+   ::
+
+            vss0 out0 vdd0  vss1 out1 vdd1  vss2 out2 vdd2  vss3 out3 vdd3
+         +---------------------------------------------------------------+
+         | +-->clk>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>>       |
+         | ^ thclk  th    | thclk  th    | thclk  th    | thclk  th    |  sdo
+         | ^ integ.  Cf   | integ.  Cf   | integ.  Cf   | integ.  Cf   |  rst_n
+    vss0 | ^ Cc     Cl    | Cc     Cl    | Cc     Cl    | Cc     Cl    |  load
+     clk |-+ Cv  servo    | Cv  servo    | Cv  servo    | Cv  servo    |  sdi
+    vss0 |   in bias ls   | in bias ls   | ls bias in   | ls bias in   |  sclk
+         |   <<<<<<<<<<<<<<<<<<<<<<<<< trim bus <<<<<<<<<<<<<<<<<<<< chain  vssd
+         |   <<<<<< io0 <<<<<< io1 [ref] io2 >>>>>> io3 >>>>>>          |  vddd
+         +---------------------------------------------------------------+
+           in_d0 in_l0 in_d1 in_l1 vss1 iref vssr vss2 in_l2 in_d2 in_l3 in_d3
+
+   The routes that pass another channel get wire capacitors in natis_quad, at 0.05 fF/um beside a wire
+   on one metal and 0.03 fF/um across one or on the next metal, without shields, so they are upper
+   bounds:
+
+   =============================  ===================  ========  =======================================
+   Element                        Between              Value     Reason
+   =============================  ===================  ========  =======================================
+   Cw_io0_io1, Cw_io3_io2         io0 io1, io3 io2     6.5 fF    side by side for 130 um
+   Cw_io0_in_d1 and three more    a copy, an input     0.3 fF    crosses a 10 um input line
+   Cw_io0_trim to Cw_io3_trim     a copy, vssd         19, 3.9,  beside the static trim bus for 630,
+                                                       3.9, 23   130, 130 and 780 um
+                                                       fF
+   Cw_iref_trim                   iref, vssd           3.6 fF    trim bus beside the reference block
+   Cw_in_d1_trim to Cw_in_l3_trim an input, vssd       3 to      crossed by 10 to 40 trim bits
+                                                       12 fF
+   Cw_clk_out0 to Cw_clk_out2     clk, an output       0.15 fF   crosses the 5 um output line
+   Cw_clk_pbias0 to 2             clk, nt_th's pbias   5.7 fF    beside nt_th's bias filter for 190 um
+   =============================  ===================  ========  =======================================
+
+   The substrate is 50 ohm cm (SG13G2 Process Specification, section 2.13). A finite-difference
+   solution of a 250 um die with a floating back side and each channel's 10 um ptap strip down its
+   centre line gives 2.5, 3.3 and 2.8 kohm between neighbouring channels' grounds, 8.6 and 9.5 kohm
+   between second neighbours, 11 kohm from vss1 and vss2 to vssr, and 4.7 and 15 kohm from vss3 and vss2
+   to vssd, which natis_quad carries as resistors. The script that solved it is not committed. A hand
+   estimate of the same slab gives 2.3 kohm between neighbours.
+
+Crosstalk
+   The crosstalk bench drives channel 1 with a full-scale crossing and the other three with empty
+   crossings through the same board parts, and reads each held value at the ADC's pin, 12 ns into its
+   hold. A victim's figure is the larger change of its held value at the aggressor's hold and one
+   crossing later, against its crossing before, as a share of the aggressor's held value. That change
+   also holds the victim's own drift from one crossing to the next, so the figure is an upper bound.
+
+   ``signoff sim`` of the crosstalk bench:
+
+   ==============================================  ========  ==========  =========
+   Figure                                          tt        ss_3v0_m20  ff_3v6_85
+   ==============================================  ========  ==========  =========
+   crosstalk_pct (%)                               0.055     0.048       0.058
+   Channel 0, 2 and 3 (%)                          0.029,    0.033,      0.035,
+                                                   0.055,    0.048,      0.058,
+                                                   0.051     0.045       0.052
+   Aggressor's held value (V)                      0.981     0.857       1.115
+   Aggressor's residue (%)                         0.116     0.129       0.058
+   Core time (minutes)                             4.3       3.6         3.6
+   ==============================================  ========  ==========  =========
+
+   A hand-made copy of the tt run with channel 1 empty as well showed every channel's held value
+   falling by 0.20 mV from one crossing to the next, because the clock starts at 3 ns. Less that drift,
+   the aggressor moved channel 0 by +0.30 and +0.12 mV, channel 2 by +0.31 and -0.14 mV and channel 3
+   by -0.10 and -0.02 mV (at its hold and one crossing later), at most 0.032 % of its held value. The
+   aggressor's held value is 8 mV under the single channel's at tt (0.989 V). The reference copy, the
+   package and the supply's path all differ from the single channel's bench, and their shares were not
+   separated.
+
+Macro checks
+   The quad_pedestal bench takes channel 1's output from operating points with the clock low (out then
+   follows the integrator through the track-and-hold), at -20 and 85 C, with the other three channels
+   at 3.0 V and then at 3.6 V. The quad_off bench is the crosstalk bench with channel 3's supply pin at
+   0 V.
+
+   ==============================================  ========  ==========  =========
+   Figure                                          tt        ss_3v0_m20  ff_3v6_85
+   ==============================================  ========  ==========  =========
+   Channel 1's drift, -20 to 85 C (mV)             0.22      11.23       0.30
+   Neighbours from 3.0 to 3.6 V (mV)               0.0007    0.0015      0.0014
+   Channel 3 off: channel 1's held value (V)       0.981
+   Channel 3 off: residue (%)                      0.116
+   Channel 3 off: crosstalk_pct (%)                0.054
+   Channel 3 off: pedestals of 0 and 2 (V)         1.555,
+                                                   1.557
+   ==============================================  ========  ==========  =========
+
+   The drift at ss is mostly the channel's own. The single channel's pedestal bench gives 8.8 mV on the
+   held value there, and the reference's share from its block bench is 0.54 mV. The operating point
+   reads the tracking output, not the held value, so the two figures are not the same measure. With channel 3 off the other three hold
+   the same values as with all four on, to 0.1 mV. The supply-off case runs at tt only, because its
+   operating point needs gmin stepping (6.7 core-minutes), and the benches carry no pad protection
+   (design review, case 64).
+
+Operating point without the reference's guesses
+   The first crosstalk run started from the channel's nodesets copied to the four channels
+   (``tools/nodeset.py --quad``) and had no guesses for nt_refdist, whose PMOS gates started at 0 V.
+   Dynamic gmin stepping failed and true gmin stepping ran for more than ten minutes. With the
+   reference's nodes added from its block bench the macro's operating point converged in 16 s, and
+   ``make nodeset`` now writes the macro's nodesets from the operating_point_quad bench.
+
+Clock inputs left open
+   The first natis_quad left the four channels' clock inputs unconnected. The operating point ran in
+   gmin stepping until it was stopped. The clock now reaches each channel through 10 ohm of route.
+
+Package ringing
+   Without loss in the package the crosstalk run at tt had not finished after 16 core-minutes, because
+   the trapezoidal steps followed the wires' resonances near 10 GHz. With 300 ohm across each inductance
+   the run takes 4.3 core-minutes.
 
 Model
 -----
@@ -1185,6 +1382,13 @@ Nodesets
    tt, ss and ff. At ff Newton reaches that state through source stepping, after both gmin steppings
    fail. The same deck's listing at tt instead steered ss into the wrong state above (crossover
    9.4 Hz, trial run not committed), which the crossover row failed.
+
+   The macro's decks (crosstalk, quad_off, quad_pedestal and operating_point_quad) include
+   ``benches/parts/nodeset_quad.spice``, which ``make nodeset`` writes from the operating_point_quad
+   bench at tt, started from the file before it. The first such file was the channel's nodesets copied
+   to the four channels (``tools/nodeset.py --quad``) with the reference's nodes from its block bench
+   added by hand. From the macro's own file the crosstalk operating point converges without stepping
+   at tt, ss and ff, and that of quad_off, with channel 3 unpowered, after dynamic gmin stepping.
 
 Trapezoidal steps
    The residue converges slowly with the step, because gear damps the board's LC ladder, whose 0.5 ns

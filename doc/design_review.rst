@@ -552,3 +552,96 @@ review copies of the ratings and pulse benches, and read the change. Cases 49 to
      - Start-up not met under mismatch
      - Not mended here. It is the start-up work's starting point, with samples at ss as well as at tt.
      - ``natis:spec:startup`` in ``signoff/pending``
+
+Review of the four-channel macro and the start-up timing
+--------------------------------------------------------
+
+Before the macro was simulated, a reviewer who saw only the specification and the plan of the macro
+(pins, nt_refdist, the trim chain, the package and floorplan, the crosstalk bench and the other macro
+checks) and of a start-up timing change worked the cases below. Cases 61, 62, 64 and 68 come from the
+reviewer's own small model of one reference copy in ngspice with the kit's models, the others from the
+plan's figures by hand. The plan was changed as the fix column says before the macro was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 60
+     - A 48-lead QFN has 12 leads a side, and the plan brought 20 pins to the south edge, so the
+       neighbour pairs that the package part is built on could not exist.
+     - Breaks the package model
+     - The pin map puts the eight inputs, iref, vssr and two grounds on the south edge, each channel's
+       vss, out and vdd on the north edge, clk between two vss0 leads on the west edge and the digital
+       pins on the east edge. Outputs stay away from inputs.
+     - ``benches/parts/package.spice``, crosstalk bench
+   * - 61
+     - With 20/2 mirrors a 3 sigma offset of one copy moved the channel's current by 1.6 % cold and 1.1 %
+       hot, 9.5 to 12.5 mV of pedestal drift, and the main devices sat in triode.
+     - Risk to pedestal drift
+     - NMOS mains 80/8, PMOS mains 160/4 and 5.7 kohm in each diode branch, so every main device keeps
+       at least 120 mV above V_dsat. The copies spread by 0.18 % (20 copies in five samples at tt), and
+       the reference's share of the drift is 0.48 to 0.88 mV over those samples.
+     - ``blk_refdist.pedestal_drift_mv`` at three corners, five samples at tt (design notes)
+   * - 62
+     - Two 1 Mohm rhigh filters a copy add some 0.17 mV rms to the held output below 1 MHz.
+     - Risk to noise
+     - One filter a copy, on the NMOS gate only, of 280 kohm and 4.5 pF. The noise row is on the sample
+       less the one before it, which weights noise at 100 kHz by 0.016, so the copies' slow noise does
+       not reach the figure. No ``.noise`` run of the channel behind nt_refdist was made.
+     - Not run
+   * - 63
+     - The crosstalk bench looks 50 ns after the aggressor's crossing, and a disturbance of the shared
+       reference reaches a victim through the copy's filter microseconds later.
+     - Gap in crosstalk coverage
+     - An ``.ac`` run of nt_refdist from each channel's vdd to every other channel's copy is a project
+       row (0.33 % of iref per volt, 5 mV of pedestal). A long aggressor train outside CI was not run.
+     - ``blk_refdist.cross_supply_pct_per_v`` at three corners
+   * - 64
+     - The shared pins' pad protection must return to some rail. A diode to one channel's vdd with that
+       vdd off clamps the clock at 1.29 V and takes the reference's 100 uA.
+     - Risk to the supply-off case
+     - The pads belong to the chip, not to the macro. The datasheet requires that clk, iref, vssr and
+       the digital pins return their protection to a rail that no single channel owns. The benches have
+       no pad protection.
+     - Datasheet, board and chip requirements
+   * - 65
+     - Four transients a corner for the macro's pedestal would cost some 60 core-minutes and take CI past
+       180.
+     - Breaks the run-time budget
+     - The macro's pedestal is taken from operating points with the clock low, where out follows the
+       integrator. The hold step's drift is the single channel's pedestal row.
+     - Run time in the design notes
+   * - 66
+     - The plan's 26 mV step with a 180 us servo does not reproduce the 15 mV miss at tt.
+     - Risk to start-up
+     - A start-up run that printed every slow state showed a second cause: the fast state's end kicks
+       vload 2.3 mV down at every corner, which sends x1 some 30 mV past its run-state value. Xck
+       returns about half of the kick. Ending the fast state earlier and releasing vg later were run
+       and made it worse (design notes, Start-up row, attempts 10 to 12).
+     - startup bench at three corners, ``make startup-mismatch``
+   * - 67
+     - The run-state offset of x1 comes from a leak on vload that is mostly the simulator's 10 Gohm
+       shunt, so a timing or balance tuned to it may not hold on silicon at 85 C.
+     - Risk to start-up
+     - Not mended. Xck balances the kick against the run-state offset at today's leak. A run without the
+       shunt and with an explicit leak swept to its 85 C value was not made.
+     - ``startup_mismatch`` in ``signoff/pending``
+   * - 68
+     - Two 3 us filters in series delay a channel's reference by 20 to 36 us after its supply ramp.
+     - Risk to start-up
+     - One filter of 2 us at tt. The copy is within 1 % 11.4, 15.0 and 8.5 us after the start of a
+       10 us ramp at tt, ss and ff. The start-up bench of the single channel takes the board's
+       reference, and no start-up run of the macro was made.
+     - ``blk_refdist.powerup_us``
+   * - 69
+     - If rst_n cleared only the codes, sdo would stay unknown until 20 sclk edges had passed.
+     - Breaks the reset test
+     - None needed: rst_n presets each register's shift stages and its sdo stage to code 16. The chain's
+       bench counts unknowns on all 20 code bits, 20 complements and sdo right after rst_n, before any
+       sclk edge.
+     - logic ``reset_unknowns``

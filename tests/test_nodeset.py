@@ -69,3 +69,41 @@ def test_garbled_or_empty_listings_fail(name):
 
 def test_missing_listing_fails(tmp_path):
     assert nodeset.main([str(tmp_path / "none.txt"), str(tmp_path / "out.spice"), "--run", "x"]) == 1
+
+
+# FOUR-CHANNEL COPY
+
+@pytest.mark.parametrize("name, channel, expected", [
+    ("xfix.xdut.vo", 2, ["xfix.xq.xch2.vo"]),
+    ("xfix.in_l", 3, ["xfix.in_l3", "xfix.in_l3_b"]),
+    ("out", 1, ["out1", "xfix.out1_die"]),
+    ("xfix.iref", 0, ["xfix.xq.io0"]),
+    ("xfix.b4", 1, ["xfix.xq.b1_4"]),
+    ("xfix.xtrim.xls3.xn", 2, ["xfix.xq.xls2_3.xn"]),
+    ("xfix.xll.x1.n2", 3, ["xfix.xb3.xll.x1.n2"]),
+    ("xfix.xclk.src", 0, []),
+    ("xfix.xtrim.a2", 0, []),
+    ("vdd", 0, []),
+])
+def test_quad_names(name, channel, expected):
+    assert nodeset.quad_names(name, channel) == expected
+
+
+def test_quad_copy_keeps_each_value_for_every_channel():
+    copies = dict(nodeset.quad_voltages([("xfix.xdut.vo", -0.644), ("vdd", 3.3)]))
+    assert copies == {f"xfix.xq.xch{k}.vo": -0.644 for k in range(4)}
+
+
+def test_quad_copy_without_channel_nodes_fails():
+    with pytest.raises(NodesetError):
+        nodeset.quad_voltages([("vdd", 3.3), ("xfix.xclk.src", 0.0)])
+
+
+def test_quad_file_written_beside_the_channel_file(tmp_path):
+    target, quad = tmp_path / "nodeset.spice", tmp_path / "nodeset_quad.spice"
+    assert nodeset.main([os.path.join(CASES, "listing.txt"), str(target), "--run", "a test",
+                         "--quad", str(quad)]) == 0
+    lines = quad.read_text().splitlines()
+    assert ".nodeset v(xfix.xq.xch3.vo)=-0.644157" in lines
+    assert ".nodeset v(out0)=1.55612" in lines
+    assert not any("v(vdd)" in line for line in lines)

@@ -1,0 +1,64 @@
+Natis supply-off bench: channel 3 unpowered, channel 1 holds a full-scale crossing, channels 0 and 2 empty ones
+.include benches/parts/quad_fixture.spice
+.param vdd=3.3 vddd=1.2
+Vdd0 vdd0 0 {vdd}
+Vdd1 vdd1 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Vdd3 vdd3 0 0
+
+* Channel 3's supply pin is held at 0 V by its board. Sampling edges at 3, 28, 53 and 78 ns, as in
+* the pulse bench. Each channel's value held from 28 ns
+* is its crossing before, the aggressor's crossing is held from 53 ns, and the one after it from
+* 78 ns. Each value is read 12 ns into its hold at the ADC's pin.
+Xfix out0 out1 out2 out3 vdd0 vdd1 vdd2 vdd3 0 quad_fixture amp0=0 amp1=1 amp2=0 amp3=0
++ tpulse=33n tclk=3n code=16
+.include benches/parts/nodeset_quad.spice
+
+.control
+save v(out0) v(out1) v(out2) v(out3)
+option method=trap
+tran 40p 90.2n 0 40p
+
+* AGGRESSOR
+meas tran a_before find v(out1) at=40n
+meas tran a_held find v(out1) at=65n
+meas tran a_next find v(out1) at=90n
+let held = a_held - a_before
+let residue_signed = 100 * (a_next - a_before) / held
+let residue = abs(residue_signed)
+echo "aggressor_held_v = $&held"
+echo "aggressor_residue_pct = $&residue"
+echo "aggressor_residue_signed_pct = $&residue_signed"
+
+* VICTIMS
+let worst = 0
+foreach k 0 2
+  meas tran before$k find v(out$k) at=40n
+  meas tran held$k find v(out$k) at=65n
+  meas tran next$k find v(out$k) at=90n
+  let at_hold = 100 * abs(held$k - before$k) / held
+  let after = 100 * abs(next$k - before$k) / held
+  let victim = at_hold
+  if after > victim
+    let victim = after
+  end
+  echo "victim_pct_$k = $&victim"
+  if victim > worst
+    let worst = victim
+  end
+end
+echo "crosstalk_pct = $&worst"
+meas tran ped0 find v(out0) at=40n
+meas tran ped2 find v(out2) at=40n
+let ped_low = ped0
+if ped2 < ped_low
+  let ped_low = ped2
+end
+let ped_high = ped0
+if ped2 > ped_high
+  let ped_high = ped2
+end
+echo "pedestal_low_v = $&ped_low"
+echo "pedestal_high_v = $&ped_high"
+.endc
+.end
