@@ -105,6 +105,102 @@ Board requirements
   undershoot of the coupling then stays below 0.05 % of the held value.
 - The delayed line must be 25 ns longer than the direct one and lose under 0.3 % of the pulse area. The
   benches use a 1 ns line and a 26 ns lumped LC ladder of 52 sections.
+- In the four-channel macro, the pad protection of the shared pins (clk, iref, vssr and the trim chain's
+  pins) must return to a rail that no single channel owns, so that a channel whose supply is off does
+  not clamp the clock or take the reference current. The benches carry no pad protection.
+- The trim codes must be loaded while the channels are idle. The trim bus passes the reference block,
+  where each bit's edge puts up to 4.3 fC on iref (floorplan estimate), against the 1.9 fC that would
+  move every channel's held value by 0.5 %.
+
+Four-channel macro
+------------------
+
+natis_quad places four channels side by side, each on its own supply and ground, with one clock, one
+reference current and one trim chain. nt_refdist takes the board's 100 uA on iref into a diode on vssr
+and gives each channel a cascoded copy, low-passed over 2 us and sourced from that channel's own vdd, so
+no channel's supply current flows through another channel's pins and the channels may run at different
+supplies within 3.0 to 3.6 V. Each copy costs 0.2 mA from its channel's vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Domain
+     - Function
+   * - in_d0..3, in_l0..3
+     - vdd0..3
+     - Direct and delayed inputs of each channel
+   * - out0..3
+     - vdd0..3
+     - Held outputs, one ADC each
+   * - vdd0..3, vss0..3
+     -
+     - Supply (3.0 to 3.6 V) and ground of each channel
+   * - clk
+     - vdd0..3
+     - One 40 MHz clock, 0 to vdd, received by each channel's own clock driver
+   * - iref
+     - vdd0..3
+     - 100 uA reference current into the chip
+   * - vssr
+     -
+     - Ground of the reference distribution, 0.5 mA
+   * - vddd, vssd
+     -
+     - Digital supply and ground of the trim chain
+   * - sclk, sdi, load, rst_n, sdo
+     - vddd
+     - The four trim registers in one chain, channel 0 nearest sdi. A 20-bit word is shifted in MSB
+       first, channel 3's code first, and one rising edge of load copies all four codes. rst_n sets
+       every code to 16.
+
+The benches place the macro in a 48-lead plastic QFN, 7 x 7 mm with 0.5 mm pitch and an exposed paddle
+on the board's ground. Each lead is its gold wire (1.8 to 3.0 mm at 1 nH/mm and 50 mohm/mm) and lead
+(0.3 nH), 40 fF/mm plus 20 fF to the paddle and the 60 fF of its pad. Neighbouring leads couple with
+k = 0.25 and 12 fF/mm plus 15 fF, second neighbours with k = 0.1 and 5 fF/mm. Each channel's supply
+pin has a 100 nF ceramic beside it on the board. The pin map puts the inputs, iref and vssr on the south
+edge, each channel's vss, out and vdd on the north edge, clk between two vss0 leads on the west edge and
+the chain's pins on the east edge.
+
+The CI run on 6dddad7 (schematic blocks with nt_th extracted, the macro in its package on the board)
+gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Figure
+     - tt
+     - ss_3v0_m20
+     - ff_3v6_85
+   * - Largest change of a quiet channel's held value while channel 1 holds a full-scale crossing, at
+       its hold and one crossing later, share of that held value (%), limit 0.5
+     - 0.055
+     - 0.048
+     - 0.058
+   * - Channel 1's pedestal drift from -20 to 85 C with its neighbours at 3.0 V and at 3.6 V, the
+       larger (mV), limit 30
+     - 0.22
+     - 11.23
+     - 0.30
+   * - Channel 1's pedestal change between neighbours at 3.0 and 3.6 V (mV)
+     - 0.0007
+     - 0.0015
+     - 0.0014
+   * - A reference copy against another channel's supply, 1 and 100 kHz (% of iref per V)
+     - 0.0061
+     - 0.0050
+     - 0.0075
+   * - Channel 3 unpowered: channel 1's held value (V), its residue (%) and the crosstalk (%)
+     - 0.981, 0.116, 0.054
+     -
+     -
+
+The crosstalk figure is an upper bound, because it also holds each quiet channel's own drift from one
+crossing to the next after the clock starts. The pedestal figures come from operating points with the
+clock low, where out follows the integrator. A channel's noise and start-up behind the macro's reference
+were not simulated (``signoff/pending``).
 
 Trim
 ----
@@ -115,16 +211,15 @@ pF, so one step is 1.3 %. The trim procedure (``tools/trim.py``) measures the he
 at mid code, computes the gain, picks the code that brings it to 10 mV/pC and measures again.
 
 The code is loaded through the serial register: five bits on sdi, MSB first, each sampled on a rising
-sclk edge, then a rising edge of load. The register was timed in the kit's stock OpenROAD flow with
-20 ns clocks and a 5 % derate at the slow and fast Liberty corners. Chained channels take the far
-channel's code first.
+sclk edge, then a rising edge of load. In the four-channel macro the four registers form one chain,
+which takes the far channel's code first. The chain was timed in the kit's stock OpenROAD flow with
+20 ns clocks and a 5 % derate at the slow and fast Liberty corners.
 
 Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit 2151461, which ended in SIGNOFF OPEN with start-up at tt and the four-channel macro's crosstalk
-(not built) open. Every channel bench simulates nt_th extracted from its
+commit 6dddad7, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
 layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
 the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
@@ -172,7 +267,7 @@ Limits of use
 
 - No hv device sees more than 3.6 V as V_GS, V_GD or V_DS in a full-scale crossing at any corner
   (ratings bench, extracted nt_th, largest 3.300, 3.008 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
-  the CI run on 2151461). The clock driver, the trim-bit buffers and the start-up hold chain run on
+  the CI run on 6dddad7). The clock driver, the trim-bit buffers and the start-up hold chain run on
   rails inside the supply for this. The level shifters and the detector that ends the fast start-up
   state still see the whole supply between gate and source, 3.6 V at the highest supply against the
   3.3 V of the process specification, and at ss the bootstrap's pass device sees 3.008 V, 8 mV above that corner's supply.
@@ -182,9 +277,12 @@ Limits of use
 - After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (the same
   run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- At tt the output settles to within 15.0 mV of its pedestal 505 us after the supply ramp, 10 mV being
-  the specification's. It settles within 500 us at ss and ff (406 and 489 us). These are the start-up bench's
-  transients with extracted nt_th (design notes, Start-up row); the CI run reports tt as not settled.
+- The output settles to within 10 mV of its pedestal 381, 382 and 430 us after a 10 us supply ramp at
+  tt, ss_3v0_m20 and ff_3v6_85 (start-up bench, CI run on 6dddad7). Under mismatch three of five
+  samples at tt settle (the other two are 23 and 18 mV off at 505 us) and all five at ss_3v0_m20
+  (``make startup-mismatch`` and its ss run on e29dccd). The fast start-up state's end is balanced
+  against a leak on the servo's output node that is mostly the simulator's node shunt, so the settling
+  time on silicon may differ (design notes, Start-up row).
 - The baseline follows the rate. Each crossing leaves about -0.3 % of its held value, which the DC loop
   restores in about 10 us. In the model, a 40 MHz train with 30 % of the crossings filled with a
   uniform charge settles about 16 % of full scale below the pedestal, and the held values keep their

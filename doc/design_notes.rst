@@ -470,6 +470,12 @@ itself (``signoff sim`` at the three corners). The copies of the first start-up 
     board's blocking capacitors at -20 C. ``option trtol=1`` in the start-up bench runs through it in
     about the same number of steps (4.2 to 4.5 core-minutes a corner), and the bench keeps it.
 
+Between the CI runs on 2151461 and 6dddad7, whose channel differs by Xck and the start-up bench's
+tolerance only, the residue moved from 0.144, 0.194 and 0.064 % to 0.146, 0.195 and 0.066 % (tt, ss,
+ff), the edge shift from 0.080 and 0.109 % to 0.073 and 0.102 % at ss and ff, the x1 servo's margin by
+up to 0.7 degrees and the coupling time constant by up to 1.6 us. The cause of these moves was not
+traced.
+
 The row is met at every corner. It is not met under mismatch, where the x1 servo's offset moves its
 run-state value by some 50 to 75 mV and the balance no longer holds. ``make startup-mismatch`` on the
 design of attempt 13 (five samples at tt):
@@ -937,7 +943,6 @@ Crosstalk
                                                    0.051     0.045       0.052
    Aggressor's held value (V)                      0.981     0.857       1.115
    Aggressor's residue (%)                         0.116     0.129       0.058
-   Core time (minutes)                             4.3       3.6         3.6
    ==============================================  ========  ==========  =========
 
    A hand-made copy of the tt run with channel 1 empty as well showed every channel's held value
@@ -1519,4 +1524,32 @@ Run time by bench
    nodesets remade from them), with PYTHON_EXE unset and nothing else running on the machine, it took
    108.3 core-minutes (107.3 user, 0.9 system) and 17.3 minutes, and with the machine's PYTHON_EXE on
    e0dbdd6 (documents since 2151461) 106.6 core-minutes and 17.8 minutes, and on fe41b56 107.0 and 16.9. On a 2-core machine that is some 55 to
-   70 minutes, inside CI's two hours. The four-channel bench is still to be added.
+   70 minutes, inside CI's two hours.
+
+   With the four-channel macro, on 6dddad7 with the machine's PYTHON_EXE, the whole ``.ci/run`` took
+   75.2 core-minutes (74.6 user, 0.6 system) and 15.4 minutes on 8 cores. Its run folders' wall times,
+   summed over each bench's runs:
+
+   ===============================================  ====  ===========
+   Bench                                            Runs  Time (min)
+   ===============================================  ====  ===========
+   pulse, three corners and 60 mismatch samples     63    14.8
+   model                                            3     12.9
+   startup                                          3     10.5
+   crosstalk (four channels)                        3     7.5
+   linearity                                        3     6.9
+   quad_off (four channels, tt only)                1     4.5
+   flow                                             1     3.6
+   trim                                             3     2.0
+   quad_pedestal (four channels)                    3     1.9
+   stability                                        3     1.8
+   edge                                             3     1.4
+   ratings                                          3     1.2
+   pedestal, noise, pileup, stability_fast, lvlsh,  18    3.3
+   lowfreq
+   blk_refdist, logic                               4     0.1
+   ===============================================  ====  ===========
+
+   The crosstalk bench took 4.3 core-minutes at tt alone (``signoff sim``, user and system time). The pulse, model and linearity benches read lower than on 6f4e156 for the same
+   runs, and the cause was not traced. The planted faults took 27 s of sign-off time and nt_th.toml
+   about 2.3 minutes.

@@ -370,8 +370,7 @@ that is to cover them, and each stands in ``signoff/pending`` until that bench r
      - Breaks crosstalk
      - The package part carries the capacitance between neighbouring leads and wires, each channel's
        copy of the reference is low-passed over a few microseconds, and iref sits between ground pins.
-     - not built: crosstalk bench at every corner (``natis:spec:crosstalk`` and ``quad_macro`` in
-       ``signoff/pending``)
+     - crosstalk ``crosstalk_pct`` at every corner (0.058 % at most in the CI run on 6dddad7)
    * - 40
      - The run-time plan left out the drawn block's configuration and the planted faults, each of which
        reruns its row at every corner. With them and a four-channel bench the run reaches 185 to 215
@@ -396,7 +395,8 @@ that is to cover them, and each stands in ``signoff/pending`` until that bench r
      - Breaks pedestal drift in the macro
      - The copies and their PMOS mirrors are cascoded, and the pedestal is checked on the macro at both
        temperatures with the neighbours at 3.0 and 3.6 V.
-     - not built: pedestal bench on the macro (``quad_macro`` in ``signoff/pending``)
+     - quad_pedestal ``drift_mv`` and ``neighbour_mv`` at every corner (11.2 mV and 0.0015 mV at most
+       in the CI run on 6dddad7)
 
 Review of the landed channel
 ----------------------------
@@ -551,7 +551,8 @@ review copies of the ratings and pulse benches, and read the change. Cases 49 to
        9.8 us with "timestep too small" in nt_bias's vbi follower.
      - Start-up not met under mismatch
      - Not mended here. It is the start-up work's starting point, with samples at ss as well as at tt.
-     - ``natis:spec:startup`` in ``signoff/pending``
+     - ``make startup-mismatch`` on e29dccd and five samples at ss (design notes, Start-up row),
+       ``startup_mismatch`` in ``signoff/pending``
 
 Review of the four-channel macro and the start-up timing
 --------------------------------------------------------

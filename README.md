@@ -6,7 +6,8 @@ from one 3.0 to 3.6 V supply over -20 to 85 C. The channel is a delay-line subtr
 pulse reaches the chip directly and through a 25 ns delay line on the board, an npn pair subtracts the
 delayed copy from the direct one, and the integrator therefore holds the charge of the last crossing only,
 with no reset switch. A bootstrapped track-and-hold samples the plateau once per crossing and a PMOS
-follower drives the ADC.
+follower drives the ADC. The four-channel macro natis_quad places four channels side by side, each on its own
+supply, with one clock, one reference current and one trim chain.
 
 ```
  board: PM source --25 ohm, 1 uF -------+-- 1 ns line ----> in_d --+-- 25 ohm --+
@@ -22,6 +23,12 @@ follower drives the ADC.
   nt_bias    iref --> block bias currents, vbi, vref, vped, vboot
   nt_lvlsh   five 1.2 V to 3.3 V level shifters, code from the trim register --> b0..b4
   nt_trimreg serial trim register on vddd (rtl/nt_trimreg.sv): sclk, sdi, load, rst_n --> code, sdo
+
+ natis_quad (blocks/natis_quad.spice), four channels:
+  nt_refdist   iref (board, 100 uA) --> four cascoded, low-passed copies, each sourced from its
+               channel's own vdd into that channel's iref
+  natis_channel x 4, each on vdd_k and vss_k, with five nt_lvlsh on the same supply
+  nt_trimchain four trim registers in one chain on vddd (rtl/nt_trimchain.sv): sdi --> 0 --> 3 --> sdo
 ```
 
 The top level is `blocks/natis_channel.spice`. Its core subcircuit wires the leaves in `blocks/` with
@@ -34,7 +41,7 @@ of the channel (`model/`) takes its parameters from block simulations at each co
 ## Results
 
 The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
-2151461 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+6dddad7 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
 layout, with its wiring capacitance and its fingers merged, and the other blocks, the level shifters
 included, from their schematics with their wire estimates. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C,
 resistors, capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at
@@ -44,9 +51,9 @@ same run.
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.989 | 0.865 | 1.130 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.144 | 0.194 | 0.064 | met (stretch 0.5 met) |
-| Residue, worst of 20 mismatch samples (%) | 1 | 0.387 | 0.436 | 0.332 | met |
-| Held value change, sampling edge moved 2 ns (%) | 1 | 0.079 | 0.080 | 0.109 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.146 | 0.195 | 0.066 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | 0.398 | 0.444 | 0.342 | met |
+| Held value change, sampling edge moved 2 ns (%) | 1 | 0.079 | 0.073 | 0.102 | met |
 | Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.41 | 0.66 | 0.31 | met (stretch 0.5 missed at ss) |
 | Gain error after trim (%), code chosen | 1 | 0.60, 15 | 0.10, 6 | 0.07, 26 | met |
 | Gain error before trim, mid code (%) | reported | -0.7 | -12.9 | +13.1 | |
@@ -55,28 +62,36 @@ same run.
 | Power at idle (mW) | 65 at tt | 56.1 | | | met |
 | Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.0 | 71.1 | 72.2 | met |
 | DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 91.0 | met |
-| x1 servo phase margin (deg) | 60 | 70.2 | 71.9 | 70.3 | met |
+| x1 servo phase margin (deg) | 60 | 70.5 | 72.1 | 71.0 | met |
 | x1 servo phase margin, start-up state (deg) | 60 | 89.5 | 94.2 | 78.3 | met |
 | x1 servo crossover, start-up state (kHz) | at least 1 | 12.8 | 12.1 | 13.2 | met |
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 67.9 | met |
-| Coupling time constant (us) | at least 20 | 79.3 | 96.3 | 57.1 | met |
+| Coupling time constant (us) | at least 20 | 78.1 | 95.3 | 55.5 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal (us) | 500 | not settled | 406 | 489 | missed at tt (15.0 mV off at 505 us) |
+| Start-up to within 10 mV of the pedestal (us) | 500 | 381 | 382 | 430 | met (three of five mismatch samples at tt, five of five at ss, outside CI) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.569 | 1.611 | 1.428 | met |
-| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.17 | 0.15 | met |
+| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.17 | 0.17 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
 | Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.300 | 3.008 | 3.600 | met |
 | Model against transistors, worst of the linearity sweep (%) | 2 | 0.37 | 0.50 | 0.22 | met (model with block parameters) |
 | Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.1, 0.015 | 0, 3.3, 0.0003 | 0, 3.0, 2.2 | met |
 | nt_th alone, linearity over 1 V (% FS) | 1 | 0.037 | 0.033 | 0.068 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
+| Four channels: a quiet channel's held value while a neighbour holds full scale (%) | 0.5 | 0.055 | 0.048 | 0.058 | met (macro in its package, upper bound) |
+| Four channels: pedestal drift, -20 to 85 C, neighbours at 3.0 and 3.6 V (mV) | 30 | 0.22 | 11.23 | 0.30 | met (out following the integrator) |
+| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.981, 0.116, 0.054 | | | met (tt only) |
+| Reference copy against another channel's supply (%/V), with that supply off (%) | 0.33, 0.33 | 0.0061, 0 | 0.0050, 0 | 0.0075, 0 | met |
 
-The trim register's rows sit at one corner: the logic bench around the model gave 0 failures and 0
-outputs unknown after reset in Icarus, and the kit's stock OpenROAD flow routed it with 0 violations,
-5.06 ns of setup slack and 0.10 ns of hold slack (20 ns clocks, slow and fast Liberty with a 5 % derate).
+The trim chain's rows sit at one corner: the logic bench around the model gave 0 failures and 0
+outputs unknown after reset in Icarus, and the kit's stock OpenROAD flow routed the four chained
+registers with 0 violations, 5.01 ns of setup slack and 0.09 ns of hold slack (20 ns clocks, slow and
+fast Liberty with a 5 % derate).
 
 Every row that is not met and every part of the specification that is not built stands in
-`signoff/pending` with its reason. That run ended in SIGNOFF OPEN, with start-up at tt and the four-channel
-macro's crosstalk (not built) as its open rows. The three planted faults of natis.toml are caught: a long
+`signoff/pending` with its reason. That run ended in SIGNOFF PASS for natis.toml, with every one of its
+44 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
+mismatch (two of five samples at tt do not settle), the pedestal window at three crossings of the ranges
+outside the corners, the overload, and the noise and start-up of a channel behind the macro's
+reference, which were not run. The three planted faults of natis.toml are caught: a long
 termination by the residue row, the DC loop's degeneration drawn short by the decay row, and a shift
 register that shifts the wrong way by the logic bench. The nt_th row is from `signoff run
 signoff/nt_th.toml` in the same CI run (SIGNOFF PASS), which also catches the planted layout fault in LVS.
@@ -91,15 +106,55 @@ start-up hold chain run on rails inside the supply. At ss the bootstrap's pass d
 between its gate and source, 8 mV above that corner's supply. The gate-, drain- and source-to-bulk
 voltages are printed without a limit (design notes, Device voltages).
 
-The whole `.ci/run` of that commit, on a clean clone beside `../shared` with an empty HOME and no
-PYTHON_EXE in the environment (so that it installed KLayout and PyYAML into build/venv), took 17.3 minutes
-of wall time on the 8-core machine here and 108.3 core-minutes of user and system time (107.3 and 0.9),
-within the 180 that a 2-core machine needs to finish inside CI's two hours. The same `.ci/run` with the
-machine's PYTHON_EXE on a clean clone of e0dbdd6, which changes only documents and one row's description
-since 2151461, gave the same figures and verdicts in 17.8 minutes and 106.6 core-minutes (105.6 and 1.0), and so did
-fe41b56 (comments in nt_thclk and nt_couple and documents since) in 16.9 minutes and 107.0 core-minutes
-(106.1 and 0.9).
+The whole `.ci/run` of that commit, on a clean clone beside `../shared` with an empty HOME and the
+machine's PYTHON_EXE, took 15.4 minutes of wall time on the 8-core machine here and 75.2 core-minutes of
+user and system time (74.6 and 0.6), within the 180 that a 2-core machine needs to finish inside CI's two
+hours. The four-channel benches took about 14 of them. The run before the macro (2151461, with the
+start-up bench at its former tolerance) took 108.3 core-minutes. The start-up bench alone went from some
+18 to 10.5 minutes of run-folder time, and the rest of the difference was not traced.
 The design notes (Run time) give each bench's share.
+
+## Four-channel macro
+
+natis_quad places four channels side by side at a 650 um pitch on a 3.0 by 1.7 mm die. Each channel has
+its own supply and ground pins, so that no channel's supply current flows through another's pins. One
+reference pin feeds nt_refdist, whose four cascoded copies are each low-passed (2 us) and sourced from
+their own channel's vdd. The four trim registers form one chain, loaded with channel 3's code first.
+
+| Pin | Function |
+|---|---|
+| in_d0..3, in_l0..3 | Direct and delayed inputs of each channel, 25 ohm on chip to that channel's input bias |
+| out0..3 | Held outputs, one ADC each |
+| vdd0..3, vss0..3 | Supply (3.0 to 3.6 V) and ground of each channel; channels may sit at different supplies |
+| clk | One 40 MHz clock, 0 to vdd, received by each channel's own nt_thclk |
+| iref, vssr | 100 uA reference current into the chip, and the reference's own ground (0.5 mA) |
+| vddd, vssd | 1.2 V digital supply and ground of the trim chain |
+| sclk, sdi, load, rst_n, sdo | The chain's serial clock and data, load, reset (all codes to 16) and chained output |
+
+The benches place the macro in a 48-lead plastic QFN (7 x 7 mm, 0.5 mm pitch) on the board
+(`benches/parts/package.spice`, `benches/parts/quad_fixture.spice`). Every bonded lead carries its wire
+and lead (1 nH/mm plus 0.3 nH, 1.8 to 3.0 mm), its capacitance to the paddle and its pad, and
+neighbouring leads couple through k = 0.25 and some 50 fF. The inputs, iref and vssr sit on the south
+edge, each channel's vss, out and vdd on the north edge, clk between two grounds on the west edge and
+the trim chain's pins on the east edge. The floorplan's routes that pass another channel and the
+substrate between the channels' grounds (2.5 to 3.3 kohm between neighbours, 50 ohm cm) are estimates
+in natis_quad. The design notes (Four-channel macro) give the pin map, the floorplan and every estimate.
+
+The figures of the CI run on 6dddad7 (schematic blocks with nt_th extracted, the macro in its package):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Largest change of a quiet channel's held value while channel 1 holds full scale, share of that held value (%) | 0.055 | 0.048 | 0.058 |
+| Channel 1's held full-scale value in the macro (V) | 0.981 | 0.857 | 1.115 |
+| Channel 1's pedestal drift, -20 to 85 C, neighbours at 3.0 V and at 3.6 V, the larger (mV) | 0.22 | 11.23 | 0.30 |
+| Change of channel 1's pedestal between neighbours at 3.0 and 3.6 V (mV) | 0.0007 | 0.0015 | 0.0014 |
+| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.981, 0.116, 0.054 | | |
+
+The crosstalk figure also holds each quiet channel's own drift from one crossing to the next after the
+clock starts (0.20 mV a crossing at tt). Less that drift the aggressor moved a neighbour by at most
+0.31 mV, 0.032 % (a hand-made copy of the tt run with every channel empty). The pedestal figures come
+from operating points with the clock low, where out follows the integrator, and the drift at ss is the
+channel's own (the single channel's pedestal row gives 8.8 mV on the held value there).
 
 ## Layout
 
@@ -132,7 +187,8 @@ make test      # unit tests, then signoff run on every configuration in signoff/
 and both commands above run them first. `make nodeset` remakes `benches/parts/nodeset.spice`, the
 starting guesses for the channel benches' operating points, from one operating point at typical, and
 `benches/parts/nodeset_fast.spice`, those of the stability_fast bench, from the end of a supply ramp
-with the start-up latch held set at ss. Some runs are
+with the start-up latch held set at ss, and `benches/parts/nodeset_quad.spice`, those of the macro's
+benches, from the macro's operating point at typical. Some runs are
 too long for CI and are recorded in doc/: `make crossings` (each block's bench and the pulse bench at four
 more corners), `make stress` (a 5x crossing at ff_3v6_85 followed by full-scale crossings) and
 `make startup-mismatch` (the start-up bench on five mismatch samples at tt), in the design notes, and
@@ -142,7 +198,7 @@ against the replica on ten mismatch samples at typical, with nt_th's fingers mer
 extracts them) and `make converged` (the pulse and edge benches with gear at 5 ps beside the CI steps)
 are recorded in the design notes. `make plots` draws the datasheet's
 curves (it installs matplotlib into build/venv_plots). `make logic` and `make flow` run the trim
-register's testbench in Icarus and the kit's stock OpenROAD flow on it, and `make model-parameters`
+chain's testbench in Icarus and the kit's stock OpenROAD flow on it, and `make model-parameters`
 remakes the typical parameters that the logic bench's model reads.
 
 `make bench BENCH=edge CORNER=ss_3v0_m20` runs one bench at one corner. `.ci/run` installs what it needs
@@ -152,12 +208,12 @@ and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| blocks/ | One leaf subcircuit a file, and the top level natis_channel.spice |
-| benches/ | ngspice testbenches, one for each group of rows, the trim register's SystemVerilog testbench, and crossings.toml (the extra corners of `make crossings`) |
-| benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the trim inputs through the level shifters, the channel on its board (fixture) and with its loops opened (probed), and the nodesets (generated) |
+| blocks/ | One leaf subcircuit a file, the top level natis_channel.spice and the four-channel macro natis_quad.spice |
+| benches/ | ngspice testbenches, one for each group of rows, the trim chain's SystemVerilog testbench, and crossings.toml (the extra corners of `make crossings`) |
+| benches/parts/ | PM sources with blocking capacitors, the 1 ns and 26 ns lines, clock, reference current, ADC input, the trim inputs through the level shifters, the channel on its board (fixture) and with its loops opened (probed), the macro's package and the macro on its board (quad_fixture), and the nodesets (generated) |
 | layout/ | nt_th.py (the nt_th layout), nt_th_png.py (its picture, `make layout_png`) |
 | model/ | nt_channel_model.sv (the real-number model), nt_model_tb.sv (its sweep and train driver), parameters_tt.txt (typical parameters for the logic bench, generated) |
-| rtl/ | nt_trimreg.sv, the serial trim register |
+| rtl/ | nt_trimreg.sv, the serial trim register, and nt_trimchain.sv, four of them in one chain |
 | flow/ | flow.py and its ORFS configuration, SDC and Tcl hooks (`make flow`) |
 | tools/ | measure.py (figures from the benches' data files), trim.py (the gain trim procedure), linearity.py (the trim procedure, then the sweep at its code), stress.py (the overload train), ratings.py (the hv devices' largest voltages in a crossing), merge_fingers.py (the extracted nt_th's fingers merged), nodeset.py (nodesets from an operating point), model.py (the model bench), model_runs.py (the model's long runs), logic.py (the logic bench), plots.py and results_table.py (the datasheet's curves and table) |
 | tests/ | pytest tests of the measurement code and of the bench lines, their inputs (cases/), planted faults (faults/) |
@@ -169,3 +225,8 @@ and calls `make test`.
 Both inputs must be driven from sources that match their 25 ohm lines, through series blocking capacitors
 of at least 1 uF. A termination off its nominal value then scales both copies alike and moves only the
 gain, which the trim takes out, and the undershoot of the coupling stays below 0.05 % of the held value.
+
+In the four-channel macro each channel's supply pin needs its own decoupling at the pin (the benches use
+100 nF), the shared pins' pad protection (clk, iref, vssr and the trim chain's pins) must return to a rail
+that no single channel owns, and the trim codes must be loaded while the channels are idle, because the
+trim bus passes the reference block.
