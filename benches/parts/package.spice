@@ -17,7 +17,7 @@
 + paddle sub0 sub1 sub2 sub3 subr subd kscale=1 cscale=1
 
 * PER MM OF WIRE AND PER LEAD
-* Each line carries its wire's length in mm: die pad to a bond point 0.1 mm inside the lead tip (3.1 mm
+* Each line carries its wire's length in mm: die pad to a bond point 0.1 mm inside each lead's tip (3.1 mm
 * from the centre), times 1.05, plus 0.1 mm for the loop. The die is only 1.7 mm tall, so the north and
 * south wires come out at 2.4 to 3.0 mm.
 .param lmm=1n      ; 25 um gold wire, the usual 1 nH/mm
@@ -46,7 +46,7 @@
 .param k2=0.1
 .param cw1=12f     ; per mm of the shorter wire, k1 times a lone wire's 52 fF/mm
 .param cl1=15f     ; neighbouring leads, 0.2 mm thick and 0.25 mm apart over 0.5 mm, with fringe
-.param cw2=5f      ; per mm, k2 times 52 fF/mm, leads screened by the lead between
+.param cw2=5f      ; per mm, k2 times 52 fF/mm, leads screened by the one between
 
 * SOUTH EDGE
 Lin_d0         in_d0     in_d0_m     {3.0*lmm+llead}
