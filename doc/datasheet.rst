@@ -225,7 +225,8 @@ the other blocks from their schematics with their wire estimates. The corners ar
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
 3.6 V, 85 C, bcs). Mismatch runs 20 fixed-seed samples at each corner for the residue. The noise figure
 is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The model
-agreement compares the real-number model (``model/``), whose parameters come from block simulations at
+agreement compares the real-number model (``model/``), whose parameters come from block simulations and
+the whole channel's AC deck at
 the same corner, with the transistors over the linearity sweep. The rows of the trim register sit at one
 corner because Icarus and the flow's Liberty corners are not SPICE corners. nt_th alone, extracted, holds
 a straight line within 0.037, 0.033 and 0.068 % of full scale at tt, ss and ff (``signoff run
@@ -287,6 +288,9 @@ Limits of use
   restores in about 10 us. In the model, a 40 MHz train with 30 % of the crossings filled with a
   uniform charge settles about 16 % of full scale below the pedestal, and the held values keep their
   gain against the last empty crossing before them within 0.17 % of full scale rms (doc/model_runs.rst).
+  These are model figures that the transistors do not yet support: on transistors a crossing leaves a
+  fast positive residue (+0.15 % at the next crossing at tt) before a slow negative tail, and the
+  model's tail has not been shown to agree with it.
 - The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
   and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V, ``make
   crossings`` on 38c5b1d, extracted nt_th).

@@ -29,8 +29,9 @@ Coupling time constant of 4 us at ff
    on x1 in turn with a large inductor showed the PMOS mirror's output cascode at the edge of saturation
    at ff and 85 C (0.34 V across it, 0.31 V saturation voltage, 0.8 mS output conductance), which left
    28 kohm on x1. The mirror is now four times wider, its cascode bias was retuned so both devices keep
-   margin, and x1 carries a defined 390 kohm rppd. The coupling time constant is now 79, 98 and 46 us
-   at tt, ss and ff.
+   margin, and x1 carries a defined 390 kohm rppd. After the change the lowfreq bench gave 79, 98 and
+   46 us at tt, ss and ff (``signoff sim`` during the work of ca0b3f0, schematic nt_th). The CI run on
+   6dddad7 gives 78.1, 95.3 and 55.5 us.
 
 Residue of 0.87 % at tt
    With an ideal virtual ground the front end left 0.03 %, but in the chain vg dipped 0.26 V and x1
@@ -46,7 +47,8 @@ Residue in mismatch up to 3.8 %
    L = 0.5 um: 12 uA), and the servo OTA's offset at 0.13 V sigma (1/2 um output devices at 8 nA in weak
    inversion). Each side of the pair is now 16 separate Nx = 1 devices, Re is 40 by 23 um, each mirror
    transistor is 10 instances, and the OTA is built from large long devices (imbalance 10.6 uA, x1 within
-   25 mV of its reference in every draw). The worst of the 20 samples is now 0.76 %.
+   25 mV of its reference in every draw). The worst of the 20 samples was then 0.76 % (``signoff sim``
+   during the work of cf90e41).
 
 Residue in mismatch of 1.02 % at ff
    The locked mismatch row runs its 20 samples at tt only. The same samples at ff_3v6_85 reached
@@ -58,9 +60,11 @@ Residue in mismatch of 1.02 % at ff
    followed its DC value, so the DC ratio error of a draw (-0.53 % in sample 14) acted on one crossing
    and not on the other. The mirror's net output charge moved by 0.11 pC, 0.7 % of the held charge,
    while the pair's collector charges moved by less than 0.04 pC. With 40 pF on vcp it moves by about
-   30 mV, and the mirror transistors keep 0.19 V. The 20 samples of the pulse bench now give at most
-   0.29, 0.43 and 0.19 % at tt, ss and ff (sigma 0.07 to 0.09 %). The nominal residue moved from -0.09,
-   +0.15 and -0.32 % to +0.17, +0.27 and +0.08 %, and the channel noise at ff fell from 296 to 286 uV.
+   30 mV, and the mirror transistors keep 0.19 V. The 20 samples of the pulse bench then gave at most
+   0.29, 0.43 and 0.19 % at tt, ss and ff (sigma 0.07 to 0.09 %, ``signoff sim`` during the work of
+   d16ef9d, schematic nt_th). The nominal residue moved from -0.09, +0.15 and -0.32 % to +0.17, +0.27
+   and +0.08 %, and the channel noise at ff fell from 296 to 286 uV. With nt_th extracted and the
+   later changes the CI run on 6dddad7 gives at most 0.398, 0.444 and 0.342 %.
 
 Held amplitude at ss after the vcp decoupling
    The stiffer cascode gate also lowered the held value of a full-scale crossing at mid code to 0.852,
@@ -79,8 +83,9 @@ Compression of 1.2 % at ss
    at ss the tail's drain sits 0.4 V below the diode's, which channel-length modulation turned into
    current. With less current the pair runs further into its tanh at full scale. The diode and the tail
    now share 20 um fingers at L = 1 um (ratio 84), which gives 3.85, 4.33 and 4.57 mA, and the pair's
-   compression at ss falls to 1.87 %. Linearity at the trimmed code is now 0.35, 0.63 and 0.32 % at tt,
-   ss and ff on the schematic. A ratio of 100 (4.6 mA at ss) took the compression to 1.23 %, but it also
+   compression at ss falls to 1.87 %. Linearity at the trimmed code was then 0.35, 0.63 and 0.32 % at
+   tt, ss and ff on the schematic (``signoff sim`` during the work of dd9ad79). The CI run on 6dddad7
+   gives 0.41, 0.66 and 0.31 % with nt_th extracted. A ratio of 100 (4.6 mA at ss) took the compression to 1.23 %, but it also
    adds current at ff, where the noise row has the least room, so it was not kept.
 
 Held amplitude centred after the tail and the extraction
@@ -326,8 +331,8 @@ noise bench.
    (25 %). Doubling the mirror's degeneration to about 100 ohm gave 307 uV at ff for 0.12 V more across
    the mirror, which the stack between vdd and the collectors does not have at ss, so it was not kept.
 4. The mismatch rework of the front end (16 separate npn a side, Re of 40 by 23 um, the mirror split into
-   10 instances) also lowered the front end's noise. The channel now gives 241, 197 and 296 uV at tt, ss
-   and ff, which meets the row with 1.3 % to spare at ff.
+   10 instances) also lowered the front end's noise. The channel then gave 241, 197 and 296 uV at tt,
+   ss and ff (``signoff sim`` during the work of 17f4601), which met the row with 1.3 % to spare at ff.
 5. The 40 pF on the mirror's cascode gate, added against the residue spread at ff (Front end), also
    lowered the noise. With it and the 0.6 % shorter Re the channel gives 235, 193 and 287 uV at tt, ss
    and ff.
@@ -704,10 +709,13 @@ The pulse bench was run at each corner before the layout (schematic with its wir
      - 0.315, 0.380
      - 1.4313, 1.4275
 
-Note that the held full scale at ff is now 8 mV under the function row's 1.15 V.
+Note that the held full scale at ff was then 8 mV under the function row's 1.15 V (1.130 V in the CI
+run on 6dddad7).
 
-The other channel benches below were rerun on the extracted nt_th at the corners given. The figures
-before are those of the results table in the README, except noise, which was rerun on the schematic.
+The other channel benches below were rerun on the extracted nt_th at the corners given, during the
+work of d53ba16 (``signoff sim``). The figures before are those of the README's results table at that
+time, except noise, which was rerun on the schematic. Later changes moved every one of them, and the CI
+run on 6dddad7 gives an edge shift of 0.079 %, a linearity of 0.41 % FS and a pile-up of 0.18 % at tt.
 
 .. list-table::
    :header-rows: 1
@@ -749,7 +757,7 @@ Hold node coupled to the switch gate
    side for about 200 um. Extraction gave 15 fF from gate to hold and 15 fF from vo to hold. At tt the
    held full scale fell to 0.984 V and the pedestal by 17 mV, and the residue rose to 0.39 % (0.62 % at
    ff). The trunks now stand at the left edge, where every row starts, and hold keeps a free track on
-   either side. Both couplings are 1.9 fF now.
+   either side. Both couplings were then 1.9 fF (extraction during the work of d53ba16).
 
 nBuLay beside small ntaps
    A 1 um square ntap1 beside a device inside a drawn NWell failed NBL.a. The deck grows nBuLay inside
@@ -1000,13 +1008,15 @@ Model
 The real-number model (``model/nt_channel_model.sv``) is stepped every 10 ps in Icarus. It carries the
 pair's charge transfer with its curvature, the 25 ns subtraction, the coupling high-pass, the integrator
 with Cf(code) and the DC loop's decay, and the track-and-hold's gain, square term, pedestal and droop.
-The model bench (``tools/model.py``) takes its 18 parameters from block simulations at the corner, with
-nt_th extracted:
+The model bench (``tools/model.py``) takes its 18 parameters from simulations at the corner, with
+nt_th extracted. Most come from block simulations, and the coupling time constant and the decay from
+the whole channel's AC deck:
 
 - The front end (nt_bias, nt_inbuf, nt_couple) on the board's sources and lines, with vg held at vref
   through an ammeter, gives the charge into vg at four charges, the delayed copy's share and the
   subtraction delay.
-- The lowfreq bench's AC deck gives the coupling time constant and the decay.
+- The lowfreq bench's AC deck of the whole channel on its board gives the coupling time constant and
+  the decay.
 - The integrator, the DC loop and the track-and-hold on the front end at rest, clocked as in the
   channel benches, with a charge pulled out of vg, give Cf at code 0 and at each single bit, and the
   track-and-hold's transfer from vo's step at the sampling edge to out.

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn by reviewers who had no part in it and saw only the
-specification and the plan. They worked concrete cases by hand at typical and at ss, 3.0 V, -20 C and ran
-no simulation. A second reading of the plan and the specification added cases 13 to 16, also without
-simulation. We checked each case against the plan's numbers and then against the first transistor-level
-circuit, and the plan was fixed before design work went on.
+Each table below holds the failing cases found in one review of the plan or of a change, before the
+part that it covers was simulated. Cases 1 to 16 were worked by hand from the specification and the
+plan at typical and at ss, 3.0 V, -20 C, without simulation, and each was then checked against the
+plan's numbers and against the first transistor-level circuit. The plan was fixed before design work
+went on.
 
 The "covered by" column names the bench figure or run that shows the case closed. Where that run is later
 work, the row says so and the case stands in ``signoff/pending``.
@@ -64,7 +64,8 @@ work, the row says so and the case stands in ``signoff/pending``.
        NMOS cascode's body effect needed 3.45 V of gate at ss.
      - Breakdown risk
      - Collectors sit about 0.25 V below vbi and the cascodes are isolated with bulk on source.
-     - pulse ``vce_peak_v``; the 5x stress run is later work
+     - pulse ``vce_direct_v`` and ``vce_delayed_v`` (rows vce_direct and vce_delayed at every corner);
+       the 5x stress run is later work
    * - 8
      - The vbi follower's V_CE reached 1.8 V at ff, and two overlapping crossings took the pair's tail
        below 0.2 V.
@@ -92,7 +93,8 @@ work, the row says so and the case stands in ``signoff/pending``.
    * - 12
      - Eleven transistor points in the model bench made a 2-core CI with a model fault take 127 minutes.
      - CI time
-     - Sweep points end at 60 ns or earlier and faults aim at short rows.
+     - Sweep points end at 62 ns or earlier (the model bench's front-end deck, the longest) and faults
+       aim at short rows.
      - CI wall time in the README; the model bench is later work
    * - 13
      - The pair's tail moves by half the input for either pulse. A tail of finite output conductance loses
@@ -260,8 +262,8 @@ the fix column says before nt_couple was simulated.
        4 us, and the residue at ff would break on that alone.
      - Breaks residue
      - The fast state comes from a latch that is set only at power-on and cleared once by the timer.
-     - not run: no bench dips the supply in operation. Every DC solution has the latch cleared, which
-       every channel bench starts from.
+     - not run: no bench dips the supply in operation (``supply_dip`` in ``signoff/pending``). Every DC
+       solution has the latch cleared, which every channel bench starts from.
 
 Review of the model, the trim register and the level shifters
 -------------------------------------------------------------

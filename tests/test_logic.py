@@ -80,16 +80,24 @@ def rtl_paths():
     return [os.path.join(logic.ROOT, path) for path in logic.RTL]
 
 
-def test_missing_model_parameters_fail(tmp_path):
-    with pytest.raises(LogicError):
+def test_missing_model_parameters_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", FAKE_PATH)
+    with pytest.raises(LogicError, match="none.txt: missing"):
         logic.simulate(rtl_paths(), str(tmp_path), str(tmp_path / "none.txt"))
 
 
-def test_missing_rtl_fails(tmp_path):
+def test_missing_rtl_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", FAKE_PATH)
     rtl = rtl_paths()
     rtl[-1] = str(tmp_path / "nt_trimchain.sv")
-    with pytest.raises(LogicError):
+    with pytest.raises(LogicError, match="nt_trimchain.sv: missing"):
         logic.simulate(rtl, str(tmp_path), os.path.join(logic.ROOT, logic.PARAMETERS))
+
+
+def test_missing_icarus_fails_with_every_file_in_place(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LogicError, match="iverilog is not on PATH"):
+        logic.simulate(rtl_paths(), str(tmp_path), os.path.join(logic.ROOT, logic.PARAMETERS))
 
 
 def test_icarus_compiles_the_bench_model_and_both_rtl_files(tmp_path, monkeypatch):

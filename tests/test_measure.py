@@ -97,23 +97,30 @@ def test_phase_margin_two_poles():
 
 
 def test_phase_margin_positive_feedback_is_not_a_margin():
+    # the inverted loop's phase at the crossing is +45 degrees, taken as -315
     frequencies = log_sweep(1e3, 1e9, 50)
     gains = [-gain for gain in two_pole_gain(frequencies, 1e6 * math.sqrt(2), 1e6)]
     margin, _ = measure.phase_margin(frequencies, gains)
-    assert abs(margin - 45.0) > 90
+    assert margin == pytest.approx(-135.0, abs=0.5)
 
 
 def test_phase_margin_band_pass_loop_takes_the_falling_crossing():
     # below a few kHz another loop holds the node, so the gain rises through 1 first
+    poles = (1e5, 1e6, 1e7)
+
     def gain(f):
         return (1j * f / 1e4) / ((1 + 1j * f / 1e5) * (1 + 1j * f / 1e6) * (1 + 1j * f / 1e7))
+
+    def magnitude_squared(f):
+        return (f / 1e4) ** 2 / math.prod(1 + (f / pole) ** 2 for pole in poles)
 
     frequencies = log_sweep(1e2, 1e10, 100)
     low, high = 2e6, 1e8
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-    expected = 180 + math.degrees(cmath.phase(gain(low)))
+        low, high = (middle, high) if magnitude_squared(middle) > 1 else (low, middle)
+    # a zero at the origin gives +90 degrees, each pole takes atan(f / pole)
+    expected = 180 + 90 - sum(math.degrees(math.atan(low / pole)) for pole in poles)
     margin, crossing = measure.phase_margin(frequencies, [gain(f) for f in frequencies])
     assert crossing == pytest.approx(low, rel=0.01)
     assert margin == pytest.approx(expected, abs=0.5)
@@ -349,6 +356,12 @@ def test_edge_shift_worst_side_in_either_order():
     assert measure.edge_shift_pct([-2e-9, 0.0, 2e-9], [0.5, 0.5, 0.51]) == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("shifts", [[0.0, 2e-9], [-2e-9, 0.0], [0.0, 1e-9, 2e-9]])
+def test_edge_moved_one_way_only_fails(shifts):
+    with pytest.raises(MeasureError):
+        measure.edge_shift_pct(shifts, [1.0] * len(shifts))
+
+
 def test_edge_needs_nominal_run(tmp_path):
     with pytest.raises(MeasureError):
         measure.edge_shift_pct([-2e-9, 2e-9], [1.0, 1.0])
@@ -357,3 +370,38 @@ def test_edge_needs_nominal_run(tmp_path):
     write_real(tmp_path / "edge.txt", ["shifts", "hold"], [[-2e-9, 0.99], [0.0, 1.0], [2e-9, 1.0]])
     with pytest.raises(MeasureError):
         measure.bench_edge(str(tmp_path))
+
+
+# LOWFREQ
+
+def write_lowfreq(folder, coupling_name="ratio", decay_name="zvo"):
+    frequencies = log_sweep(10, 1e8, 40)
+    coupling = [abs(1j * 2 * math.pi * f * 50e-6 / (1 + 1j * 2 * math.pi * f * 50e-6))
+                for f in frequencies]
+    decay = [abs(3e5 / (1 + 1j * 2 * math.pi * f * 10e-6)) for f in frequencies]
+    write_real(folder / "coupling.txt", ["frequency", coupling_name],
+               [[f, value] for f, value in zip(frequencies, coupling)])
+    write_real(folder / "decay.txt", ["frequency", decay_name],
+               [[f, value] for f, value in zip(frequencies, decay)])
+
+
+def test_lowfreq_known_time_constants(tmp_path):
+    write_lowfreq(tmp_path)
+    figures = measure.bench_lowfreq(str(tmp_path))
+    assert figures["coupling_tau_us"] == pytest.approx(50, rel=0.01)
+    assert figures["decay_us"] == pytest.approx(10, rel=0.01)
+
+
+@pytest.mark.parametrize("missing", ["coupling.txt", "decay.txt"])
+def test_lowfreq_missing_file_fails(tmp_path, missing):
+    write_lowfreq(tmp_path)
+    os.remove(tmp_path / missing)
+    with pytest.raises(MeasureError):
+        measure.bench_lowfreq(str(tmp_path))
+
+
+@pytest.mark.parametrize("names", [("gain", "zvo"), ("ratio", "zout")])
+def test_lowfreq_missing_column_fails(tmp_path, names):
+    write_lowfreq(tmp_path, *names)
+    with pytest.raises(MeasureError):
+        measure.bench_lowfreq(str(tmp_path))

@@ -33,7 +33,27 @@ def test_worst_in_either_order():
     assert results_table.worst([0.01, 0.3], "at most 1") == 0.3
     assert results_table.worst([75, 61], "at least 60") == 61
     assert results_table.worst([61, 75], "at least 60") == 61
-    assert results_table.worst([1.36, 1.6, 1.74], "at least 1.35, at most 1.75") == 1.36
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.37, 1.6, 1.74], 1.74),
+    ([1.36, 1.6, 1.73], 1.36),
+    ([1.36, 1.6, 1.74], 1.36),
+])
+def test_window_takes_the_least_margin_in_either_order(values, expected):
+    window = "at least 1.35, at most 1.75"
+    assert results_table.worst(values, window) == expected
+    assert results_table.worst(list(reversed(values)), window) == expected
+
+
+def test_window_beyond_a_limit_is_the_worst():
+    assert results_table.worst([1.5, 1.8, 1.4], "at least 1.35, at most 1.75") == 1.8
+    assert results_table.worst([1.3, 1.74], "at least 1.35, at most 1.75") == 1.3
+
+
+def test_limit_without_a_bound_fails():
+    with pytest.raises(TableError):
+        results_table.worst([1.0, 2.0], "no limit")
 
 
 def test_missing_or_garbled_input_fails(tmp_path):

@@ -56,14 +56,14 @@ def run(command, log_path):
 
 
 def simulate(rtl, work, parameters):
+    for path in (os.path.join(ROOT, BENCH), os.path.join(ROOT, MODEL), parameters, *rtl):
+        if not os.path.isfile(path):
+            raise LogicError(f"{path}: missing")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not on PATH")
     os.makedirs(work, exist_ok=True)
     image = os.path.join(work, "nt_trimchain_tb.vvp")
-    for path in (os.path.join(ROOT, BENCH), os.path.join(ROOT, MODEL), parameters, *rtl):
-        if not os.path.isfile(path):
-            raise LogicError(f"{path}: missing")
     run(["iverilog", "-g2012", "-o", image, BENCH, MODEL, *rtl],
         os.path.join(work, "iverilog.log"))
     return run(["vvp", "-n", image, f"+params={parameters}"], os.path.join(work, "vvp.log"))

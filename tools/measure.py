@@ -238,8 +238,8 @@ def edge_shift_pct(shifts, helds):
     of the unshifted value."""
     if 0.0 not in shifts:
         raise MeasureError("no run at the nominal edge")
-    if len(shifts) < 2:
-        raise MeasureError("no shifted run")
+    if not any(shift < 0 for shift in shifts) or not any(shift > 0 for shift in shifts):
+        raise MeasureError("the edge must be moved both earlier and later")
     nominal = helds[shifts.index(0.0)]
     if nominal <= 0:
         raise MeasureError(f"held value {nominal:g} at the nominal edge")

@@ -72,18 +72,31 @@ def read_values(path):
     return values
 
 
+def bounds(limit):
+    """(least, greatest) of a limit such as 'at least 1.35, at most 1.75', None where absent."""
+    least = re.search(r"at least (-?[0-9.eE+-]+)", limit)
+    greatest = re.search(r"at most (-?[0-9.eE+-]+)", limit)
+    try:
+        return (float(least.group(1)) if least else None,
+                float(greatest.group(1)) if greatest else None)
+    except ValueError:
+        raise TableError(f"limit {limit!r}: not a number")
+
+
 def worst(values, limit):
-    """The sample furthest on the failing side: the largest for a row with
+    """The sample with the least margin to its limit: the largest for a row with
     only a maximum, the smallest for one with only a minimum, and the one
-    furthest from the middle for a window."""
+    nearest either end for a window."""
     if not values:
         return None
-    if "at least" in limit and "at most" not in limit:
+    least, greatest = bounds(limit)
+    if least is not None and greatest is None:
         return min(values)
-    if "at most" in limit and "at least" not in limit:
+    if greatest is not None and least is None:
         return max(values)
-    middle = (max(values) + min(values)) / 2
-    return max(values, key=lambda value: abs(value - middle))
+    if least is None and greatest is None:
+        raise TableError(f"limit {limit!r}: no bound to judge a worst value by")
+    return min(values, key=lambda value: (round(min(value - least, greatest - value), 12), value))
 
 
 def number(value):

@@ -35,7 +35,8 @@ The top level is `blocks/natis_channel.spice`. Its core subcircuit wires the lea
 both ends of every loop on ports, which natis_channel ties together and the small-signal benches open.
 natis_channel keeps its trim bits as pins. The register and the level shifters sit in front of them, and
 the channel benches drive the level shifters from vddd-level sources. A real-number SystemVerilog model
-of the channel (`model/`) takes its parameters from block simulations at each corner. The datasheet is
+of the channel (`model/`) takes its parameters from block simulations at each corner, and its coupling
+time constant and decay from the whole channel's AC deck. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
