@@ -864,6 +864,17 @@ Reference distribution
    the channels of one sample, and the reference's share of the drift stays between 0.48 and 0.88 mV.
    The copy errors include about -0.06 % from the simulator's node shunt on the filter nodes.
 
+   Each copy's filter resistor puts its own voltage noise on the copy's gate below the filter's corner,
+   where the filter does not act on it. A ``.noise`` run of the blk_refdist deck (channel 1's copy
+   into its load through a noiseless current sense) gave 318, 41, 20 and 5.3 pA/rtHz at 10 Hz, 1 kHz,
+   100 kHz and 1 MHz at tt. Taken to the held output as vped follows its current (15.7 kohm, with
+   vped's own 5.4 pF pole at 1.9 MHz), weighted by the readout's 25 ns subtraction and integrated to
+   1 GHz, that is 74.5 uV rms at tt and 76.1 uV at ff_3v6_85 (14.3 kohm). In quadrature with the
+   single channel's 218.4 and 264.8 uV it gives 230.8 and 275.5 uV against the 300 uV row. This is a
+   hand estimate: that the held output follows vped one to one up to that pole was not simulated, and
+   no ``.noise`` of a channel behind nt_refdist was run. The decks are copies of the block bench and
+   are not committed.
+
 Package
    ``benches/parts/package.spice`` is a 48-lead plastic QFN, 7 x 7 mm, 0.5 mm pitch, with the die on an
    exposed paddle. Each bonded lead is its wire and lead in series (1 nH/mm plus 0.3 nH, 50 mohm/mm plus

@@ -594,9 +594,10 @@ plan's figures by hand. The plan was changed as the fix column says before the m
      - Two 1 Mohm rhigh filters a copy add some 0.17 mV rms to the held output below 1 MHz.
      - Risk to noise
      - One filter a copy, on the NMOS gate only, of 280 kohm and 4.5 pF. The noise row is on the sample
-       less the one before it, which weights noise at 100 kHz by 0.016, so the copies' slow noise does
-       not reach the figure. No ``.noise`` run of the channel behind nt_refdist was made.
-     - Not run
+       less the one before it, which weights noise at 100 kHz by 0.016. A ``.noise`` run of nt_refdist
+       alone, taken to the output by hand, adds 74.5 and 76.1 uV rms at tt and ff, 230.8 and 275.5 uV
+       in all against 300 uV. No ``.noise`` run of a channel behind nt_refdist was made.
+     - Hand estimate (design notes, Four-channel macro), ``quad_noise`` in ``signoff/pending``
    * - 63
      - The crosstalk bench looks 50 ns after the aggressor's crossing, and a disturbance of the shared
        reference reaches a victim through the copy's filter microseconds later.
