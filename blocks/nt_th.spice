@@ -23,7 +23,7 @@ XMsw hold gate vo vss sg13_hv_nmos w=20u l=0.45u ng=4      ; about 100 ohm, sett
 * INJECTION DUMMY
 * The dummy turns on one gate delay after the switch opens and takes back most of its channel
 * and overlap charge. Its width is trimmed for a zero-input pedestal near zero at all corners.
-XMdum hold dgate hold vss sg13_hv_nmos w=22u l=0.45u ng=2
+XMdum hold dgate hold vss sg13_hv_nmos w=22u l=0.45u ng=4
 XMdp dgate trk vboot vdd sg13_hv_pmos w=2u l=0.4u          ; gate swing from vboot, not vdd, so the pedestal ignores supply
 XMdn dgate trk vss vss sg13_hv_nmos w=1u l=0.45u
 

@@ -650,9 +650,62 @@ nt_th layout
 
 nt_th is drawn by ``layout/nt_th.py`` from the kit's PCells in five rows. From the bottom they hold the
 bias filter resistor, the bias devices with Cpb and the replica loop with Cc, the sources of the follower
-and the replica, the follower and the replica, and last the switch with its dummy and Ch beside the
-bootstrap devices and Cb. XMf, XMr, XMcs and XMcr are drawn in halves of the same L and half the W, placed
-A B B A in their rows (sources below, followers above), so each pair shares one centroid.
+and the replica, the follower and the replica, and last the switch with its dummy and Ch, inside a ptap
+guard ring, beside the trk inverter and the bootstrap devices with Cb. XMf, XMr, XMcs and XMcr are drawn
+in halves of the same L and half the W, placed A B B A in their rows (sources below, followers above)
+with a dummy at each row end, and both rows are centred on one vertical axis.
+
+Redraw for currents, hold node and matching
+   A reading of the first drawing found six faults, each mended in the redraw (``signoff run
+   signoff/nt_th.toml`` and the extraction during that work):
+
+   - The currents ran in minimum-width wires through single vias, and the row of the sources was fed
+     with vdd from one end, so that its four source pins sat 2.1 to 28.8 mV down the rail (by hand),
+     some 4.5 mV more |V_GS| on the follower's sources than on the replica's. vdd and vss now run on
+     3 um Metal3 tracks with 3 um Metal4 trunks on both sides, out and rep on 2 um tracks, stubs of
+     these nets and of hold are 1.2 um wide with 3 by 3 via arrays, and a TopMetal1 strap over the vdd
+     track ties the four source stubs together. By hand that leaves about 0.04 mV between the A and B
+     sources, and at most about 0.5 mA/um in Metal2 to Metal4. Extraction takes capacitance only, so
+     no simulation shows these drops.
+   - The hold route ran 365 um with a detour to a trunk, and its stubs ran 40 and 29 um beside those
+     of gate and dgate, 1.28 um apart. The hold row is now mirrored so that the switch, its dummy, Ch
+     and the bootstrap's gate pins face the follower's gates across one channel. The route is 137 um
+     (a 67 um track and five stubs), with vss tracks on both sides and via arrays. It has no metal
+     plane above or below it.
+   - No guard ring surrounded the hold node, and XMsw stood 5 um from XMin. A ptap ring now surrounds
+     XMsw, XMdum and Ch, the trk inverter sits outside it on the bootstrap's side, and XMin is 22 um
+     from XMsw.
+   - The matched pairs formed two A B B A rows with centroids 57 um apart and an A device at each row
+     end. Each row now ends in a dummy (every terminal on one net, which signoff's LVS drops), both
+     rows share one axis, and their centroids are 20 um apart. They are still two rows, not one
+     two-dimensional group.
+   - XMdum was drawn as 2 fingers of 11 um against XMsw's 4 of 5 um. It is now 4 fingers of 5.5 um
+     (w = 22 um kept, because that width is trimmed for the pedestal), and the schematic says ng = 4.
+   - vss was labelled on XMoff's tap, and some 1.8 mA returned through one 0.3 um stub and one via,
+     sharing 48 ohm of track with Ch's bottom plate. vss is now labelled on a ptap strip under its
+     left trunk, and Ch's bottom plate lands on the guard ring, whose own tracks meet the follower's
+     vss only at the trunks.
+
+   The block grew from about 210 by 170 um to 316 by 205 um, and Magic's 262 fingers merge into 28
+   devices (the dummies stay as devices that are off). The hold node's wiring capacitance from Magic's
+   extraction (Ch and the devices' gates not included):
+
+   ===================  ========  ========
+   Hold node, fF         Before    After
+   ===================  ========  ========
+   Total                 73.70     68.51
+   to gate               1.87      0.77
+   to dgate              2.21      1.65
+   to vboot              1.72      0.38
+   to vss                40.13     40.12
+   to out                23.59     22.99
+   ===================  ========  ========
+
+   On the new layout nt_th alone holds a straight line within 0.035, 0.030 and 0.064 % FS at tt, ss
+   and ff (0.037, 0.033 and 0.068 % before), the planted layout fault is still caught by LVS, and the
+   pulse bench at tt gave 0.991 V held, a residue of 0.162 % and a pedestal of 1.570 V (``signoff
+   sim`` on the new extraction, not run on the old one in the same session). The channel rows of the
+   CI run are in the README.
 
 Every transistor has its tap in a strip along its lower edge. Where the body is the source, the tap's
 Metal1 is also the source strap. Gates are strapped in poly above the fingers and drains in Metal2 across
@@ -1341,7 +1394,8 @@ Fingers merged
    mean junction areas and perimeters. natis.toml simulates that netlist (its ``extracted`` key), which
    signoff checks against the schematic and against Magic's capacitance. On dc0cdaf 246 devices became
    24, and the pulse run at tt took 49 s in place of 106 s. With the devices that the bootstrap change
-   added (section Device voltages) Magic's 252 fingers merge into 26 devices.
+   added (section Device voltages) Magic's 252 fingers merged into 26 devices, and after the redraw
+   (section nt_th layout) 262 fingers merge into 28.
 
    A first version made one device of ng fingers with the summed areas. The model then gives other
    junction perimeters than the separate fingers: the follower's out node had 276 fF in place of 243 fF,

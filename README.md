@@ -163,10 +163,12 @@ nt_th is drawn from the kit's PCells by `layout/nt_th.py`, which `make layout` r
 `build/gds/nt_th.gds`. Every channel bench now simulates nt_th from that layout, extracted with its wiring
 capacitance, and the other blocks from their schematics. `make extract` takes Magic's extraction from
 `signoff extract` and merges each device's parallel fingers into m copies of one finger
-(`tools/merge_fingers.py`, Magic's 252 fingers into 26 devices), which the channel benches simulate; signoff checks
+(`tools/merge_fingers.py`, Magic's 262 fingers into 28 devices), which the channel benches simulate; signoff checks
 that netlist against the schematic and Magic's capacitance. `signoff/nt_th.toml` checks the block alone: DRC,
 LVS, extraction and the linearity of the held output over the 1 V range (`benches/th.sp`). The design notes
-(section nt_th layout) describe the floorplan and the figures before and after extraction.
+(section nt_th layout) describe the floorplan, its redraw and the figures before and after extraction.
+The picture below is drawn by `make layout_png` from the GDS of `layout/nt_th.py` as committed, with the
+devices, Metal1 and Metal3, the blocks named and a 50 um scale.
 
 ![nt_th layout](doc/nt_th_layout.png)
 
