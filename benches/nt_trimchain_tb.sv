@@ -230,11 +230,16 @@ module nt_trimchain_tb;
     swing = model.hold - resting;
   endtask
 
-  // Loads each code into channel 0 and checks that the model's gain against mid code is
-  // Cf(16) / Cf(code), and that it falls as the code rises.
+  // Design law of the feedback capacitance, in units of cnom
+  function automatic real cf_law(input logic [4:0] value);
+    return 0.8 + 0.4 * value / 31.0;
+  endfunction
+
+  // Loads each code into channel 0 and checks the model's Cf and its gain against mid code, both
+  // within 1 % of the design law, and that the gain falls as the code rises.
   task automatic model_checks;
     logic [4:0] codes[5] = '{5'd16, 5'd0, 5'd7, 5'd24, 5'd31};
-    real held, held_mid, previous, expected;
+    real held, held_mid, previous, expected, law;
     if (!$value$plusargs("params=%s", params)) begin
       check(1'b0, "no +params=FILE for the channel model");
       return;
@@ -245,9 +250,13 @@ module nt_trimchain_tb;
       pulse_load;
       check(code[4:0] === codes[i], $sformatf("model code %b, expected %b", code[4:0], codes[i]));
       crossing(0.8, held);
+      law = model.cnom * cf_law(codes[i]);
+      check(model.cnom > 0.0 && model.cf(codes[i]) > 0.99 * law && model.cf(codes[i]) < 1.01 * law,
+            $sformatf("code %0d: model Cf %.4g pF, design law %.4g pF", codes[i],
+                      model.cf(codes[i]) * 1e12, law * 1e12));
       if (i == 0) held_mid = held;
-      expected = held_mid * model.cf(5'd16) / model.cf(codes[i]);
-      check(held > 0.5 && held < 1.5 && held > 0.997 * expected && held < 1.003 * expected,
+      expected = held_mid * cf_law(5'd16) / cf_law(codes[i]);
+      check(held > 0.5 && held < 1.5 && held > 0.99 * expected && held < 1.01 * expected,
             $sformatf("code %0d: vo swing %.4f V, expected %.4f V", codes[i], held, expected));
       if (i > 1)
         check(held < previous, $sformatf("code %0d: vo swing %.4f V, not below %.4f V at the code before",

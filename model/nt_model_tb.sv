@@ -19,7 +19,8 @@ module nt_model_tb;
   nt_channel_model model (.i_in(i_in), .clk(clk), .code(code), .vo(vo), .out(out));
 
   // CLOCK
-  initial begin
+  // Stopped in the tail run, so that out follows vo.
+  initial if (!$test$plusargs("tail")) begin
     #(EDGE_NS * 1000.0);
     forever begin
       clk = 1;
@@ -49,7 +50,7 @@ module nt_model_tb;
 
   string params, stimulus, results;
   int fd_in, fd_out, count, points, value;
-  real share, previous, held_ped, held, start;
+  real share, previous, held_ped, held, start, delay;
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "tb: +params=FILE missing");
@@ -61,7 +62,30 @@ module nt_model_tb;
     if (fd_out == 0) $fatal(1, "tb: cannot open %s", results);
     points = 0;
 
-    if ($test$plusargs("train")) begin
+    if ($test$plusargs("tail")) begin
+      // TAIL
+      // One full-scale crossing at code +code with the clock stopped. out is written before the
+      // crossing, at the instant it would be sampled, and at each delay in the stimulus file
+      // (one number a line, in ns after that instant).
+      if (!$value$plusargs("code=%d", value)) $fatal(1, "tb: +code=N missing");
+      code = value;
+      model.load(params);
+      crossing(ARRIVAL_NS, 1.0);
+      $fwrite(fd_out, "delay out\n");
+      #((ARRIVAL_NS - 1.0) * 1000.0);
+      $fwrite(fd_out, "-1 %.9f\n", out);
+      #((EDGE_NS + PERIOD_NS - ARRIVAL_NS + 1.0) * 1000.0);
+      start = $realtime;
+      $fwrite(fd_out, "0 %.9f\n", out);
+      while (!$feof(fd_in)) begin
+        count = $fscanf(fd_in, "%f\n", delay);
+        if (count != 1) $fatal(1, "tb: %s: unreadable line %0d", stimulus, points + 1);
+        if (start + delay * 1000.0 < $realtime) $fatal(1, "tb: %s: delays must rise", stimulus);
+        #(start + delay * 1000.0 - $realtime);
+        $fwrite(fd_out, "%.3f %.9f\n", delay, out);
+        points++;
+      end
+    end else if ($test$plusargs("train")) begin
       // TRAIN
       // One share a line, one crossing each 25 ns at code +code. Crossing k is sampled 19 ns after it
       // arrives and read 12 ns after that, while crossing k+1 is arriving.

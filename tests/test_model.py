@@ -224,3 +224,148 @@ def test_backend_nodesets_fail_on_garbage_and_on_none():
         model.backend_nodesets(".nodeset v(xfix.xdut.vo)=0.64\n.nodeset v(xfix.xdut.vg 1.5\n")
     with pytest.raises(ModelError):
         model.backend_nodesets("* nothing here\n.nodeset v(out)=1.5\n")
+
+
+# DESIGN LAW, SETTLING AND LOOP
+
+def test_cnom_fits_the_design_law():
+    capacitances = {code: 14.4e-12 * (0.8 + 0.4 * code / 31) for code in (0, 1, 2, 4, 8, 16)}
+    assert model.nominal_capacitance(capacitances) == pytest.approx(14.4e-12, rel=1e-9)
+    doubled = {code: 14.4e-12 * (0.8 + 0.8 * code / 31) for code in capacitances}
+    assert model.nominal_capacitance(doubled) > 1.05 * 14.4e-12
+    with pytest.raises(ModelError):
+        model.nominal_capacitance({})
+    with pytest.raises(ModelError):
+        model.nominal_capacitance({0: -1e-12, 16: -1e-12})
+    steps = {code: 1.0 / (0.8 + 0.4 * code / 31) for code in (0, 1, 2, 4, 8, 16)}
+    bank = model.bank_capacitances(steps, 10e-12, 19e-9, 30e-9, 1e3)
+    assert bank["cnom"] == pytest.approx(10e-12, rel=1e-6)
+
+
+def synthetic_frontend(fast, late, settle_s, delayed_gain=1.0004, sub_ns=24.8):
+    """Current into vg for a crossing whose delayed copy settles as the model has it."""
+    dt = 10e-12
+    area = model.BASE_S / 2
+    arrival = model.DIRECT_ARRIVAL_S + sub_ns * 1e-9
+    times, currents, settled = [], [], 0.0
+    for k in range(40000):
+        time = k * dt
+        delayed = model.triangle(time - arrival) / area
+        settled += dt * (delayed - settled) / settle_s
+        current = model.triangle(time - model.DIRECT_ARRIVAL_S) / area - delayed_gain * delayed
+        currents.append(current + fast * (delayed - settled) + late * settled)
+        times.append(time)
+    return times, currents
+
+
+def test_frontend_settling_known_answer():
+    times, currents = synthetic_frontend(0.02, -0.0005, 7e-9)
+    result = model.frontend_settling(times, currents, 1.0004, 24.8, 1e9)
+    assert result["fe_late"] == pytest.approx(-0.0005, rel=0.02)
+    assert result["fe_settle_ns"] == pytest.approx(7.0, rel=0.05)
+    assert result["fe_fast"] == pytest.approx(0.02, rel=0.05)
+    times, currents = synthetic_frontend(0.02, 0.0005, 7e-9)
+    assert model.frontend_settling(times, currents, 1.0004, 24.8, 1e9)["fe_late"] == \
+        pytest.approx(0.0005, rel=0.02)
+
+
+def test_frontend_settling_rejects_bad_runs():
+    times, currents = synthetic_frontend(0.02, -0.0005, 7e-9)
+    with pytest.raises(ModelError):
+        model.frontend_settling(times[:20000], currents[:20000], 1.0004, 24.8, 1e9)
+    with pytest.raises(ModelError):
+        model.frontend_settling(times, [-c for c in currents], 1.0004, 24.8, 1e9)
+    with pytest.raises(ModelError):
+        model.frontend_settling(times, currents[:-1], 1.0004, 24.8, 1e9)
+    with pytest.raises(ModelError):
+        model.frontend_settling(times, [0.0] * len(times), 1.0004, 24.8, 1e9)
+
+
+def synthetic_loop(lag_s, knee_v, decay_s=10e-6, stop_s=1.2e-6):
+    """vo around an ideal charge pair, 1 V for 25 ns, with the model's loop."""
+    dt = 20e-12
+    times, levels = [], []
+    lag1 = lag2 = removed = 0.0
+    for k in range(int(stop_s / dt)):
+        time = k * dt
+        pair = min(max((time - 9e-9) / 10e-9, 0.0), 1.0) - min(max((time - 34e-9) / 10e-9, 0.0), 1.0)
+        excursion = pair + removed
+        lag1 += dt * (excursion / (1 + abs(excursion) / knee_v) - lag1) / lag_s
+        lag2 += dt * (lag1 - lag2) / lag_s
+        removed -= dt * lag2 / decay_s
+        times.append(time)
+        levels.append(0.64 + excursion)
+    return times, levels
+
+
+def test_dcloop_response_known_answer():
+    times, levels = synthetic_loop(50e-9, 2.0)
+    result = model.dcloop_response(times, levels, 10e-6)
+    assert result["dcloop_lag_ns"] == pytest.approx(50.0, rel=0.1)
+    assert result["dcloop_knee_v"] == pytest.approx(2.0, rel=0.1)
+    times, levels = synthetic_loop(50e-9, 1e9)
+    assert model.dcloop_response(times, levels, 10e-6)["dcloop_knee_v"] > 100
+
+
+def test_dcloop_response_rejects_bad_runs():
+    times, levels = synthetic_loop(50e-9, 2.0)
+    with pytest.raises(ModelError):
+        model.dcloop_response(times[:20000], levels[:20000], 10e-6)
+    with pytest.raises(ModelError):
+        model.dcloop_response(times, [1.28 - level for level in levels], 10e-6)
+    with pytest.raises(ModelError):
+        model.dcloop_response(times, levels[:-1], 10e-6)
+    # a loop that takes more than twice what its decay allows
+    with pytest.raises(ModelError):
+        model.dcloop_response(times, levels, 25e-6)
+
+
+def test_tail_pct_known_answer_and_gaps():
+    rows = [(-1, 1.5), (0, 2.5), (25, 1.502), (1000, 1.497), (5000, 1.4985)]
+    assert model.tail_pct(rows) == pytest.approx({25.0: 0.2, 1000.0: -0.3, 5000.0: -0.15})
+    with pytest.raises(ModelError):
+        model.tail_pct(rows[1:])
+    with pytest.raises(ModelError):
+        model.tail_pct(rows[:-1])
+    with pytest.raises(ModelError):
+        model.tail_pct([(-1, 2.5), (0, 1.5)] + rows[2:])
+
+
+def parameters_with(tmp_path, **changes):
+    parameters = model.read_parameters(os.path.join(CASES, "model_parameters.txt"))
+    parameters.update(changes)
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(str(path), parameters)
+    return str(path)
+
+
+def test_model_tail_known_answers(tmp_path):
+    folder = str(tmp_path)
+    binary = model.build_model(folder)
+    quiet = model.run_model_tail(folder, binary, os.path.join(CASES, "model_parameters.txt"), 16)
+    assert all(abs(value) < 0.01 for value in quiet.values())
+    # 1 % of the crossing arrives late and stays, as no loop or coupling takes it away
+    late = model.run_model_tail(folder, binary, parameters_with(tmp_path, fe_late=-0.01), 16)
+    assert late == pytest.approx({25.0: -1.0, 1000.0: -1.0, 5000.0: -1.0}, abs=0.05)
+    # a fast loop of 10 us at code 16 takes 25 ns of the crossing, then lets it decay
+    loop = model.run_model_tail(folder, binary, parameters_with(tmp_path, dcloop_gm=15.2e-12 / 10e-6),
+                                16)
+    assert loop[1000.0] == pytest.approx(-0.25 * 0.905, rel=0.08)
+    assert loop[5000.0] == pytest.approx(-0.25 * 0.607, rel=0.08)
+
+
+def test_model_decay_follows_the_code(tmp_path):
+    # Cf(31) / Cf(0) = 18.2 / 12, so the loop takes that much less at code 31
+    folder = str(tmp_path)
+    binary = model.build_model(folder)
+    path = parameters_with(tmp_path, dcloop_gm=1.5e-6)
+    low = model.run_model_tail(folder, binary, path, 0)[5000.0]
+    high = model.run_model_tail(folder, binary, path, 31)[5000.0]
+    assert low / high == pytest.approx(18.2 / 12 * 2.718281828 ** (-5e-6 * 1.5e-6 * (1 / 12e-12 - 1 / 18.2e-12)),
+                                       rel=0.05)
+
+
+def test_model_rejects_a_lag_below_its_step(tmp_path):
+    binary = model.build_model(str(tmp_path))
+    with pytest.raises(ModelError):
+        model.run_model_tail(str(tmp_path), binary, parameters_with(tmp_path, dcloop_lag_ns=0.01), 16)

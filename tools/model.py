@@ -5,7 +5,9 @@ Block simulations at the signoff corner give the model's parameters. The
 trim procedure picks the code on the transistors, then the linearity
 charges are run at that code on the model in Icarus and on the transistors,
 and the largest difference of held amplitude is printed in % of the
-transistors' value. Runs as a signoff command bench.
+transistors' value. One full-scale crossing with the clock stopped is then
+run on both, and out is printed 25 ns, 1 us and 5 us after its sampling
+instant. Runs as a signoff command bench.
 """
 import argparse
 import os
@@ -27,9 +29,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ("model/nt_channel_model.sv", "model/nt_model_tb.sv")
 CHANNEL_NODESETS = os.path.join(ROOT, "benches", "parts", "nodeset.spice")
 CHANNEL_PREFIXES = ("xfix.xdut.xcore.", "xfix.xdut.", "xfix.")
-PARAMETERS = ("fe_gain", "fe_curv2", "fe_curv3", "delayed_gain", "sub_ns", "coupling_us",
-              "decay_us", "cf_base", "cf_bit0", "cf_bit1", "cf_bit2", "cf_bit3", "cf_bit4",
+PARAMETERS = ("fe_gain", "fe_curv2", "fe_curv3", "delayed_gain", "sub_ns", "fe_fast", "fe_late",
+              "fe_settle_ns", "coupling_us", "dcloop_gm", "dcloop_lag_ns", "dcloop_knee_v",
+              "cf_base", "cf_bit0", "cf_bit1", "cf_bit2", "cf_bit3", "cf_bit4", "cnom",
               "vo_rest", "th_gain", "th_curv", "th_ped", "droop_v_per_us")
+TAIL_DELAYS_NS = (25.0, 1000.0, 5000.0)
+TAIL_NAMES = {25.0: "25ns", 1000.0: "1us", 5000.0: "5us"}
+DIRECT_ARRIVAL_S = 9e-9          # block decks, as in the model testbench
+NEXT_SAMPLE_S = 53e-9            # the sampling edge after the crossing's own
+TWO_POLE_HALF = 1.678            # 1 - (1 + u) exp(-u) = 1/2
 
 
 class ModelError(Exception):
@@ -153,7 +161,146 @@ def bank_capacitances(steps, charge, pulse_end_s, read_s, decay_s):
         if added <= 0:
             raise ModelError(f"bit {bit} adds no capacitance ({added:g} F)")
         result[f"cf_bit{bit}"] = added
+    result["cnom"] = nominal_capacitance(capacitance)
     return result
+
+
+def nominal_capacitance(capacitances):
+    """cnom of the design law Cf(code) = cnom (0.8 + 0.4 code / 31), least
+    squares over the measured codes."""
+    if not capacitances:
+        raise ModelError("no capacitance to fit cnom to")
+    laws = {code: 0.8 + 0.4 * code / 31 for code in capacitances}
+    cnom = sum(capacitances[code] * laws[code] for code in capacitances) \
+        / sum(law ** 2 for law in laws.values())
+    if cnom <= 0:
+        raise ModelError(f"cnom of {cnom:g} F")
+    return cnom
+
+
+def interpolate(times, values, time):
+    if time < times[0] or time > times[-1]:
+        raise ModelError(f"{time:g} s is outside the run ({times[0]:g} to {times[-1]:g} s)")
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            span = times[k] - times[k - 1]
+            share = (time - times[k - 1]) / span if span > 0 else 1.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    return values[-1]
+
+
+def frontend_settling(times, currents, delayed_gain, sub_ns, coupling_us):
+    """fe_fast, fe_late and fe_settle_ns from the current into vg of one
+    full-scale crossing and its delayed copy, with vg held.
+
+    The share of the direct charge still in vg, less what the subtraction
+    and the coupling already leave in the model, is the settling. Its mean
+    over the last 100 ns is fe_late, its area above that gives the time
+    constant, and fe_fast is set so that the model's settling on its own
+    delayed triangle matches the share at the next sampling edge."""
+    if len(times) != len(currents) or len(times) < 10:
+        raise ModelError("front-end tail: too few points")
+    if times[-1] < NEXT_SAMPLE_S + 200e-9:
+        raise ModelError(f"front-end tail: the run ends at {times[-1]:g} s")
+    baseline = interpolate(times, currents, 4e-9)
+    charge = [0.0]
+    for k in range(1, len(times)):
+        charge.append(charge[-1] + 0.5 * (currents[k] + currents[k - 1] - 2 * baseline)
+                      * (times[k] - times[k - 1]))
+    direct = interpolate(times, charge, 31.5e-9)
+    if direct <= 0:
+        raise ModelError(f"front-end tail: the direct crossing passes {direct:g} C")
+    own = -(delayed_gain - 1.0) - sub_ns * 1e-3 / coupling_us
+    extra = [q / direct - own for q in charge]
+
+    end = times[-1]
+    window = [(t, e) for t, e in zip(times, extra) if t >= end - 100e-9]
+    late = sum((window[k][0] - window[k - 1][0]) * (window[k][1] + window[k - 1][1]) / 2
+               for k in range(1, len(window))) / (window[-1][0] - window[0][0])
+    at_next = interpolate(times, extra, NEXT_SAMPLE_S)
+    area = 0.0
+    for k in range(1, len(times)):
+        if times[k - 1] >= NEXT_SAMPLE_S:
+            area += (times[k] - times[k - 1]) * ((extra[k] + extra[k - 1]) / 2 - late)
+    if (at_next - late) == 0 or area / (at_next - late) <= 0:
+        raise ModelError("front-end tail: no settling after the next sampling edge")
+    settle = area / (at_next - late)
+
+    # the model's own settling on the delayed triangle, up to the next edge
+    dt = 10e-12
+    arrival = DIRECT_ARRIVAL_S + sub_ns * 1e-9
+    area_triangle = BASE_S / 2
+    through, held, lagged = 0.0, 0.0, 0.0
+    for k in range(int(round(NEXT_SAMPLE_S / dt))):
+        shape = triangle(k * dt - arrival) / area_triangle
+        lagged += dt * (shape - lagged) / settle
+        through += shape * dt
+        held += lagged * dt
+    fast = (at_next - late * held) / (through - held)
+    return {"fe_fast": fast, "fe_late": late, "fe_settle_ns": settle * 1e9}
+
+
+def dcloop_response(times, levels, decay_s):
+    """dcloop_lag_ns and dcloop_knee_v from vo around an ideal charge pair
+    that holds vo up for 25 ns at code 16.
+
+    The charge that the loop takes after the pair, scaled by what a linear
+    loop of the same decay would take, settles below 1. The knee that
+    gives the same share on the recorded excursion is dcloop_knee_v, and
+    the time to half of it sets the two poles."""
+    if len(times) != len(levels) or len(times) < 10:
+        raise ModelError("loop pair: too few points")
+    if times[-1] < 600e-9:
+        raise ModelError(f"loop pair: the run ends at {times[-1]:g} s")
+    rest = interpolate(times, levels, 5e-9)
+    excursion = [level - rest for level in levels]
+    pairs = [(times[k - 1], times[k], excursion[k - 1], excursion[k]) for k in range(1, len(times))
+             if times[k - 1] >= 5e-9 and times[k] <= 50e-9]
+    area = sum((t1 - t0) * (x0 + x1) / 2 for t0, t1, x0, x1 in pairs)
+    if area <= 0:
+        raise ModelError(f"loop pair: vo did not rise ({area:g} V s)")
+    centre = sum((t1 - t0) * (x0 + x1) / 2 * (t0 + t1) / 2 for t0, t1, x0, x1 in pairs) / area
+    taken = [(t, -x * pow(2.718281828459045, (t - centre) / decay_s) * decay_s / area)
+             for t, x in zip(times, excursion) if t >= 50e-9]
+    settled = [share for t, share in taken if t >= times[-1] - 200e-9]
+    plateau = sum(settled) / len(settled)
+    if not 0.05 < plateau < 1.2:
+        raise ModelError(f"loop pair: the loop took {plateau:g} of a linear loop's charge")
+
+    def compressed(knee):
+        return sum((t1 - t0) * (x0 / (1 + abs(x0) / knee) + x1 / (1 + abs(x1) / knee)) / 2
+                   for t0, t1, x0, x1 in pairs) / area
+
+    if plateau >= compressed(1e6):
+        knee = 1e6
+    else:
+        low, high = 1e-3, 1e6
+        for _ in range(100):
+            middle = (low * high) ** 0.5
+            if compressed(middle) < plateau:
+                low = middle
+            else:
+                high = middle
+        knee = (low * high) ** 0.5
+    half = next((t for t, share in taken if share >= plateau / 2), None)
+    if half is None or half <= centre:
+        raise ModelError("loop pair: the loop never took half its charge")
+    return {"dcloop_lag_ns": (half - centre) / TWO_POLE_HALF * 1e9, "dcloop_knee_v": knee}
+
+
+def tail_pct(rows):
+    """out after a crossing in % of the crossing, from (delay, out) rows in
+    which delay -1 is before the crossing and 0 the sampling instant."""
+    levels = dict(rows)
+    if -1 not in levels or 0 not in levels:
+        raise ModelError("tail: no level before the crossing or at its sampling instant")
+    full = levels[0] - levels[-1]
+    if full <= 0:
+        raise ModelError(f"tail: out rose {full:g} V for a full-scale crossing")
+    missing = [delay for delay in TAIL_DELAYS_NS if delay not in levels]
+    if missing:
+        raise ModelError(f"tail: no level at {missing} ns")
+    return {delay: 100.0 * (levels[delay] - levels[-1]) / full for delay in TAIL_DELAYS_NS}
 
 
 def th_parameters(steps_v, helds_v, vo_rest, droop_v_per_us):
@@ -298,6 +445,23 @@ def run_model_train(folder, binary, parameters_path, shares, code, name="model_t
     return [held for _, held in rows]
 
 
+def run_model_tail(folder, binary, parameters_path, code, name="model_tail"):
+    """The model's out after one full-scale crossing with the clock stopped,
+    in % of the crossing, at each of TAIL_DELAYS_NS."""
+    folder = os.path.abspath(folder)
+    parameters_path = os.path.abspath(parameters_path)
+    stimulus = os.path.join(folder, f"{name}_stimulus.txt")
+    results = os.path.join(folder, f"{name}_results.txt")
+    with open(stimulus, "w") as handle:
+        for delay in TAIL_DELAYS_NS:
+            handle.write(f"{delay:g}\n")
+    if os.path.exists(results):
+        os.remove(results)
+    run(["vvp", "-n", binary, f"+params={parameters_path}", f"+stimulus={stimulus}",
+         f"+results={results}", "+tail", f"+code={code}"], folder, name)
+    return tail_pct([tuple(row) for row in read_table(results, ["delay", "out"])])
+
+
 def model_residue_pct(folder, binary, parameters_path, code):
     """The model's held value 25 ns after a full-scale crossing, in % of
     that crossing's, from an empty, a full-scale and an empty crossing."""
@@ -378,7 +542,7 @@ wrdata frontend.txt qd ql td tl
 # channel benches (edges at 3, 28 and 53 ns). A charge of the board's shape is pulled out of vg from
 # 9 to 19 ns, vo's rise is read just before the 28 ns edge and out's 12 ns after it, both against
 # their values before the charge.
-BACKEND = HEAD + """.param charge=0 code=16
+BACKEND = HEAD + """.param charge={charge} code=16
 Xsd ad 0 pm_source amp=0
 Xsl al 0 pm_source amp=0
 Xld ad in_d 0 line_1ns
@@ -387,18 +551,22 @@ Xinbuf in_d in_l vbi x1 vload ib_inbuf vdd 0 nt_inbuf
 Xcouple x1 vg vload ib_couple vdd 0 nt_couple
 Xinteg vg vref vo vo b0 b1 b2 b3 b4 ib_integ vdd 0 nt_integ
 Xdcloop vo vrdc vg ib_dcloop vdd 0 nt_dcloop
-Xclk clk 0 clock_source trise=3n
-Xadc out vdd 0 adc_model trise=3n
+Xclk clk 0 clock_source trise={edge}
+Xadc out vdd 0 adc_model trise={edge}
 Xthclk clk trk trk_n vdd 0 nt_thclk
 Xth vo trk trk_n vboot vped vrdc vrdc out ib_th vdd 0 nt_th
-Iq vg 0 PWL(0 0 9n 0 12n {{charge/5n}} 19n 0)
+Iq vg 0 PWL({charge_steps})
 Vb0 b0 0 {{vdd*(floor(code/1)-2*floor(code/2))}}
 Vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 Vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 Vb3 b3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
 Vb4 b4 0 {{vdd*(floor(code/16)-2*floor(code/32))}}
 .include {nodesets}
-.control
+{control}.endc
+.end
+"""
+
+BACKEND_CONTROL = """.control
 save v(vo) v(out) v(xth.hold)
 compose code values {codes}
 compose charge values {charges}
@@ -434,6 +602,73 @@ setscale code
 set wr_singlescale
 set wr_vecnames
 wrdata backend.txt charge dvo rise rest ped fall
+"""
+BACKEND_STEPS = "0 0 9n 0 12n {charge/5n} 19n 0"
+
+# The same blocks with the clock stopped and the charge put back 25 ns later, as the delayed copy
+# does, to see the DC loop's response to one crossing.
+LOOP_PAIR_CONTROL = """.control
+save v(vo)
+tran 40p 1.2u 0 1n
+let level = v(vo)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_pair.txt level
+"""
+LOOP_PAIR_STEPS = "0 0 9n 0 12n {charge/5n} 19n 0 34n 0 37n {-charge/5n} 44n 0"
+
+# The front end of FRONTEND at full scale, run on to see the charge that reaches vg after the delayed copy.
+FRONTEND_TAIL = HEAD + """Xsd ad 0 pm_source amp=1 t0=8n
+Xsl al 0 pm_source amp=1 t0=8n
+Xld ad in_d 0 line_1ns
+Xll al in_l 0 line_26ns
+Xinbuf in_d in_l vbi x1 vload ib_inbuf vdd 0 nt_inbuf
+Xcouple x1 vg vload ib_couple vdd 0 nt_couple
+Vamm vg vgs 0
+Evg vgs 0 vref 0 1
+Rib1 ib_integ 0 20k
+Rib2 ib_dcloop 0 20k
+Rib3 ib_th 0 20k
+.control
+save i(vamm)
+tran 40p 400n 0 0.2n
+let iq = -i(vamm)
+set wr_singlescale
+set wr_vecnames
+wrdata frontend_tail.txt iq
+.endc
+.end
+"""
+
+# The channel on its board at the trimmed code with the clock stopped, so that out follows vo. The
+# crossing reaches in_d at 34 ns and would be sampled at 53 ns.
+CHANNEL_TAIL = """* Natis model: one crossing with the clock stopped, code {code}
+.include {header}
+.include {netlist}
+.include {root}/benches/parts/fixture.spice
+.param vdd={vdd}
+Vdd vdd 0 {{vdd}}
+Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse=33n tclk=1 code={code}
+.include {root}/benches/parts/nodeset.spice
+.control
+save v(out)
+compose delay values -1 0 {delays}
+let level = delay*0
+tran 40p {stop}n 0 2n
+meas tran out_before find v(out) at=30n
+let level[0] = out_before
+let k = 1
+while k < length(delay)
+  let moment = 53n + 1n*delay[k]
+  meas tran out_k find v(out) at=$&moment
+  let level[k] = out_k
+  let k = k + 1
+end
+setplot const
+setscale delay
+set wr_singlescale
+set wr_vecnames
+wrdata channel_tail.txt level
 .endc
 .end
 """
@@ -495,7 +730,13 @@ def extract(folder, environment):
     _, qd_fs, ql_fs, td_fs, tl_fs = rows[-1]
     parameters = frontend_parameters(charges, transfers, -ql_fs / qd_fs, 1e9 * (tl_fs - td_fs))
     parameters["coupling_us"] = times["coupling_tau_us"]
-    parameters["decay_us"] = times["decay_us"]
+    decay_s = times["decay_us"] * 1e-6
+
+    spice(folder, "frontend_tail", FRONTEND_TAIL.format(title="front end after a crossing", **fill))
+    rows = read_table(os.path.join(folder, "frontend_tail.txt"), ["time", "iq"])
+    parameters.update(frontend_settling([row[0] for row in rows], [row[1] for row in rows],
+                                        parameters["delayed_gain"], parameters["sub_ns"],
+                                        parameters["coupling_us"]))
 
     # half of full scale at every bank bit, and 0 to 1.2 times full scale at mid code
     full = parameters["fe_gain"] * FULL_SCALE_A * BASE_S / 2
@@ -511,24 +752,44 @@ def extract(folder, environment):
     nodeset_path = os.path.join(folder, "backend_nodeset.spice")
     with open(nodeset_path, "w") as handle:
         handle.write(nodesets)
+    control = BACKEND_CONTROL.format(codes=" ".join(str(code) for code, _ in runs),
+                                     charges=" ".join(f"{charge:.6g}" for _, charge in runs))
     spice(folder, "backend", BACKEND.format(nodesets=nodeset_path,
-        title="integrator and track-and-hold",
-        codes=" ".join(str(code) for code, _ in runs),
-        charges=" ".join(f"{charge:.6g}" for _, charge in runs), **fill))
+        title="integrator and track-and-hold", charge=0, edge="3n",
+        charge_steps=BACKEND_STEPS, control=control, **fill))
     rows = read_table(os.path.join(folder, "backend.txt"),
                       ["code", "charge", "dvo", "rise", "rest", "ped", "fall"])
     if len(rows) != len(runs):
         raise ModelError("backend.txt: wrong number of runs")
     steps = {int(round(code)): dvo for code, charge, dvo, *_ in rows[:len(BANK_CODES)]}
-    parameters.update(bank_capacitances(steps, 0.5 * full, 19e-9, 27.9e-9,
-                                        parameters["decay_us"] * 1e-6))
+    parameters.update(bank_capacitances(steps, 0.5 * full, 19e-9, 27.9e-9, decay_s))
+    parameters["dcloop_gm"] = (parameters["cf_base"] + parameters["cf_bit4"]) / decay_s
     sweep = rows[len(BANK_CODES):]
     zero = sweep[0]
     parameters.update(th_parameters([row[2] - zero[2] for row in sweep],
                                     [row[3] - zero[3] for row in sweep],
                                     zero[4], zero[6] / 10.2e-3))
     parameters["th_ped"] = zero[5]
+
+    spice(folder, "loop_pair", BACKEND.format(nodesets=nodeset_path,
+        title="DC loop after a crossing", charge=f"{full:.6g}", edge="1",
+        charge_steps=LOOP_PAIR_STEPS, control=LOOP_PAIR_CONTROL, **fill))
+    rows = read_table(os.path.join(folder, "loop_pair.txt"), ["time", "level"])
+    parameters.update(dcloop_response([row[0] for row in rows], [row[1] for row in rows], decay_s))
     return parameters
+
+
+def channel_tail(folder, environment, code):
+    """The transistors' out after one full-scale crossing with the clock
+    stopped, in % of the crossing, at each of TAIL_DELAYS_NS."""
+    deck = CHANNEL_TAIL.format(code=code, header=environment["SIGNOFF_HEADER"],
+                               netlist=environment["SIGNOFF_NETLIST"], root=ROOT,
+                               vdd=environment["SIGNOFF_VDD"],
+                               delays=" ".join(f"{delay:g}" for delay in TAIL_DELAYS_NS),
+                               stop=f"{53 + max(TAIL_DELAYS_NS) + 50:g}")
+    spice(folder, "channel_tail", deck)
+    return tail_pct([tuple(row) for row in read_table(os.path.join(folder, "channel_tail.txt"),
+                                                      ["delay", "level"])])
 
 
 def main(argv=None):
@@ -554,6 +815,8 @@ def main(argv=None):
         charges = [share * 100.0 for share in SHARES]
         inl_model = measure.inl_pct(charges, [held for _, held in model], 1.0)
         residue = model_residue_pct(folder, binary, parameters_path, code)
+        tail_model = run_model_tail(folder, binary, parameters_path, code)
+        tail_transistor = channel_tail(folder, os.environ, code)
     except (ModelError, trim.TrimError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -566,9 +829,12 @@ def main(argv=None):
     print(f"transistor_zero_mv = {1000 * zero:.6g}")
     print(f"model_inl_pct = {inl_model:.6g}")
     print(f"model_residue_pct = {residue:.6g}")
+    for delay in TAIL_DELAYS_NS:
+        print(f"tail_model_{TAIL_NAMES[delay]}_pct = {tail_model[delay]:.6g}")
+        print(f"tail_transistor_{TAIL_NAMES[delay]}_pct = {tail_transistor[delay]:.6g}")
     for name in PARAMETERS:
         value = parameters[name]
-        if name.startswith("cf_"):
+        if name.startswith("cf_") or name == "cnom":
             print(f"{name}_pf = {value * 1e12:.6g}")
         else:
             print(f"{name} = {value:.6g}")
