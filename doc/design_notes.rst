@@ -1070,11 +1070,12 @@ Model
 -----
 
 The real-number model (``model/nt_channel_model.sv``) is stepped every 10 ps in Icarus. It carries the
-pair's charge transfer with its curvature, the 25 ns subtraction, the coupling high-pass, the integrator
-with Cf(code) and the DC loop's decay, and the track-and-hold's gain, square term, pedestal and droop.
-The model bench (``tools/model.py``) takes its 18 parameters from simulations at the corner, with
-nt_th extracted. Most come from block simulations, and the coupling time constant and the decay from
-the whole channel's AC deck:
+pair's charge transfer with its curvature, the 25 ns subtraction with the delayed side's unsettled and
+late charge, the coupling high-pass, the integrator with Cf(code), the DC loop as a transconductance with
+two lag poles and a compression, and the track-and-hold's gain, square term, pedestal and droop. The
+model bench (``tools/model.py``) takes its 24 parameters from simulations at the corner, with nt_th
+extracted. Most come from block simulations, and the coupling time constant and the loop's
+transconductance (Cf at code 16 over the decay) from the whole channel's AC deck:
 
 - The front end (nt_bias, nt_inbuf, nt_couple) on the board's sources and lines, with vg held at vref
   through an ammeter, gives the charge into vg at four charges, the delayed copy's share and the
@@ -1084,6 +1085,13 @@ the whole channel's AC deck:
 - The integrator, the DC loop and the track-and-hold on the front end at rest, clocked as in the
   channel benches, with a charge pulled out of vg, give Cf at code 0 and at each single bit, and the
   track-and-hold's transfer from vo's step at the sampling edge to out.
+- The front end alone at full scale for 400 ns gives the delayed side's unsettled and late charge and
+  their settling time (fe_fast, fe_late, fe_settle_ns).
+- The integrator, the DC loop and the track-and-hold with an ideal charge taken out of vg and put back
+  25 ns later, clock stopped, for 1.2 us, give the loop's lag and its compression (dcloop_lag_ns,
+  dcloop_knee_v).
+- cnom is the least-squares fit of the design law Cf(code) = cnom (0.8 + 0.4 code / 31) to the six
+  measured bank capacitances.
 
 The bench then runs the trim procedure on the transistors, the eleven linearity charges at the code
 that it picks on the transistors and on the model, and prints the largest difference of held amplitude
@@ -1128,6 +1136,46 @@ the last empty crossing before each one, the held values keep their gain within 
 worst deviation, 1.3 to 1.6 % FS, falls on empty crossings after a run of filled ones, whose residues
 add up before the next empty crossing. We did not change the design for it: the specification's rows
 hold a single crossing and the one after it. The datasheet gives the shift.
+
+Tail after a crossing
+   The model once left -0.32 % of full scale at the next crossing (tt, code 15), where the pulse bench
+   gives about +0.15 %. Copies of the pulse bench with the clock held low for 10 us (out then tracks
+   vo) gave out against its pedestal of +1.37, -1.68, -2.35, -2.34, -1.56 and -0.89 mV at 25 ns, 100 ns,
+   0.5, 1, 5 and 10 us after the sampling instant at tt, and +0.83, -2.72, -3.59, -3.50, -2.01 and
+   -0.97 mV at ff_3v6_85: a fast positive residue, then a slow negative tail. Block runs separated
+   their causes:
+
+   - The DC loop carries most of both parts. With an ideal charge taken out of vg and put back 25 ns
+     later, vo is still +0.22 mV at the next edge, because the loop answers through two poles of about
+     50 ns, and it then settles at -1.60 mV at tt, 0.69 of what a linear loop with the AC decay gives,
+     because the loop compresses a 1 V excursion.
+   - The front end with vg held at vref leaves +0.14 % of the crossing in vg at the next edge (+0.07 %
+     at ff), from the delayed line still ringing, which turns within some 100 ns into a late charge of
+     -0.117 % (-0.19 % at ff) as x1 settles about 0.1 mV high behind Cc.
+   - The board's 1 uF blocking capacitors are a small part. With 1 mF in their place the tail at 1 us
+     fell from -2.34 to -2.10 mV.
+
+   The model carries the front end's late charge and the loop's lag and compression, and the loop's
+   decay now follows Cf(code), which a fixed decay at code 16 had missed by about 13 % at codes 6 and 26.
+   The model bench runs the channel at the trimmed code with the clock stopped for 5.1 us and the model
+   the same way, and prints both outputs 25 ns, 1 us and 5 us after the crossing, in % of full scale. In
+   the model bench at tt and ff_3v6_85 during that work (``signoff sim``):
+
+   =====================  ======================  ======================
+   Tail (% FS)            tt, code 15             ff_3v6_85, code 26
+                          model / transistors     model / transistors
+   =====================  ======================  ======================
+   25 ns                  0.121 / 0.138           0.050 / 0.058
+   1 us                   -0.264 / -0.237         -0.324 / -0.302
+   5 us                   -0.171 / -0.160         -0.205 / -0.187
+   A third of the tail    0.079                   0.10
+   model_error_pct (%)    0.517                   0.352
+   =====================  ======================  ======================
+
+   Every difference is below a third of the tail. The 25 ns figure rests on fe_fast, which is set so
+   that the model matches the front-end block at the next edge, so it is a fit more than a check. The
+   1 and 5 us figures are a check against the whole channel. The 10,000-crossing train was not run again
+   on this model, so the baseline shift that the datasheet quotes is from the model before.
 
 Track-and-hold gain from a stand-in source
    The first extraction drove vo from an ideal source through 100 ohm and gave a track-and-hold gain of

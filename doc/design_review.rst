@@ -312,7 +312,8 @@ ports and constraints, the level shifter's topology, the logic bench's checks an
      - The model bench prints its parameters and the model's own residue 25 ns after a full-scale
        crossing. The bench was run once on a patched copy at tt, and both moved (design notes, Model).
        The fault is caught by the locked dcloop_decay row.
-     - fault dcloop_degeneration_short, model ``decay_us``, ``model_residue_pct``
+     - fault dcloop_degeneration_short, model ``model_residue_pct`` (and ``decay_us``, which the
+       model bench later replaced by ``dcloop_gm``)
    * - 34
      - The sdo retiming flop has no reset, so sdo is unknown after reset.
      - Breaks reset_unknowns
@@ -405,8 +406,8 @@ Review of the landed channel
 
 A review of the landed channel ran ``.ci/run`` on a clean clone of dc0cdaf with an empty HOME, ran review
 decks with ``signoff sim``, and read the layout, the model, the tests and the documents. Cases 43 to 48 are
-its findings on the run's cost and on device voltages. Its findings on the track-and-hold's layout and on
-the model's tail are later work and are not listed here.
+its findings on the run's cost and on device voltages. Its findings on the track-and-hold's layout, the
+model's tail and the tests are cases 70 to 84 below.
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +462,118 @@ the model's tail are later work and are not listed here.
      - Overstress in overload
      - Not mended yet. It belongs to the overload work and is not rerun since the bootstrap changed.
      - ``make stress``, outside CI (``stress_overload`` in ``signoff/pending``)
+
+Review of the landed channel: layout, model and tests
+------------------------------------------------------
+
+The same review of the landed channel also read ``layout/nt_th.py`` with its GDS, compared the model's
+tail with transistor runs with the clock stopped, and read the tests and the documents. Cases 70 to 84
+are those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 70
+     - Currents ran in minimum-width wires through single vias, and the sources' row was fed with vdd from
+       one end, so the follower's sources sat some 4.5 mV further down the rail than the replica's.
+     - Offset, current density
+     - 3 um rails with trunks on both sides, 2 um out and rep, via arrays, and a TopMetal1 strap over the
+       four source stubs (0.04 mV between them by hand). Extraction takes capacitance only, so no run
+       shows the drops.
+     - Hand figures in the design notes (nt_th layout)
+   * - 71
+     - The hold route ran 365 um with a detour, beside the gate and dgate stubs 1.28 um apart, through
+       single vias.
+     - Coupling into the held value
+     - The hold row is mirrored to face the follower, the route is 137 um with vss on both sides and via
+       arrays. Its coupling to gate fell from 1.87 to 0.77 fF and to vboot from 1.72 to 0.38 fF.
+     - Extraction before and after (design notes), th_linearity, channel rows in CI
+   * - 72
+     - No guard ring surrounded the hold node, and XMsw stood 5 um from XMin.
+     - Coupling into the held value
+     - A ptap ring around XMsw, XMdum and Ch, and the trk inverter outside it on the bootstrap's side.
+     - DRC and LVS of nt_th.toml
+   * - 73
+     - The matched pairs were two rows with centroids 57 um apart and no dummies, and XMdum was drawn
+       unlike XMsw.
+     - Matching
+     - Dummies end each row, both rows share one axis (centroids 20 um apart), and XMdum is 4 fingers of
+       5.5 um. The pairs are still two rows, not one two-dimensional group.
+     - Pulse bench's residue in mismatch in CI
+   * - 74
+     - vss was labelled on one device's tap, and 1.8 mA shared 48 ohm of track with Ch's bottom plate.
+     - Offset
+     - vss is labelled on its trunk's tap strip, and Ch's bottom plate returns through the guard ring on
+       its own tracks.
+     - LVS of nt_th.toml
+   * - 75
+     - The layout picture showed no device that could be told apart.
+     - Documentation
+     - It is drawn at a scale with the blocks named.
+     - ``doc/nt_th_layout.png`` from ``make layout_png``
+   * - 76
+     - The model had only the slow negative tail after a crossing, and nothing compared it with the
+       transistors, which leave a fast positive residue first.
+     - Model not checked
+     - The model carries the front end's late charge and the DC loop's lag and compression from block
+       runs, and the model bench prints both tails at 25 ns, 1 us and 5 us.
+     - model ``tail_model_*_pct`` and ``tail_transistor_*_pct`` at every corner
+   * - 77
+     - The model's DC loop was a decay fixed at code 16, 13 % off at codes 6 and 26.
+     - Model error
+     - The model carries the loop's transconductance and Cf(code).
+     - ``tests/test_model.py`` (tail ratio between codes 0 and 31)
+   * - 78
+     - The logic bench expected the model's own Cf ratio, so a doubled Cf law still passed.
+     - Test that cannot fail
+     - The bench expects Cf(code) = cnom (0.8 + 0.4 code / 31) within 1 %. A doubled bit gave 8
+       failures on a copy.
+     - logic ``failures``
+   * - 79
+     - The results table took a window's worst sample by its distance from the samples' midpoint, so the
+       order of equal margins chose it.
+     - Wrong figure
+     - The sample with the least margin to either limit, tested in both orders.
+     - ``tests/test_results_table.py``
+   * - 80
+     - The logic runner checked the tools before the parameter file, so its missing-file test passed on a
+       machine without Icarus.
+     - Test that cannot fail
+     - Files are checked first, and the tests run with Icarus stand-ins on PATH and match the message.
+     - ``tests/test_logic.py``
+   * - 81
+     - The phase-margin test of positive feedback accepted any margin more than 90 degrees from 45, and
+       the band-pass case computed its answer with the implementation's own formula.
+     - Test that cannot fail
+     - The first expects -135 degrees, the second takes its answer from the loop's pole and zero angles.
+     - ``tests/test_measure.py``
+   * - 82
+     - The edge figure accepted a single shifted edge, although the row moves the edge both ways, and the
+       lowfreq data had no missing-file or missing-column case.
+     - Test that cannot fail
+     - The edge figure needs runs both earlier and later, and the lowfreq reader has its known answer and
+       its missing-input cases.
+     - ``tests/test_measure.py``
+   * - 83
+     - The design notes' "now" figures contradicted the README, and the review's table cited a figure no
+       bench prints and a sweep end the deck does not have.
+     - Documentation
+     - Each figure names the run behind it, ``vce_direct_v`` and ``vce_delayed_v`` replace the missing
+       name, and the sweep end is 62 ns.
+     - This document and the design notes
+   * - 84
+     - signoff/pending lacked the start-up mismatch, case 29 and the model's rate figures, and the
+       crossings row did not name its commit.
+     - Incomplete list
+     - ``startup_mismatch``, ``supply_dip`` and ``model_rate`` stand in it, and the crossings row names
+       38c5b1d.
+     - ``signoff/pending``
 
 Review of the run-cost and ratings work
 ---------------------------------------
