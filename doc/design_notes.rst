@@ -1174,7 +1174,11 @@ Tail after a crossing
 
    Every difference is below a third of the tail. The 25 ns figure rests on fe_fast, which is set so
    that the model matches the front-end block at the next edge, so it is a fit more than a check. The
-   1 and 5 us figures are a check against the whole channel. The 10,000-crossing train was not run again
+   1 and 5 us figures are a check against the whole channel. The model's droop_v_per_us at tt moved
+   from -0.17 to -0.79 V/us with the redraw of nt_th (``make model-parameters`` on 688f628). It is the
+   hold node's fall from 1.5 to 11.7 ns after the sampling edge, which also holds the end of the edge's
+   own settling. The pulse bench's held value at tt, read 12 ns into the hold, moved from 0.989 to
+   0.991 V with the redraw. The cause of the larger fall was not traced further. The 10,000-crossing train was not run again
    on this model, so the baseline shift that the datasheet quotes is from the model before.
 
 Track-and-hold gain from a stand-in source
