@@ -284,13 +284,14 @@ Limits of use
   (``make startup-mismatch`` and its ss run on e29dccd). The fast start-up state's end is balanced
   against a leak on the servo's output node that is mostly the simulator's node shunt, so the settling
   time on silicon may differ (design notes, Start-up row).
-- The baseline follows the rate. Each crossing leaves about -0.3 % of its held value, which the DC loop
-  restores in about 10 us. In the model, a 40 MHz train with 30 % of the crossings filled with a
-  uniform charge settles about 16 % of full scale below the pedestal, and the held values keep their
-  gain against the last empty crossing before them within 0.17 % of full scale rms (doc/model_runs.rst).
-  These are model figures that the transistors do not yet support: on transistors a crossing leaves a
-  fast positive residue (+0.15 % at the next crossing at tt) before a slow negative tail, and the
-  model's tail has not been shown to agree with it.
+- The baseline follows the rate. Each crossing leaves a fast positive residue at the next crossing
+  (+0.12 to +0.16 % of full scale in the model bench's channel runs) and then a slow negative tail
+  (-0.21 to -0.30 % at 1 us) that the DC loop restores in about 10 us. In the model, whose tail agrees
+  with the transistors' within a third at 25 ns, 1 us and 5 us at every corner, a 40 MHz train with
+  30 % of the crossings filled with a uniform charge settles 14.1 to 14.9 % of full scale below the
+  pedestal, and the held values keep their gain against the last empty crossing before them within
+  0.14 to 0.21 % of full scale rms (``make model-runs`` on 688f628, doc/model_runs.rst). The train
+  itself was not run on transistors.
 - The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
   and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V, ``make
   crossings`` on 38c5b1d, extracted nt_th).

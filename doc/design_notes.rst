@@ -1131,10 +1131,13 @@ the fine sweeps' INL is 0.49, 0.70 and 0.41 % FS, the transistors' eleven-point 
 The train shows a rate effect that no single-crossing bench can. Each crossing's charge decays for
 25 ns before its delayed copy takes it out, so every crossing leaves about -0.3 % of its held value,
 which the DC loop restores with its 10 us decay. At 30 % occupancy with a uniform charge the crossings
-come faster than that, and the baseline settles 158 mV (-15.8 % FS) below the pedestal at tt. Against
-the last empty crossing before each one, the held values keep their gain within 0.17 % FS rms, and the
-worst deviation, 1.3 to 1.6 % FS, falls on empty crossings after a run of filled ones, whose residues
-add up before the next empty crossing. We did not change the design for it: the specification's rows
+come faster than that, and the baseline settled 158 mV (-15.8 % FS) below the pedestal at tt. Against
+the last empty crossing before each one, the held values kept their gain within 0.17 % FS rms, and the
+worst deviation, 1.3 to 1.6 % FS, fell on empty crossings after a run of filled ones, whose residues
+add up before the next empty crossing. These figures are from the model before its tail was matched
+(section Tail after a crossing). With the matched tail ``make model-runs`` on 688f628 gives a baseline
+shift of -14.6, -14.9 and -14.1 % FS and rms deviations of 0.16, 0.21 and 0.14 % FS at tt, ss and ff
+(doc/model_runs.rst), at codes 16, 6 and 27. We did not change the design for it: the specification's rows
 hold a single crossing and the one after it. The datasheet gives the shift.
 
 Tail after a crossing
@@ -1172,7 +1175,10 @@ Tail after a crossing
    model_error_pct (%)    0.517                   0.352
    =====================  ======================  ======================
 
-   Every difference is below a third of the tail. The 25 ns figure rests on fe_fast, which is set so
+   Every difference is below a third of the tail. ``make model-runs`` on 688f628, on the redrawn
+   nt_th, gave at ss_3v0_m20 (code 6) 0.135 / 0.159, -0.245 / -0.215 and -0.162 / -0.149 % at 25 ns,
+   1 us and 5 us, and the same figures within 0.005 % at tt (code 16) and ff (code 26), with
+   model_error_pct 0.50, 0.63 and 0.35 %. The 25 ns figure rests on fe_fast, which is set so
    that the model matches the front-end block at the next edge, so it is a fit more than a check. The
    1 and 5 us figures are a check against the whole channel. The model's droop_v_per_us at tt moved
    from -0.17 to -0.79 V/us with the redraw of nt_th (``make model-parameters`` on 688f628). It is the

@@ -571,8 +571,9 @@ are those findings.
      - signoff/pending lacked the start-up mismatch, case 29 and the model's rate figures, and the
        crossings row did not name its commit.
      - Incomplete list
-     - ``startup_mismatch``, ``supply_dip`` and ``model_rate`` stand in it, and the crossings row names
-       38c5b1d.
+     - ``startup_mismatch`` and ``supply_dip`` stand in it, and the crossings row names 38c5b1d. The
+       model's rate figures stood in it as ``model_rate`` until the model's tail agreed with the
+       transistors' within a third at every corner (``make model-runs`` on 688f628).
      - ``signoff/pending``
 
 Review of the run-cost and ratings work

@@ -92,9 +92,10 @@ Every row that is not met and every part of the specification that is not built 
 44 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
 mismatch (two of five samples at tt do not settle), the pedestal window at three crossings of the ranges
 outside the corners, the overload, and the noise and start-up of a channel behind the macro's
-reference, which were not run. The three planted faults of natis.toml are caught: a long
-termination by the residue row, the DC loop's degeneration drawn short by the decay row, and a shift
-register that shifts the wrong way by the logic bench. The nt_th row is from `signoff run
+reference, which were not run. The four planted faults of natis.toml are caught: a long
+termination by the residue row, the DC loop's degeneration drawn short by the decay row, a shift
+register that shifts the wrong way by the logic bench, and a model that adds each Cf trim bit twice,
+also by the logic bench. The nt_th row is from `signoff run
 signoff/nt_th.toml` in the same CI run (SIGNOFF PASS), which also catches the planted layout fault in LVS.
 The noise figure is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis. It
 is weighted by the 25 ns subtraction that the readout applies, and the raw sample's noise is printed
