@@ -1177,7 +1177,7 @@ Tail after a crossing
 
    Every difference is below a third of the tail. ``make model-runs`` on 688f628, on the redrawn
    nt_th, gave at ss_3v0_m20 (code 6) 0.135 / 0.159, -0.245 / -0.215 and -0.162 / -0.149 % at 25 ns,
-   1 us and 5 us, and the same figures within 0.005 % at tt (code 16) and ff (code 26), with
+   1 us and 5 us, and the same figures within 0.006 % at tt (code 16) and ff (code 26), with
    model_error_pct 0.50, 0.63 and 0.35 %. The 25 ns figure rests on fe_fast, which is set so
    that the model matches the front-end block at the next edge, so it is a fit more than a check. The
    1 and 5 us figures are a check against the whole channel. The model's droop_v_per_us at tt moved
