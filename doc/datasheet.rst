@@ -163,7 +163,7 @@ pin has a 100 nF ceramic beside it on the board. The pin map puts the inputs, ir
 edge, each channel's vss, out and vdd on the north edge, clk between two vss0 leads on the west edge and
 the chain's pins on the east edge.
 
-The CI run on 6dddad7 (schematic blocks with nt_th extracted, the macro in its package on the board)
+The CI run on 9d07030 (schematic blocks with nt_th extracted, the macro in its package on the board)
 gives:
 
 .. list-table::
@@ -176,24 +176,24 @@ gives:
      - ff_3v6_85
    * - Largest change of a quiet channel's held value while channel 1 holds a full-scale crossing, at
        its hold and one crossing later, share of that held value (%), limit 0.5
-     - 0.055
      - 0.048
-     - 0.058
+     - 0.044
+     - 0.050
    * - Channel 1's pedestal drift from -20 to 85 C with its neighbours at 3.0 V and at 3.6 V, the
        larger (mV), limit 30
      - 0.22
      - 11.23
      - 0.30
    * - Channel 1's pedestal change between neighbours at 3.0 and 3.6 V (mV)
-     - 0.0007
+     - 0.0006
+     - 0.0017
      - 0.0015
-     - 0.0014
    * - A reference copy against another channel's supply, 1 and 100 kHz (% of iref per V)
      - 0.0061
      - 0.0050
      - 0.0075
    * - Channel 3 unpowered: channel 1's held value (V), its residue (%) and the crosstalk (%)
-     - 0.981, 0.116, 0.054
+     - 0.983, 0.136, 0.045
      -
      -
 
@@ -219,7 +219,7 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit 6dddad7, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
+commit 9d07030, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
 layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
 the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
@@ -229,7 +229,7 @@ agreement compares the real-number model (``model/``), whose parameters come fro
 the whole channel's AC deck at
 the same corner, with the transistors over the linearity sweep. The rows of the trim register sit at one
 corner because Icarus and the flow's Liberty corners are not SPICE corners. nt_th alone, extracted, holds
-a straight line within 0.037, 0.033 and 0.068 % of full scale at tt, ss and ff (``signoff run
+a straight line within 0.035, 0.030 and 0.064 % of full scale at tt, ss and ff (``signoff run
 signoff/nt_th.toml`` in the same CI run, SIGNOFF PASS with DRC, LVS and extraction clean).
 
 .. include:: results.rst
@@ -267,11 +267,11 @@ Limits of use
 -------------
 
 - No hv device sees more than 3.6 V as V_GS, V_GD or V_DS in a full-scale crossing at any corner
-  (ratings bench, extracted nt_th, largest 3.300, 3.008 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
-  the CI run on 6dddad7). The clock driver, the trim-bit buffers and the start-up hold chain run on
+  (ratings bench, extracted nt_th, largest 3.300, 3.000 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
+  the CI run on 9d07030). The clock driver, the trim-bit buffers and the start-up hold chain run on
   rails inside the supply for this. The level shifters and the detector that ends the fast start-up
   state still see the whole supply between gate and source, 3.6 V at the highest supply against the
-  3.3 V of the process specification, and at ss the bootstrap's pass device sees 3.008 V, 8 mV above that corner's supply.
+  3.3 V of the process specification.
   Against the substrate the switch's gate reaches 3.89 V at tt, and at ff the bootstrap's pgate and
   trk_boot dip 0.39 and 0.30 V below vss at the track edge (drain- and gate-to-bulk figures of the
   same run).
@@ -279,7 +279,7 @@ Limits of use
   run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
 - The output settles to within 10 mV of its pedestal 381, 382 and 430 us after a 10 us supply ramp at
-  tt, ss_3v0_m20 and ff_3v6_85 (start-up bench, CI run on 6dddad7). Under mismatch three of five
+  tt, ss_3v0_m20 and ff_3v6_85 (start-up bench, CI run on 9d07030). Under mismatch three of five
   samples at tt settle (the other two are 23 and 18 mV off at 505 us) and all five at ss_3v0_m20
   (``make startup-mismatch`` and its ss run on e29dccd). The fast start-up state's end is balanced
   against a leak on the servo's output node that is mostly the simulator's node shunt, so the settling

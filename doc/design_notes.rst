@@ -1017,7 +1017,12 @@ Crosstalk
    Aggressor's residue (%)                         0.116     0.129       0.058
    ==============================================  ========  ==========  =========
 
-   A hand-made copy of the tt run with channel 1 empty as well showed every channel's held value
+   On the redrawn nt_th the CI run on 9d07030 gives 0.048, 0.044 and 0.050 % (channels 0, 2 and 3 at
+   most 0.036, 0.048 and 0.045 %), with the aggressor holding 0.983, 0.859 and 1.117 V and leaving a
+   residue of 0.134, 0.143 and 0.075 %. With channel 3 unpowered channel 1 holds 0.983 V with a residue
+   of 0.136 % and the crosstalk is 0.045 % at tt.
+
+   A hand-made copy of the tt run on 6dddad7 with channel 1 empty as well showed every channel's held value
    falling by 0.20 mV from one crossing to the next, because the clock starts at 3 ns. Less that drift,
    the aggressor moved channel 0 by +0.30 and +0.12 mV, channel 2 by +0.31 and -0.14 mV and channel 3
    by -0.10 and -0.02 mV (at its hold and one crossing later), at most 0.032 % of its held value. The
@@ -1683,6 +1688,8 @@ Run time by bench
    blk_refdist, logic                               4     0.1
    ===============================================  ====  ===========
 
-   The crosstalk bench took 4.3 core-minutes at tt alone (``signoff sim``, user and system time). The pulse, model and linearity benches read lower than on 6f4e156 for the same
+   The crosstalk bench took 4.3 core-minutes at tt alone (``signoff sim``, user and system time). After the redraw of nt_th and the model's tail, the whole ``.ci/run`` on 9d07030 took 80.0
+   core-minutes (79.4 user, 0.6 system) and 15.8 minutes on 8 cores, with four planted faults in
+   natis.toml (29 s of sign-off time). The pulse, model and linearity benches read lower than on 6f4e156 for the same
    runs, and the cause was not traced. The planted faults took 27 s of sign-off time and nt_th.toml
    about 2.3 minutes.

@@ -42,7 +42,7 @@ time constant and decay from the whole channel's AC deck. The datasheet is
 ## Results
 
 The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
-6dddad7 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+9d07030 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
 layout, with its wiring capacitance and its fingers merged, and the other blocks, the level shifters
 included, from their schematics with their wire estimates. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C,
 resistors, capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at
@@ -51,35 +51,35 @@ same run.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.989 | 0.865 | 1.130 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.146 | 0.195 | 0.066 | met (stretch 0.5 met) |
-| Residue, worst of 20 mismatch samples (%) | 1 | 0.398 | 0.444 | 0.342 | met |
-| Held value change, sampling edge moved 2 ns (%) | 1 | 0.079 | 0.073 | 0.102 | met |
-| Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.41 | 0.66 | 0.31 | met (stretch 0.5 missed at ss) |
-| Gain error after trim (%), code chosen | 1 | 0.60, 15 | 0.10, 6 | 0.07, 26 | met |
-| Gain error before trim, mid code (%) | reported | -0.7 | -12.9 | +13.1 | |
-| Noise, pedestal-subtracted, estimate (uV rms) | 300 | 218.4 | 179.5 | 264.8 | met |
-| Pedestal drift, -20 to 85 C (mV) | 30 | 2.3 | 8.8 | 2.8 | met |
+| Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.991 | 0.867 | 1.132 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.162 | 0.208 | 0.082 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | 0.412 | 0.457 | 0.357 | met |
+| Held value change, sampling edge moved 2 ns (%) | 1 | 0.060 | 0.068 | 0.088 | met |
+| Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.39 | 0.67 | 0.32 | met (stretch 0.5 missed at ss) |
+| Gain error after trim (%), code chosen | 1 | 0.47, 16 | 0.10, 6 | 0.27, 26 | met |
+| Gain error before trim, mid code (%) | reported | -0.5 | -12.7 | +13.3 | |
+| Noise, pedestal-subtracted, estimate (uV rms) | 300 | 218.4 | 179.5 | 264.9 | met |
+| Pedestal drift, -20 to 85 C (mV) | 30 | 2.3 | 8.9 | 2.8 | met |
 | Power at idle (mW) | 65 at tt | 56.1 | | | met |
-| Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.0 | 71.1 | 72.2 | met |
+| Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.2 | 71.2 | 72.3 | met |
 | DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 91.0 | met |
 | x1 servo phase margin (deg) | 60 | 70.5 | 72.1 | 71.0 | met |
 | x1 servo phase margin, start-up state (deg) | 60 | 89.5 | 94.2 | 78.3 | met |
 | x1 servo crossover, start-up state (kHz) | at least 1 | 12.8 | 12.1 | 13.2 | met |
-| Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 67.9 | met |
+| Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 68.0 | met |
 | Coupling time constant (us) | at least 20 | 78.1 | 95.3 | 55.5 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
 | Start-up to within 10 mV of the pedestal (us) | 500 | 381 | 382 | 430 | met (three of five mismatch samples at tt, five of five at ss, outside CI) |
-| Pedestal at zero input (V) | 1.35 to 1.75 | 1.569 | 1.611 | 1.428 | met |
-| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.17 | 0.17 | met |
+| Pedestal at zero input (V) | 1.35 to 1.75 | 1.570 | 1.611 | 1.428 | met |
+| Second crossing 25 ns later against the first (%) | 1 | 0.21 | 0.20 | 0.16 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
-| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.300 | 3.008 | 3.600 | met |
-| Model against transistors, worst of the linearity sweep (%) | 2 | 0.37 | 0.50 | 0.22 | met (model with block parameters) |
+| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.300 | 3.000 | 3.600 | met |
+| Model against transistors, worst of the linearity sweep (%) | 2 | 0.50 | 0.63 | 0.35 | met (model with block parameters) |
 | Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.1, 0.015 | 0, 3.3, 0.0003 | 0, 3.0, 2.2 | met |
-| nt_th alone, linearity over 1 V (% FS) | 1 | 0.037 | 0.033 | 0.068 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
-| Four channels: a quiet channel's held value while a neighbour holds full scale (%) | 0.5 | 0.055 | 0.048 | 0.058 | met (macro in its package, upper bound) |
+| nt_th alone, linearity over 1 V (% FS) | 1 | 0.035 | 0.030 | 0.064 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
+| Four channels: a quiet channel's held value while a neighbour holds full scale (%) | 0.5 | 0.048 | 0.044 | 0.050 | met (macro in its package, upper bound) |
 | Four channels: pedestal drift, -20 to 85 C, neighbours at 3.0 and 3.6 V (mV) | 30 | 0.22 | 11.23 | 0.30 | met (out following the integrator) |
-| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.981, 0.116, 0.054 | | | met (tt only) |
+| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.983, 0.136, 0.045 | | | met (tt only) |
 | Reference copy against another channel's supply (%/V), with that supply off (%) | 0.33, 0.33 | 0.0061, 0 | 0.0050, 0 | 0.0075, 0 | met |
 
 The trim chain's rows sit at one corner: the logic bench around the model gave 0 failures and 0
@@ -104,16 +104,17 @@ Against gear at 5 ps on the same blocks with nt_th extracted (`make converged`) 
 the held value low at tt and ff and 0.0002 % high at ss (0.148, 0.194 and 0.070 % converged), the held
 value within 0.2 mV and the edge shift within 0.02 % (design notes, Trapezoidal steps). No hv device sees more than 3.6 V as V_GS, V_GD or
 V_DS in a full-scale crossing at any corner, because the clock driver, the trim-bit buffers and the
-start-up hold chain run on rails inside the supply. At ss the bootstrap's pass device sees 3.008 V
-between its gate and source, 8 mV above that corner's supply. The gate-, drain- and source-to-bulk
+start-up hold chain run on rails inside the supply. At ss the largest is 3.000 V, the corner's supply
+(3.008 V before the redraw of nt_th). The gate-, drain- and source-to-bulk
 voltages are printed without a limit (design notes, Device voltages).
 
 The whole `.ci/run` of that commit, on a clean clone beside `../shared` with an empty HOME and the
-machine's PYTHON_EXE, took 15.4 minutes of wall time on the 8-core machine here and 75.2 core-minutes of
-user and system time (74.6 and 0.6), within the 180 that a 2-core machine needs to finish inside CI's two
-hours. The four-channel benches took about 14 of them. The run before the macro (2151461, with the
-start-up bench at its former tolerance) took 108.3 core-minutes. The start-up bench alone went from some
-18 to 10.5 minutes of run-folder time, and the rest of the difference was not traced.
+machine's PYTHON_EXE, took 15.8 minutes of wall time on the 8-core machine here and 80.0 core-minutes of
+user and system time (79.4 and 0.6), within the 180 that a 2-core machine needs to finish inside CI's two
+hours. The same run on 6dddad7, the macro's first commit, took 15.4 minutes and 75.2 core-minutes, of
+which the four-channel benches took about 14. The run before the macro (2151461, with the start-up
+bench at its former tolerance) took 108.3 core-minutes. The start-up bench alone went from some 18 to
+10.5 minutes of run-folder time, and the rest of the difference was not traced.
 The design notes (Run time) give each bench's share.
 
 ## Four-channel macro
@@ -142,19 +143,20 @@ the trim chain's pins on the east edge. The floorplan's routes that pass another
 substrate between the channels' grounds (2.5 to 3.3 kohm between neighbours, 50 ohm cm) are estimates
 in natis_quad. The design notes (Four-channel macro) give the pin map, the floorplan and every estimate.
 
-The figures of the CI run on 6dddad7 (schematic blocks with nt_th extracted, the macro in its package):
+The figures of the CI run on 9d07030 (schematic blocks with nt_th extracted, the macro in its package):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest change of a quiet channel's held value while channel 1 holds full scale, share of that held value (%) | 0.055 | 0.048 | 0.058 |
-| Channel 1's held full-scale value in the macro (V) | 0.981 | 0.857 | 1.115 |
+| Largest change of a quiet channel's held value while channel 1 holds full scale, share of that held value (%) | 0.048 | 0.044 | 0.050 |
+| Channel 1's held full-scale value in the macro (V) | 0.983 | 0.859 | 1.117 |
 | Channel 1's pedestal drift, -20 to 85 C, neighbours at 3.0 V and at 3.6 V, the larger (mV) | 0.22 | 11.23 | 0.30 |
-| Change of channel 1's pedestal between neighbours at 3.0 and 3.6 V (mV) | 0.0007 | 0.0015 | 0.0014 |
-| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.981, 0.116, 0.054 | | |
+| Change of channel 1's pedestal between neighbours at 3.0 and 3.6 V (mV) | 0.0006 | 0.0017 | 0.0015 |
+| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.983, 0.136, 0.045 | | |
 
 The crosstalk figure also holds each quiet channel's own drift from one crossing to the next after the
 clock starts (0.20 mV a crossing at tt). Less that drift the aggressor moved a neighbour by at most
-0.31 mV, 0.032 % (a hand-made copy of the tt run with every channel empty). The pedestal figures come
+0.31 mV, 0.032 % (a hand-made copy of the crosstalk run at tt on 6dddad7, before the redraw of nt_th,
+with every channel empty). The pedestal figures come
 from operating points with the clock low, where out follows the integrator, and the drift at ss is the
 channel's own (the single channel's pedestal row gives 8.8 mV on the held value there).
 
