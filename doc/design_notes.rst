@@ -1018,7 +1018,7 @@ Crosstalk
    ==============================================  ========  ==========  =========
 
    On the redrawn nt_th the CI run on 9d07030 gives 0.048, 0.044 and 0.050 % (channels 0, 2 and 3 at
-   most 0.036, 0.048 and 0.045 %), with the aggressor holding 0.983, 0.859 and 1.117 V and leaving a
+   most 0.036, 0.050 and 0.045 %), with the aggressor holding 0.983, 0.859 and 1.117 V and leaving a
    residue of 0.134, 0.143 and 0.075 %. With channel 3 unpowered channel 1 holds 0.983 V with a residue
    of 0.136 % and the crosstalk is 0.045 % at tt.
 
