@@ -407,59 +407,47 @@ def run(command, folder, name):
     return text
 
 
-def run_model_sweep(folder, binary, parameters_path, points, name="model_sweep"):
-    """Held amplitudes of (code, share) single crossings on the model."""
+def run_model(folder, binary, parameters_path, name, lines, options, columns, expected):
+    """The expected number of rows of the model testbench's results for one
+    stimulus file, in one of its modes (options such as +train and +code=16)."""
     folder = os.path.abspath(folder)
     parameters_path = os.path.abspath(parameters_path)
     stimulus = os.path.join(folder, f"{name}_stimulus.txt")
     results = os.path.join(folder, f"{name}_results.txt")
     with open(stimulus, "w") as handle:
-        for code, share in points:
-            handle.write(f"{code} {share:.6f}\n")
+        handle.writelines(f"{line}\n" for line in lines)
     if os.path.exists(results):
         os.remove(results)
     run(["vvp", "-n", binary, f"+params={parameters_path}", f"+stimulus={stimulus}",
-         f"+results={results}"], folder, name)
-    rows = read_table(results, ["code", "share", "held"])
-    if len(rows) != len(points):
-        raise ModelError(f"{results}: {len(rows)} points, expected {len(points)}")
+         f"+results={results}", *options], folder, name)
+    rows = read_table(results, columns)
+    if len(rows) != expected:
+        raise ModelError(f"{results}: {len(rows)} rows, expected {expected}")
+    return rows
+
+
+def run_model_sweep(folder, binary, parameters_path, points, name="model_sweep"):
+    """Held amplitudes of (code, share) single crossings on the model."""
+    rows = run_model(folder, binary, parameters_path, name,
+                     [f"{code} {share:.6f}" for code, share in points], [],
+                     ["code", "share", "held"], len(points))
     return [(share, held) for _, share, held in rows]
 
 
 def run_model_train(folder, binary, parameters_path, shares, code, name="model_train"):
     """Held values of a train of crossings, one each 25 ns."""
-    folder = os.path.abspath(folder)
-    parameters_path = os.path.abspath(parameters_path)
-    stimulus = os.path.join(folder, f"{name}_stimulus.txt")
-    results = os.path.join(folder, f"{name}_results.txt")
-    with open(stimulus, "w") as handle:
-        for share in shares:
-            handle.write(f"{share:.6f}\n")
-    if os.path.exists(results):
-        os.remove(results)
-    run(["vvp", "-n", binary, f"+params={parameters_path}", f"+stimulus={stimulus}",
-         f"+results={results}", "+train", f"+code={code}"], folder, name)
-    rows = read_table(results, ["share", "held"])
-    if len(rows) != len(shares):
-        raise ModelError(f"{results}: {len(rows)} crossings, expected {len(shares)}")
+    rows = run_model(folder, binary, parameters_path, name, [f"{share:.6f}" for share in shares],
+                     ["+train", f"+code={code}"], ["share", "held"], len(shares))
     return [held for _, held in rows]
 
 
 def run_model_tail(folder, binary, parameters_path, code, name="model_tail"):
     """The model's out after one full-scale crossing with the clock stopped,
     in % of the crossing, at each of TAIL_DELAYS_NS."""
-    folder = os.path.abspath(folder)
-    parameters_path = os.path.abspath(parameters_path)
-    stimulus = os.path.join(folder, f"{name}_stimulus.txt")
-    results = os.path.join(folder, f"{name}_results.txt")
-    with open(stimulus, "w") as handle:
-        for delay in TAIL_DELAYS_NS:
-            handle.write(f"{delay:g}\n")
-    if os.path.exists(results):
-        os.remove(results)
-    run(["vvp", "-n", binary, f"+params={parameters_path}", f"+stimulus={stimulus}",
-         f"+results={results}", "+tail", f"+code={code}"], folder, name)
-    return tail_pct([tuple(row) for row in read_table(results, ["delay", "out"])])
+    rows = run_model(folder, binary, parameters_path, name,
+                     [f"{delay:g}" for delay in TAIL_DELAYS_NS], ["+tail", f"+code={code}"],
+                     ["delay", "out"], len(TAIL_DELAYS_NS) + 2)
+    return tail_pct([tuple(row) for row in rows])
 
 
 def model_residue_pct(folder, binary, parameters_path, code):
@@ -491,7 +479,7 @@ Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vdd 0
 
 # The pair and the coupling into vg held at vref, so the charge that reaches vg is measured
 # without the integrator. The first crossing reaches in_d at 9 ns, its delayed copy in_l at 34 ns.
-FRONTEND = HEAD + """.param amp=1
+FRONTEND_CIRCUIT = """.param amp=1
 Xsd ad 0 pm_source amp={{amp}} t0=8n
 Xsl al 0 pm_source amp={{amp}} t0=8n
 Xld ad in_d 0 line_1ns
@@ -503,7 +491,8 @@ Evg vgs 0 vref 0 1
 Rib1 ib_integ 0 20k
 Rib2 ib_dcloop 0 20k
 Rib3 ib_th 0 20k
-.control
+"""
+FRONTEND = HEAD + FRONTEND_CIRCUIT + """.control
 save i(vamm)
 compose share values {shares}
 let qd = share*0
@@ -618,18 +607,7 @@ wrdata loop_pair.txt level
 LOOP_PAIR_STEPS = "0 0 9n 0 12n {charge/5n} 19n 0 34n 0 37n {-charge/5n} 44n 0"
 
 # The front end of FRONTEND at full scale, run on to see the charge that reaches vg after the delayed copy.
-FRONTEND_TAIL = HEAD + """Xsd ad 0 pm_source amp=1 t0=8n
-Xsl al 0 pm_source amp=1 t0=8n
-Xld ad in_d 0 line_1ns
-Xll al in_l 0 line_26ns
-Xinbuf in_d in_l vbi x1 vload ib_inbuf vdd 0 nt_inbuf
-Xcouple x1 vg vload ib_couple vdd 0 nt_couple
-Vamm vg vgs 0
-Evg vgs 0 vref 0 1
-Rib1 ib_integ 0 20k
-Rib2 ib_dcloop 0 20k
-Rib3 ib_th 0 20k
-.control
+FRONTEND_TAIL = HEAD + FRONTEND_CIRCUIT + """.control
 save i(vamm)
 tran 40p 400n 0 0.2n
 let iq = -i(vamm)
