@@ -1690,6 +1690,7 @@ Run time by bench
 
    The crosstalk bench took 4.3 core-minutes at tt alone (``signoff sim``, user and system time). After the redraw of nt_th and the model's tail, the whole ``.ci/run`` on 9d07030 took 80.0
    core-minutes (79.4 user, 0.6 system) and 15.8 minutes on 8 cores, with four planted faults in
-   natis.toml (29 s of sign-off time). The pulse, model and linearity benches read lower than on 6f4e156 for the same
+   natis.toml (29 s of sign-off time). On 91c029a (the model bench's helpers shared) it gave the same figures in 84.0
+   core-minutes and 16.1 minutes. The pulse, model and linearity benches read lower than on 6f4e156 for the same
    runs, and the cause was not traced. The planted faults took 27 s of sign-off time and nt_th.toml
    about 2.3 minutes.
