@@ -46,6 +46,12 @@ foreach k 0 2 3
     let worst = victim
   end
 end
-echo "crosstalk_pct = $&worst"
+* A crossing that did not hold would make every share meaningless, so the figure is left out and
+* its row fails.
+if held > 0.5
+  echo "crosstalk_pct = $&worst"
+else
+  echo "no crosstalk figure: the aggressor held $&held V"
+end
 .endc
 .end

@@ -47,7 +47,13 @@ foreach k 0 2
     let worst = victim
   end
 end
-echo "crosstalk_pct = $&worst"
+* A crossing that did not hold would make every share meaningless, so the figure is left out and
+* its row fails.
+if held > 0.5
+  echo "crosstalk_pct = $&worst"
+else
+  echo "no crosstalk figure: the aggressor held $&held V"
+end
 meas tran ped0 find v(out0) at=40n
 meas tran ped2 find v(out2) at=40n
 let ped_low = ped0
