@@ -439,7 +439,8 @@ whole sign-off run, and it was stopped.
 
 Attempts 10 to 13 were run on the logic rails' design (2151461). Attempts 10 to 12 are hand-made copies
 of the start-up bench that also wrote every slow state against time, and attempt 13 is the start-up bench
-itself (``signoff sim`` at the three corners). The copies of the first start-up runs showed where the
+itself (``signoff sim`` at the three corners). All are schematic blocks with nt_th extracted. The copies
+of the first start-up runs showed where the
 15 mV at tt came from:
 
 - The vg hold is released at 35 us, while x1 is still rising from 1.6 to 2.4 V with the board's blocking
@@ -483,7 +484,7 @@ traced.
 
 The row is met at every corner. It is not met under mismatch, where the x1 servo's offset moves its
 run-state value by some 50 to 75 mV and the balance no longer holds. ``make startup-mismatch`` on the
-design of attempt 13 (five samples at tt):
+design of attempt 13 (e29dccd, five samples at tt, schematic blocks with nt_th extracted):
 
 ======  =========  ===============  ===========  ==============  ===========
 Sample  settle_us  out at 505 us    x1_error_mv  x1_slope        vbc_delayed
@@ -499,7 +500,7 @@ Sample  settle_us  out at 505 us    x1_error_mv  x1_slope        vbc_delayed
 Every sample ran to the end. Sample 3 gives the nominal run's settling time to the step, although its
 operating point differs (out 1.544 V against 1.556 V), because the last crossing of the 10 mV band falls
 on the same time step. At ss_3v0_m20 every one of five samples settled (``signoff sim`` of the
-start-up bench with five samples, the same seeds):
+start-up bench with five samples on e29dccd, the same seeds, schematic blocks with nt_th extracted):
 
 ======  =========  ===============  ===========  ==============
 Sample  settle_us  out at 505 us    x1_error_mv  x1_slope
@@ -685,6 +686,10 @@ Redraw for currents, hold node and matching
      sharing 48 ohm of track with Ch's bottom plate. vss is now labelled on a ptap strip under its
      left trunk, and Ch's bottom plate lands on the guard ring, whose own tracks meet the follower's
      vss only at the trunks.
+
+   The planted layout fault (the replica one finger short) no longer applied, because its patch's
+   context lines had moved. It was made again with the same one-finger change, and LVS still catches
+   it.
 
    The block grew from about 210 by 170 um to 316 by 205 um, and Magic's 262 fingers merge into 28
    devices (the dummies stay as devices that are off). The hold node's wiring capacitance from Magic's
@@ -900,7 +905,8 @@ Reference distribution
    diode branch, so that every main device keeps at least 120 mV above V_dsat from -20 to 85 C at 3.0
    and 3.6 V. Each channel's vdd gives 0.2 mA more.
 
-   ``blk_refdist`` at the three corners:
+   ``blk_refdist`` at the three corners (``signoff sim`` on the schematic as committed in 6dddad7, the same
+   figures in the CI run on 9d07030):
 
    ==============================================  ========  ==========  =========
    Figure                                          tt        ss_3v0_m20  ff_3v6_85
@@ -1004,7 +1010,8 @@ Crosstalk
    crossing later, against its crossing before, as a share of the aggressor's held value. That change
    also holds the victim's own drift from one crossing to the next, so the figure is an upper bound.
 
-   ``signoff sim`` of the crosstalk bench:
+   ``signoff sim`` of the crosstalk bench on the blocks of 6dddad7 (schematic blocks, nt_th extracted
+   before its redraw), the same figures as that commit's CI run:
 
    ==============================================  ========  ==========  =========
    Figure                                          tt        ss_3v0_m20  ff_3v6_85
@@ -1031,7 +1038,8 @@ Crosstalk
    separated.
 
 Macro checks
-   The quad_pedestal bench takes channel 1's output from operating points with the clock low (out then
+   The figures below are from the CI run on 6dddad7 (schematic blocks, nt_th extracted before its
+   redraw). The quad_pedestal bench takes channel 1's output from operating points with the clock low (out then
    follows the integrator through the track-and-hold), at -20 and 85 C, with the other three channels
    at 3.0 V and then at 3.6 V. The quad_off bench is the crosstalk bench with channel 3's supply pin at
    0 V.
@@ -1055,6 +1063,11 @@ Macro checks
    operating point needs gmin stepping (6.7 core-minutes), and the benches carry no pad protection
    (design review, case 64).
 
+Reference diode branch too short
+   With the 4.7 kohm that the review proposed in each diode branch, the NMOS main device kept only 53 mV
+   above V_dsat at ff and 85 C. 5.7 kohm keeps at least 120 mV at every corner and temperature. 40/4
+   mains spread the copies by 0.38 % (sigma, 30 seeds by hand at tt), and 80/8 by 0.19 %.
+
 Operating point without the reference's guesses
    The first crosstalk run started from the channel's nodesets copied to the four channels
    (``tools/nodeset.py --quad``) and had no guesses for nt_refdist, whose PMOS gates started at 0 V.
@@ -1065,6 +1078,13 @@ Operating point without the reference's guesses
 Clock inputs left open
    The first natis_quad left the four channels' clock inputs unconnected. The operating point ran in
    gmin stepping until it was stopped. The clock now reaches each channel through 10 ohm of route.
+
+Crosstalk figure without an aggressor
+   The crosstalk and quad_off decks divided each victim's change by the aggressor's held value. With no
+   crossing held, that value is near zero or negative, the shares came out negative, and the largest
+   of them stayed at the starting 0, which passes the row. Both decks now leave the figure out, so that
+   its row fails, unless the aggressor held more than 0.5 V. A hand-made copy of the crosstalk run at
+   tt with channel 1 empty printed no figure, and the bench's figures with the aggressor are unchanged.
 
 Package ringing
    Without loss in the package the crosstalk run at tt had not finished after 16 core-minutes, because
@@ -1167,7 +1187,9 @@ Tail after a crossing
    decay now follows Cf(code), which a fixed decay at code 16 had missed by about 13 % at codes 6 and 26.
    The model bench runs the channel at the trimmed code with the clock stopped for 5.1 us and the model
    the same way, and prints both outputs 25 ns, 1 us and 5 us after the crossing, in % of full scale. In
-   the model bench at tt and ff_3v6_85 during that work (``signoff sim``):
+   the model bench at tt and ff_3v6_85 during that work (``signoff sim``, the model against the
+   schematic blocks with nt_th as extracted while its redraw was under way, so its netlist is not
+   certain; the runs on the redrawn nt_th follow the table):
 
    =====================  ======================  ======================
    Tail (% FS)            tt, code 15             ff_3v6_85, code 26
