@@ -241,27 +241,29 @@ Curves
 
    Held value against charge at the code that the trim procedure picked at each corner, transistors
    (points, extracted nt_th) and model (lines), and the transistors' deviation from a straight line,
-   from the model bench of ``make model-runs`` on a661287.
+   from the model bench of ``make model-runs`` on a661287, before the redraw of nt_th and the model's
+   tail. The plot was not redrawn since.
 
 .. figure:: crossings.png
 
    A full-scale crossing and another one 25 ns later at tt, from the waveform bench (extracted nt_th,
-   ``signoff sim`` on 76a23f1).
+   ``signoff sim`` on 76a23f1, before the redraw of nt_th).
    The second crossing is held as the first, 0.18 % larger.
 
 .. figure:: gain_code.png
 
    Gain against trim code, from the model with each corner's block parameters (model bench of
-   ``make model-runs`` on a661287).
+   ``make model-runs`` on a661287, before the model's tail).
 
 .. figure:: noise.png
 
    Noise density at vo while tracking and on the ADC's capacitor while holding, at tt (``.noise``
-   estimate, extracted nt_th, ``signoff sim`` of the noise bench on 76a23f1).
+   estimate, extracted nt_th, ``signoff sim`` of the noise bench on 76a23f1, before the redraw of nt_th).
 
 .. figure:: nt_th_layout.png
 
-   Layout of nt_th, the track-and-hold core, drawn from the kit's PCells by ``layout/nt_th.py``.
+   Layout of nt_th, the track-and-hold core, drawn from the kit's PCells by ``layout/nt_th.py`` as
+   committed, with the blocks named and a 50 um scale (``make layout_png``).
 
 Limits of use
 -------------

@@ -69,7 +69,7 @@ same run.
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 68.0 | met |
 | Coupling time constant (us) | at least 20 | 78.1 | 95.3 | 55.5 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal (us) | 500 | 381 | 382 | 430 | met (three of five mismatch samples at tt, five of five at ss, outside CI) |
+| Start-up to within 10 mV of the pedestal (us) | 500 | 381 | 382 | 430 | met (three of five mismatch samples at tt, five of five at ss, `make startup-mismatch` and its ss run on e29dccd, outside CI) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.570 | 1.611 | 1.428 | met |
 | Second crossing 25 ns later against the first (%) | 1 | 0.21 | 0.20 | 0.16 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
