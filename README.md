@@ -91,8 +91,8 @@ Every row that is not met and every part of the specification that is not built 
 `signoff/pending` with its reason. That run ended in SIGNOFF PASS for natis.toml, with every one of its
 44 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
 mismatch (two of five samples at tt do not settle), the pedestal window at three crossings of the ranges
-outside the corners, the overload, and the noise and start-up of a channel behind the macro's
-reference, which were not run. The four planted faults of natis.toml are caught: a long
+outside the corners, the overload, the start-up and noise of a channel behind the macro's reference
+(the noise only estimated by hand), and a supply dip in operation, which were not run. The four planted faults of natis.toml are caught: a long
 termination by the residue row, the DC loop's degeneration drawn short by the decay row, a shift
 register that shifts the wrong way by the logic bench, and a model that adds each Cf trim bit twice,
 also by the logic bench. The nt_th row is from `signoff run
