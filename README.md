@@ -111,9 +111,10 @@ voltages are printed without a limit (design notes, Device voltages).
 The whole `.ci/run` of that commit, on a clean clone beside `../shared` with an empty HOME and the
 machine's PYTHON_EXE, took 15.8 minutes of wall time on the 8-core machine here and 80.0 core-minutes of
 user and system time (79.4 and 0.6), within the 180 that a 2-core machine needs to finish inside CI's two
-hours. A clean-clone `.ci/run` of 91c029a, which since 9d07030 shares two helpers of the model bench's
-code and changes documents, gave the same figures and verdicts in 16.1 minutes and 84.0 core-minutes
-(83.3 and 0.7). The same run on 6dddad7, the macro's first commit, took 15.4 minutes and 75.2
+hours. Clean-clone runs of 91c029a (two helpers of the model bench's code shared) and of 0dc83ee (the
+crosstalk decks leave their figure out when no crossing was held, and documents) gave the same
+figures and verdicts in 16.1 minutes and 84.0 core-minutes (83.3 and 0.7), and in 15.3 minutes and
+79.9 core-minutes (79.3 and 0.6). The same run on 6dddad7, the macro's first commit, took 15.4 minutes and 75.2
 core-minutes, of which the four-channel benches took about 14. The run before the macro (2151461, with the start-up
 bench at its former tolerance) took 108.3 core-minutes. The start-up bench alone went from some 18 to
 10.5 minutes of run-folder time, and the rest of the difference was not traced.
