@@ -20,6 +20,11 @@ LAST_CODE = 31
 CF_BASE = 0.8
 CF_SPAN = 0.4
 
+# Read instants (ns) of the pedestal and the crossing, held from the sampling edges at 3 and 28 ns.
+# The ADC model's switch starts to open 11.8 ns after each edge and kicks out while it does.
+READ_REFERENCE = (15.0, 40.0)
+READ_CHECK = (14.7, 39.7)
+
 
 class TrimError(Exception):
     pass
@@ -75,8 +80,8 @@ while k < length(charge)
   reset
   option method=trap
   tran 40p 40.2n 0 40p
-  meas tran out_ped find v(out) at=15n
-  meas tran out_held find v(out) at=40n
+  meas tran out_ped find v(out) at={ped_at}n
+  meas tran out_held find v(out) at={held_at}n
   let held[k] = out_held-out_ped
   let k = k + 1
 end
@@ -112,7 +117,8 @@ def read_points(path, count=len(REFERENCE_SHARES)):
     return points
 
 
-def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="trim"):
+def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="trim",
+             read=READ_REFERENCE):
     """Held values of the given shares of full scale at one code."""
     table = f"{name}_code{code}.txt"
     deck = os.path.join(folder, f"{name}_code{code}.sp")
@@ -120,7 +126,7 @@ def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="tri
         handle.write(DECK.format(
             name=name, code=code, header=environment["SIGNOFF_HEADER"],
             netlist=environment["SIGNOFF_NETLIST"], root=root,
-            vdd=environment["SIGNOFF_VDD"], table=table,
+            vdd=environment["SIGNOFF_VDD"], table=table, ped_at=read[0], held_at=read[1],
             shares=" ".join(str(share) for share in shares)))
     if os.path.exists(os.path.join(folder, table)):
         os.remove(os.path.join(folder, table))
@@ -158,7 +164,8 @@ def main(argv=None):
     try:
         folder = signoff_folder()
         gain_mid, code = pick_code(folder, os.environ, root)
-        gain_trimmed = gain_mv_per_pc(simulate(code, folder, os.environ, root))
+        gain_trimmed = gain_mv_per_pc(simulate(code, folder, os.environ, root, name="check",
+                                               read=READ_CHECK))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
