@@ -8,7 +8,8 @@ Vdd3 vdd3 0 {vdd}
 
 * Sampling edges at 3, 28, 53 and 78 ns, as in the pulse bench. Each channel's value held from 28 ns
 * is its crossing before, the aggressor's crossing is held from 53 ns, and the one after it from
-* 78 ns. Each value is read 12 ns into its hold at the ADC's pin.
+* 78 ns. Each value is read at the ADC's pin 11.7 ns after its sampling edge, before the ADC
+* model's switch starts to open.
 Xfix out0 out1 out2 out3 vdd0 vdd1 vdd2 vdd3 0 quad_fixture amp0=0 amp1=1 amp2=0 amp3=0
 + tpulse=33n tclk=3n code=16
 .include benches/parts/nodeset_quad.spice
@@ -19,9 +20,9 @@ option method=trap
 tran 40p 90.2n 0 40p
 
 * AGGRESSOR
-meas tran a_before find v(out1) at=40n
-meas tran a_held find v(out1) at=65n
-meas tran a_next find v(out1) at=90n
+meas tran a_before find v(out1) at=39.7n
+meas tran a_held find v(out1) at=64.7n
+meas tran a_next find v(out1) at=89.7n
 let held = a_held - a_before
 let residue_signed = 100 * (a_next - a_before) / held
 let residue = abs(residue_signed)
@@ -32,9 +33,9 @@ echo "aggressor_residue_signed_pct = $&residue_signed"
 * VICTIMS
 let worst = 0
 foreach k 0 2 3
-  meas tran before$k find v(out$k) at=40n
-  meas tran held$k find v(out$k) at=65n
-  meas tran next$k find v(out$k) at=90n
+  meas tran before$k find v(out$k) at=39.7n
+  meas tran held$k find v(out$k) at=64.7n
+  meas tran next$k find v(out$k) at=89.7n
   let at_hold = 100 * abs(held$k - before$k) / held
   let after = 100 * abs(next$k - before$k) / held
   let victim = at_hold

@@ -18,8 +18,8 @@ while k < length(shifts)
   reset
   option method=trap
   tran 40p 42.2n 0 40p
-  let t_ped = 15n+s
-  let t_held = 40n+s
+  let t_ped = 14.7n+s
+  let t_held = 39.7n+s
   meas tran out_ped find v(out) at=$&t_ped
   meas tran out_held find v(out) at=$&t_held
   let held[k] = out_held-out_ped

@@ -12,14 +12,14 @@ save v(out)
 reset
 option temp = -20
 tran 20p 15.2n 0 20p
-meas tran ped_cold find v(out) at=15n
+meas tran ped_cold find v(out) at=14.7n
 echo "pedestal_cold_v = $&ped_cold"
 set cold = "$&ped_cold"
 
 reset
 option temp = 85
 tran 20p 15.2n 0 20p
-meas tran ped_hot find v(out) at=15n
+meas tran ped_hot find v(out) at=14.7n
 let drift = 1000*abs(ped_hot-$cold)
 echo "pedestal_hot_v = $&ped_hot"
 echo "drift_mv = $&drift"

@@ -14,9 +14,9 @@ save v(out) v(xfix.xdut.xcore.xinbuf.tail)
 * needs 20 ps for the same held values
 option method=trap
 tran 40p 65.2n 0 40p
-meas tran out_ped find v(out) at=15n
-meas tran out_first find v(out) at=40n
-meas tran out_second find v(out) at=65n
+meas tran out_ped find v(out) at=14.7n
+meas tran out_first find v(out) at=39.7n
+meas tran out_second find v(out) at=64.7n
 meas tran tail_min min v(xfix.xdut.xcore.xinbuf.tail)
 let first = out_first-out_ped
 let second = out_second-out_ped

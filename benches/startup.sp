@@ -45,8 +45,8 @@ meas tran x1_after find v(xfix.xdut.x1) at=505u
 meas tran vbc_max max vbc_delayed from=0 to=505u
 meas tran vo_end find v(xfix.xdut.vo) at=505u
 meas tran vrdc_end find v(xfix.xdut.vrdc) at=505u
-meas tran out_ped find v(out) at=510.015u
-meas tran out_held find v(out) at=510.040u
+meas tran out_ped find v(out) at=510.0147u
+meas tran out_held find v(out) at=510.0397u
 let settle = t_settle*1e6
 * still outside the band at 505 us: not settled, reported as 1000 us
 if error_end > 0.01

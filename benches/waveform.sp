@@ -14,10 +14,10 @@ save v(out) v(xfix.xdut.vo) v(xfix.in_d) v(xfix.in_l) v(xfix.clk)
 * needs 20 ps for the same held values
 option method=trap
 tran 40p 115.2n 0 40p
-meas tran out_ped find v(out) at=40n
-meas tran out_first find v(out) at=65n
-meas tran out_second find v(out) at=90n
-meas tran out_after find v(out) at=115n
+meas tran out_ped find v(out) at=39.7n
+meas tran out_first find v(out) at=64.7n
+meas tran out_second find v(out) at=89.7n
+meas tran out_after find v(out) at=114.7n
 let first_v = out_first - out_ped
 let second_v = out_second - out_ped
 let after_pct = 100*(out_after - out_ped)/first_v

@@ -104,9 +104,9 @@ def test_deck_places_the_train_after_the_two_fixture_crossings(tmp_path):
     assert "natis_fixture amp=5.0 amp2=1 tpulse=3.3e-08" in text
     assert "Itrain_d xfix.xsd.anode 0 PULSE(0 40m 8.3e-08 3n 7n 1p 25n)" in text
     assert "Itrain_l xfix.xsl.anode 0 PULSE(0 40m 8.3e-08 3n 7n 1p 25n)" in text
-    assert "meas tran held_ped find v(out) at=4e-08" in text
-    assert "meas tran held_3 find v(out) at=1.4e-07" in text
-    assert "tran 20p 1.402e-07 0 20p" in text
+    assert "meas tran held_ped find v(out) at=3.97e-08" in text
+    assert "meas tran held_3 find v(out) at=1.397e-07" in text
+    assert "tran 20p 1.399e-07 0 20p" in text
     assert "let probe_0 = vecmax(v(a)-v(b))" in text
 
 

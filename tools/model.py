@@ -529,7 +529,7 @@ wrdata frontend.txt qd ql td tl
 
 # The integrator, the DC loop and the track-and-hold on the front end at rest, clocked as in the
 # channel benches (edges at 3, 28 and 53 ns). A charge of the board's shape is pulled out of vg from
-# 9 to 19 ns, vo's rise is read just before the 28 ns edge and out's 12 ns after it, both against
+# 9 to 19 ns, vo's rise is read just before the 28 ns edge and out's 11.7 ns after it, both against
 # their values before the charge.
 BACKEND = HEAD + """.param charge={charge} code=16
 Xsd ad 0 pm_source amp=0
@@ -575,8 +575,8 @@ while k < length(code)
   tran 40p 41n 0 40p
   meas tran vo_before find v(vo) at=8n
   meas tran vo_edge find v(vo) at=27.9n
-  meas tran out_before find v(out) at=15n
-  meas tran out_held find v(out) at=40n
+  meas tran out_before find v(out) at=14.7n
+  meas tran out_held find v(out) at=39.7n
   meas tran hold_early find v(xth.hold) at=29.5n
   meas tran hold_late find v(xth.hold) at=39.7n
   let dvo[k] = vo_edge - vo_before

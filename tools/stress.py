@@ -25,7 +25,7 @@ PROJECT_PARTS = ("blocks/natis_channel.spice", "benches/parts/fixture.spice",
                  "benches/parts/adc_model.spice")
 PERIOD = 25e-9
 FIRST_PULSE = 33e-9
-FIRST_READ = 65e-9
+FIRST_READ = 64.7e-9
 TOLERANCE = 0.01
 
 

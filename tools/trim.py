@@ -20,10 +20,9 @@ LAST_CODE = 31
 CF_BASE = 0.8
 CF_SPAN = 0.4
 
-# Read instants (ns) of the pedestal and the crossing, held from the sampling edges at 3 and 28 ns.
-# The ADC model's switch starts to open 11.8 ns after each edge and kicks out while it does.
-READ_REFERENCE = (15.0, 40.0)
-READ_CHECK = (14.7, 39.7)
+# Read instants (ns) of the pedestal and the crossing, 11.7 ns after the sampling edges at 3 and
+# 28 ns. The ADC model's switch starts to open 11.8 ns after each edge and kicks out while it does.
+READ = (14.7, 39.7)
 
 
 class TrimError(Exception):
@@ -117,8 +116,7 @@ def read_points(path, count=len(REFERENCE_SHARES)):
     return points
 
 
-def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="trim",
-             read=READ_REFERENCE):
+def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="trim"):
     """Held values of the given shares of full scale at one code."""
     table = f"{name}_code{code}.txt"
     deck = os.path.join(folder, f"{name}_code{code}.sp")
@@ -126,7 +124,7 @@ def simulate(code, folder, environment, root, shares=REFERENCE_SHARES, name="tri
         handle.write(DECK.format(
             name=name, code=code, header=environment["SIGNOFF_HEADER"],
             netlist=environment["SIGNOFF_NETLIST"], root=root,
-            vdd=environment["SIGNOFF_VDD"], table=table, ped_at=read[0], held_at=read[1],
+            vdd=environment["SIGNOFF_VDD"], table=table, ped_at=READ[0], held_at=READ[1],
             shares=" ".join(str(share) for share in shares)))
     if os.path.exists(os.path.join(folder, table)):
         os.remove(os.path.join(folder, table))
@@ -164,8 +162,7 @@ def main(argv=None):
     try:
         folder = signoff_folder()
         gain_mid, code = pick_code(folder, os.environ, root)
-        gain_trimmed = gain_mv_per_pc(simulate(code, folder, os.environ, root, name="check",
-                                               read=READ_CHECK))
+        gain_trimmed = gain_mv_per_pc(simulate(code, folder, os.environ, root, name="check"))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
