@@ -26,7 +26,7 @@ Pins
    * - in_d, in_l
      - vdd
      - Direct and delayed inputs, each terminated by 25 ohm on chip to the input bias (2.30 V at tt in the
-       waveform bench on 76a23f1, extracted nt_th)
+       waveform bench of ``make plots`` on b63d089, extracted nt_th)
    * - clk
      - vdd
      - 40 MHz sampling clock, 0 to vdd. The rising edge samples, the high phase holds.
@@ -88,7 +88,8 @@ Operating conditions
      - 0.4 ns edges from 50 ohm in the benches
    * - Sampling edge
      - 19 ns after the crossing reaches in_d
-     - held value valid 12 ns after the edge
+     - held value valid from 10.4 ns after the edge (pulse bench, the latest over the corners); the
+       benches read it 11.7 ns after the edge
    * - ADC load
      - 2 pF behind a transmission gate
      - reset to mid-span after each sampling edge in the benches
@@ -104,7 +105,9 @@ Board requirements
 - Each source needs a series blocking capacitor of at least 1 uF behind its back termination. The
   undershoot of the coupling then stays below 0.05 % of the held value.
 - The delayed line must be 25 ns longer than the direct one and lose under 0.3 % of the pulse area. The
-  benches use a 1 ns line and a 26 ns lumped LC ladder of 52 sections.
+  benches use a 1 ns line and a 26 ns lumped LC ladder of 52 sections. The ladder loses 0.1 % of the
+  pulse area. The residue, second-crossing and rate figures are for that line and grow with the line's
+  loss.
 - In the four-channel macro, the pad protection of the shared pins (clk, iref, vssr and the trim chain's
   pins) must return to a rail that no single channel owns, so that a channel whose supply is off does
   not clamp the clock or take the reference current. The benches carry no pad protection.
@@ -163,7 +166,7 @@ pin has a 100 nF ceramic beside it on the board. The pin map puts the inputs, ir
 edge, each channel's vss, out and vdd on the north edge, clk between two vss0 leads on the west edge and
 the chain's pins on the east edge.
 
-The CI run on 9d07030 (schematic blocks with nt_th extracted, the macro in its package on the board)
+The CI run on b63d089 (schematic blocks with nt_th extracted, the macro in its package on the board)
 gives:
 
 .. list-table::
@@ -176,9 +179,9 @@ gives:
      - ff_3v6_85
    * - Largest change of a quiet channel's held value while channel 1 holds a full-scale crossing, at
        its hold and one crossing later, share of that held value (%), limit 0.5
-     - 0.048
-     - 0.044
-     - 0.050
+     - 0.047
+     - 0.042
+     - 0.049
    * - Channel 1's pedestal drift from -20 to 85 C with its neighbours at 3.0 V and at 3.6 V, the
        larger (mV), limit 30
      - 0.22
@@ -193,7 +196,7 @@ gives:
      - 0.0050
      - 0.0075
    * - Channel 3 unpowered: channel 1's held value (V), its residue (%) and the crosstalk (%)
-     - 0.983, 0.136, 0.045
+     - 0.967, 0.107, 0.047
      -
      -
 
@@ -205,10 +208,12 @@ were not simulated (``signoff/pending``).
 Trim
 ----
 
-The gain before trim spreads by up to 13 % over the corners (results table), from the cmim and rppd
+The gain before trim spreads by up to 14 % over the corners (results table), from the cmim and rppd
 corners. Cf is a fixed part and a binary bank, Cf(code) = Cnom (0.8 + 0.4 code / 31) with Cnom = 14.38
 pF, so one step is 1.3 %. The trim procedure (``tools/trim.py``) measures the held values of 20 and 80 pC
-at mid code, computes the gain, picks the code that brings it to 10 mV/pC and measures again.
+at mid code, computes the gain, picks the code that brings it to 10 mV/pC and measures again. The code
+holds the gain within 1 % at the temperature and supply at which the procedure ran, so the procedure is
+repeated when either changes.
 
 The code is loaded through the serial register: five bits on sdi, MSB first, each sampled on a rising
 sclk edge, then a rising edge of load. In the four-channel macro the four registers form one chain,
@@ -219,12 +224,17 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit 9d07030, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
+commit b63d089, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
 layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
 the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
 3.6 V, 85 C, bcs). Mismatch runs 20 fixed-seed samples at each corner for the residue. The noise figure
-is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The model
+is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The noise
+figure is that of a held sample less the sample one clock period before it, which the readout
+subtracts. Against a fixed pedestal the held sample carries 6020, 5660 and 5915 uV rms at tt,
+ss_3v0_m20 and ff_3v6_85 (``noise.noise_raw_uv``, printed without a limit), many times the limit,
+because the buffer's low-frequency noise current is integrated on Cf with only the DC loop's 10 us
+leak. The model
 agreement compares the real-number model (``model/``), whose parameters come from block simulations and
 the whole channel's AC deck at
 the same corner, with the transistors over the linearity sweep. The rows of the trim register sit at one
@@ -241,24 +251,22 @@ Curves
 
    Held value against charge at the code that the trim procedure picked at each corner, transistors
    (points, extracted nt_th) and model (lines), and the transistors' deviation from a straight line,
-   from the model bench of ``make model-runs`` on a661287, before the redraw of nt_th and the model's
-   tail. The plot was not redrawn since.
+   from the model bench of ``make model-runs`` on b63d089.
 
 .. figure:: crossings.png
 
    A full-scale crossing and another one 25 ns later at tt, from the waveform bench (extracted nt_th,
-   ``signoff sim`` on 76a23f1, before the redraw of nt_th).
-   The second crossing is held as the first, 0.18 % larger.
+   ``make plots`` on b63d089). The second crossing is held as the first, 0.21 % larger.
 
 .. figure:: gain_code.png
 
    Gain against trim code, from the model with each corner's block parameters (model bench of
-   ``make model-runs`` on a661287, before the model's tail).
+   ``make model-runs`` on b63d089).
 
 .. figure:: noise.png
 
    Noise density at vo while tracking and on the ADC's capacitor while holding, at tt (``.noise``
-   estimate, extracted nt_th, ``signoff sim`` of the noise bench on 76a23f1, before the redraw of nt_th).
+   estimate, extracted nt_th, the noise bench of ``make plots`` on b63d089).
 
 .. figure:: nt_th_layout.png
 
@@ -270,29 +278,33 @@ Limits of use
 
 - No hv device sees more than 3.6 V as V_GS, V_GD or V_DS in a full-scale crossing at any corner
   (ratings bench, extracted nt_th, largest 3.300, 3.000 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
-  the CI run on 9d07030). The clock driver, the trim-bit buffers and the start-up hold chain run on
+  the CI run on b63d089). The clock driver, the trim-bit buffers and the start-up hold chain run on
   rails inside the supply for this. The level shifters and the detector that ends the fast start-up
   state still see the whole supply between gate and source, 3.6 V at the highest supply against the
   3.3 V of the process specification.
-  Against the substrate the switch's gate reaches 3.89 V at tt, and at ff the bootstrap's pgate and
-  trk_boot dip 0.39 and 0.30 V below vss at the track edge (drain- and gate-to-bulk figures of the
+  Against the substrate the switch's gate reaches 3.84 V at tt, and at ff the bootstrap's pgate and
+  trk_boot dip 0.18 and 0.21 V below vss at the track edge (drain- and gate-to-bulk figures of the
   same run).
 - After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (the same
   run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- The output settles to within 10 mV of its pedestal 381, 382 and 430 us after a 10 us supply ramp at
-  tt, ss_3v0_m20 and ff_3v6_85 (start-up bench, CI run on 9d07030). Under mismatch three of five
+- The start-up row is not met at ss_3v0_m20. After a 10 us supply ramp the output settles to within
+  10 mV of its pedestal 381 and 430 us after the ramp at tt and ff_3v6_85, but at ss_3v0_m20 it passes
+  through the band near 382 us, leaves it again after 505 us (18 mV off at 675 us) and stays in it
+  only from 908 us (the start-up bench run to 1.5 ms, ``signoff sim`` on the blocks of b63d089,
+  outside CI; the CI bench stops at 510 us). At tt and ff_3v6_85 out still moves 8.0 and 6.2 mV away after 500 us.
+  Under mismatch three of five
   samples at tt settle (the other two are 23 and 18 mV off at 505 us) and all five at ss_3v0_m20
   (``make startup-mismatch`` and its ss run on e29dccd). The fast start-up state's end is balanced
   against a leak on the servo's output node that is mostly the simulator's node shunt, so the settling
   time on silicon may differ (design notes, Start-up row).
 - The baseline follows the rate. Each crossing leaves a fast positive residue at the next crossing
-  (+0.12 to +0.16 % of full scale in the model bench's channel runs) and then a slow negative tail
-  (-0.21 to -0.30 % at 1 us) that the DC loop restores in about 10 us. In the model, whose tail agrees
+  (+0.06 to +0.16 % of full scale in the model bench's channel runs, CI run on b63d089) and then a slow
+  negative tail (-0.22 to -0.30 % at 1 us) that the DC loop restores in about 10 us. In the model, whose tail agrees
   with the transistors' within a third at 25 ns, 1 us and 5 us at every corner, a 40 MHz train with
-  30 % of the crossings filled with a uniform charge settles 14.1 to 14.9 % of full scale below the
+  30 % of the crossings filled with a uniform charge settles 14.1 to 14.8 % of full scale below the
   pedestal, and the held values keep their gain against the last empty crossing before them within
-  0.14 to 0.21 % of full scale rms (``make model-runs`` on 688f628, doc/model_runs.rst). The train
+  0.14 to 0.18 % of full scale rms (``make model-runs`` on b63d089, Model runs outside CI). The train
   itself was not run on transistors.
 - The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
   and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V, ``make

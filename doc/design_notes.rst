@@ -340,8 +340,8 @@ noise bench.
 Start-up row
 ------------
 
-The start-up row (500 us to within 10 mV of the settled pedestal) is met at ss_3v0_m20 and ff_3v6_85
-and missed at tt. These are the recorded attempts, each run with the start-up bench at tt, ss_3v0_m20 and ff_3v6_85.
+These are the recorded attempts at the start-up row (500 us to within 10 mV of the settled pedestal),
+each run with the start-up bench at tt, ss_3v0_m20 and ff_3v6_85.
 
 1. The timed x1 clamp and vg hold above made the run complete and held x1 at its reference until the
    clamp let go near 200 us. At 505 us out was still 59, 42 and 47 mV off (tt, ss, ff), because x1
@@ -482,7 +482,10 @@ ff), the edge shift from 0.080 and 0.109 % to 0.073 and 0.102 % at ss and ff, th
 up to 0.7 degrees and the coupling time constant by up to 1.6 us. The cause of these moves was not
 traced.
 
-The row is met at every corner. It is not met under mismatch, where the x1 servo's offset moves its
+The start-up bench of that time stopped at 510 us and met the row at every corner. Run to 1.5 ms
+(``signoff sim`` on the blocks of b63d089), out at ss_3v0_m20 passes through the band at 382 us, leaves
+it again after 505 us (18.2 mV off at 675 us) and stays in it only from 908 us, while at tt and
+ff_3v6_85 it moves 8.0 and 6.2 mV away after 500 us. The row is also not met under mismatch, where the x1 servo's offset moves its
 run-state value by some 50 to 75 mV and the balance no longer holds. ``make startup-mismatch`` on the
 design of attempt 13 (e29dccd, five samples at tt, schematic blocks with nt_th extracted):
 
@@ -583,6 +586,14 @@ Benches and measurements
 ADC model reset
    The ADC model's reset was an NMOS alone and reached only 1.66 V instead of 2.05 V, which left its
    sampling capacitor 11 to 23 mV short at full scale. The reset is now a transmission gate.
+
+Held values read while the ADC model's switch opened
+   The benches read each held value 12 ns after its sampling edge, while the ADC model's track switch
+   turns off (11.8 to 12.2 ns after the edge) and kicks out by up to 2 %. The trim procedure read both
+   its reference charges and its check there, so the kick entered the code and hid the error: read
+   before the switch opens, its gain error was 2.39, 1.74 and 1.69 % at tt, ss_3v0_m20 and ff_3v6_85.
+   Every bench now reads 11.7 ns after the edge, and the pulse bench prints held_valid_ns, the last time
+   at which out is 1 mV from that value (10.4 ns at most, CI run on b63d089).
 
 Integrator phase margin read 436 degrees at ss
    The opened integrator loop has a sharp resonance near 1 MHz, across which the phase turns by 180
@@ -1005,7 +1016,7 @@ Floorplan
 
 Crosstalk
    The crosstalk bench drives channel 1 with a full-scale crossing and the other three with empty
-   crossings through the same board parts, and reads each held value at the ADC's pin, 12 ns into its
+   crossings through the same board parts, and reads each held value at the ADC's pin, 11.7 ns into its
    hold. A victim's figure is the larger change of its held value at the aggressor's hold and one
    crossing later, against its crossing before, as a share of the aggressor's held value. That change
    also holds the victim's own drift from one crossing to the next, so the figure is an upper bound.
@@ -1160,9 +1171,9 @@ come faster than that, and the baseline settled 158 mV (-15.8 % FS) below the pe
 the last empty crossing before each one, the held values kept their gain within 0.17 % FS rms, and the
 worst deviation, 1.3 to 1.6 % FS, fell on empty crossings after a run of filled ones, whose residues
 add up before the next empty crossing. These figures are from the model before its tail was matched
-(section Tail after a crossing). With the matched tail ``make model-runs`` on 688f628 gives a baseline
-shift of -14.6, -14.9 and -14.1 % FS and rms deviations of 0.16, 0.21 and 0.14 % FS at tt, ss and ff
-(doc/model_runs.rst), at codes 16, 6 and 27. We did not change the design for it: the specification's rows
+(section Tail after a crossing). With the matched tail and every held value read 11.7 ns after its
+edge, ``make model-runs`` on b63d089 gives a baseline shift of -14.6, -14.8 and -14.1 % FS and rms
+deviations of 0.15, 0.18 and 0.14 % FS at tt, ss and ff (Model runs outside CI), at codes 14, 5 and 25. We did not change the design for it: the specification's rows
 hold a single crossing and the one after it. The datasheet gives the shift.
 
 Tail after a crossing
@@ -1202,17 +1213,18 @@ Tail after a crossing
    model_error_pct (%)    0.517                   0.352
    =====================  ======================  ======================
 
-   Every difference is below a third of the tail. ``make model-runs`` on 688f628, on the redrawn
-   nt_th, gave at ss_3v0_m20 (code 6) 0.135 / 0.159, -0.245 / -0.215 and -0.162 / -0.149 % at 25 ns,
-   1 us and 5 us, and the same figures within 0.006 % at tt (code 16) and ff (code 26), with
-   model_error_pct 0.50, 0.63 and 0.35 %. The 25 ns figure rests on fe_fast, which is set so
+   Every difference is below a third of the tail. The CI run on b63d089, on the redrawn nt_th with
+   every held value read 11.7 ns after its edge, gave at ss_3v0_m20 (code 5) 0.134 / 0.160, -0.245 /
+   -0.216 and -0.161 / -0.149 % at 25 ns, 1 us and 5 us, at tt (code 14) 0.120 / 0.134, -0.265 /
+   -0.239 and -0.171 / -0.159 % and at ff (code 25) 0.050 / 0.059, -0.325 / -0.303 and -0.205 /
+   -0.186 %, with model_error_pct 0.38, 0.32 and 0.45 %. The 25 ns figure rests on fe_fast, which is set so
    that the model matches the front-end block at the next edge, so it is a fit more than a check. The
    1 and 5 us figures are a check against the whole channel. The model's droop_v_per_us at tt moved
    from -0.17 to -0.79 V/us with the redraw of nt_th (``make model-parameters`` on 688f628). It is the
    hold node's fall from 1.5 to 11.7 ns after the sampling edge, which also holds the end of the edge's
    own settling. The pulse bench's held value at tt, read 12 ns into the hold, moved from 0.989 to
-   0.991 V with the redraw. The cause of the larger fall was not traced further. The 10,000-crossing train was not run again
-   on this model, so the baseline shift that the datasheet quotes is from the model before.
+   0.991 V with the redraw. The cause of the larger fall was not traced further. The 10,000-crossing
+   train was run again on this model with ``make model-runs`` on b63d089.
 
 Track-and-hold gain from a stand-in source
    The first extraction drove vo from an ideal source through 100 ohm and gave a track-and-hold gain of
