@@ -111,8 +111,15 @@ start-up hold chain run on rails inside the supply. At ss the largest is 3.000 V
 (3.008 V before the redraw of nt_th). The gate-, drain- and source-to-bulk
 voltages are printed without a limit (design notes, Device voltages).
 
-The whole `.ci/run` of 9d07030, on a clean clone beside `../shared` with an empty HOME and the
-machine's PYTHON_EXE, took 15.8 minutes of wall time on the 8-core machine here and 80.0 core-minutes of
+The whole `.ci/run` of 279bbdb (the blocks and benches of b63d089 with these documents), on a clean clone
+beside `../shared` with an empty HOME and the machine's PYTHON_EXE, took 40.4 minutes of wall time on the
+8-core machine here and 237.8 core-minutes of user and system time (236.5 and 1.4), over the 180 that a
+2-core machine needs to finish inside CI's two hours (`ci_run_cost` in `signoff/pending`). Its figures
+and verdicts equal those of the run on b63d089. On the same machine a pulse run at tt alone took 24 s
+and the CI's 63 pulse runs 41 s each on average, seven runs at a time, so part of the rise is the
+machine's; the rest was not separated. The whole `.ci/run` of 9d07030, on a clean clone beside
+`../shared` with an empty HOME and the machine's PYTHON_EXE, took 15.8 minutes of wall time on the 8-core
+machine of that session and 80.0 core-minutes of
 user and system time (79.4 and 0.6), within the 180 that a 2-core machine needs to finish inside CI's two
 hours. Clean-clone runs of 91c029a (two helpers of the model bench's code shared) and of 0dc83ee (the
 crosstalk decks leave their figure out when no crossing was held, and documents) gave the same
