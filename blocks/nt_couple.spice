@@ -11,17 +11,20 @@ Xcref xref vdd cap_cmim w=60u l=60u
 * Rx sets the impedance of x1, because the mirror and cascodes on x1 are several Mohm.
 * It is rppd, not rhigh, so that its spread keeps both the coupling time constant and
 * the servo phase margin in range. A larger value moves the servo pole on x1 below its
-* crossover.
-Xrx x1 xref vss rppd w=0.5u l=750u  ; 390 kohm
+* crossover. At 390 kohm the input stage's last settling after the fast state moved x1
+* twice as far. At 195 kohm the coupling time constant is still 39 us at ff.
+Xrx x1 xref vss rppd w=0.5u l=375u  ; 195 kohm
 
 * SENSE FILTER
 Xrf x1 xs vss rhigh w=0.5u l=367u
 Xcf xs vss cap_cmim w=60u l=60u
 
 * SERVO OTA
-* Degenerated pair and 30:1 output mirrors give about 24 nS into Cv. At 60:1 x1 sat some 50 mV
-* above xref, because vload loses a fixed 0.6 nA in simulation (most of it the 10 Gohm shunt on
-* every node), and that offset moves x1's target when the start-up raises the gain.
+* Degenerated pair and 10:1 output mirrors give about 70 nS into Cv. vload loses a fixed
+* 0.34 nA in simulation (the 10 Gohm shunt on vload and on the load gate's inner node), which
+* the pair carries as an offset of that current over the gain: some 10 mV at 10:1 and 22 mV at
+* 30:1 at ss. The offset moves x1's target when the fast state changes the gain, so the output
+* mirrors are as strong as Rx leaves the loop's crossover room for (1 to 2 kHz).
 * Every device is large and long because the output mirrors run at some 20 nA, where a few
 * nA of mismatch would already move x1 by 0.1 V. The 60u sides are 60 fingers of 1u, so
 * that their narrow-width shift matches the 1u fingers of the outputs.
@@ -32,11 +35,13 @@ Xmt1 n1 ib vss vss sg13_hv_nmos w=4u l=40u
 Xmt2 n2 ib vss vss sg13_hv_nmos w=4u l=40u
 Xmp1 d1 d1 vdd vdd sg13_hv_pmos w=60u l=50u ng=60
 Xmp2 d2 d2 vdd vdd sg13_hv_pmos w=60u l=50u ng=60
-Xmpo vload d1 vdd vdd sg13_hv_pmos w=2u l=50u ng=2
+Xmpo vload d1 vdd vdd sg13_hv_pmos w=6u l=50u ng=6
 Xmpa na d2 vdd vdd sg13_hv_pmos w=60u l=50u ng=60
 Xmna na na vss vss sg13_hv_nmos w=60u l=80u ng=60
-Xmno vload na vss vss sg13_hv_nmos w=2u l=80u ng=2
-Xcv vload vdd cap_cmim w=283u l=283u
+Xmno vload na vss vss sg13_hv_nmos w=6u l=80u ng=6
+* The model's series node sits on the cmim's first pin, where the simulator's shunt on it would
+* draw another 0.17 nA from vload, so vdd is the first pin.
+Xcv vdd vload cap_cmim w=283u l=283u
 
 * LOGIC RAILS
 * The hold timer's inverters, the fast-state latch's pull-up, the vg hold's mirror switch and its
@@ -85,7 +90,7 @@ Xmlc fast clr vss vss sg13_hv_nmos w=1u l=10u  ; slow release edge
 Xmlh fast fp vdd vdd sg13_hv_pmos w=1u l=10u
 
 * FAST SERVO
-* During start-up extra output devices take both output mirrors from 2 to 100 units (the diodes are
+* During start-up extra output devices take both output mirrors from 6 to 100 units (the diodes are
 * 60) and Cl turns the load into a local shunt on x1. With 120 units the fast-state operating point
 * failed at ss. The extra outputs match the normal ones in size and drain voltage, so leaving the
 * fast state changes no current into vload. They leave in one step, because every lower gain on
@@ -95,15 +100,19 @@ Xmsp gpx fast_n d1 vdd sg13_hv_pmos w=1u l=0.4u
 Xmsu gpx fast vdd vdd sg13_hv_pmos w=1u l=0.4u
 Xmsn gnx fast na vss sg13_hv_nmos w=1u l=0.45u
 Xmsd gnx fast_n vss vss sg13_hv_nmos w=1u l=0.45u
-Xmpox vload gpx vdd vdd sg13_hv_pmos w=98u l=50u ng=98
-Xmnox vload gnx vss vss sg13_hv_nmos w=98u l=80u ng=98
-Xcl cl vload cap_cmim w=169u l=169u  ; 43 pF
-Xmsl x1 fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
-* The extra outputs' gates step by some 0.8 V as the fast state ends, and their 98-unit overlap
-* kicks vload 2.3 mV down at every corner, which sent x1 some 30 mV past its run-state value. Xck
-* from fast_n returns about half of it. The rest moves x1 towards its run-state value, which sits
-* some 25 mV above the fast state's because vload loses a fixed current.
-Xck vload fast_n cap_cmim w=5.5u l=5.5u  ; 0.045 pF
+Xmpox vload gpx vdd vdd sg13_hv_pmos w=94u l=50u ng=94
+Xmnox vload gnx vss vss sg13_hv_nmos w=94u l=80u ng=94
+* The switch sits on vload's side, so that in the run state cl floats from x1, whose 195 kohm takes
+* the shunt's current on cl, and not from vload, which it pulled 0.44 nA after the fast state.
+Xcl x1 cl cap_cmim w=169u l=169u  ; 43 pF
+Xmsl vload fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
+* The extra outputs' gates step by some 0.8 V as the fast state ends, and their overlap kicks vload
+* some 2.3 mV down at every corner, which sent x1 some 30 mV past its run-state value. Xck from
+* fast_n returns about 40 % of it. The rest moves x1 towards its run-state value, which sits some
+* 10 mV above the fast state's because vload loses a fixed current, and ahead of the input stage's
+* last settling, which pulls x1 down after the fast state. 0.045 pF left out 8.0 mV off after 500 us
+* at ss, 0.035 pF 7.2 mV.
+Xck fast_n vload cap_cmim w=4.85u l=4.85u  ; 0.035 pF
 
 * VLOAD PRESET
 * A 1:4 replica of the load holds vload where the load carries the mirror deficit, because Cv

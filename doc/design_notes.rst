@@ -217,8 +217,8 @@ vload on Cv and x1 itself. nt_couple sets them as follows.
   presets vload to where the load carries about the mirror deficit. Cv couples vload to vdd, so
   without it vload starts at vdd with the load off.
 - From power-on the servo runs in a fast state. Extra output devices take both OTA output mirrors from
-  2 to 100 units against 60-unit diodes (about 1.2 uS instead of 24 nS), and Cl (43 pF cmim) from x1
-  to vload through an hv PMOS switch turns the load into a local shunt on x1 that moves its pole up
+  6 to 100 units against 60-unit diodes (about 1.2 uS instead of 70 nS), and Cl (43 pF cmim) from x1
+  through an hv PMOS switch to vload turns the load into a local shunt on x1 that moves its pole up
   without carrying DC current. Cv stays the only integrator, so the servo's state carries over when
   the fast state ends.
 - The fast state is held by a latch that only the supply ramp sets (0.5 pF from its node to vdd, held
@@ -227,8 +227,10 @@ vload on Cv and x1 itself. nt_couple sets them as follows.
 - In every DC solution the ramp sits at vdd and the latch is cleared, so the other benches see the run
   state. A supply dip in operation cannot set the latch again.
 
-The run state has 2 output units (30:1, about 24 nS into Cv), which takes the crossover from 0.44 to
-0.88 kHz and the phase margin from 80 to 68 degrees at tt. The fast state's loop is opened at vload by
+The run state had 2 output units (30:1, about 24 nS into Cv), which took the crossover from 0.44 to
+0.88 kHz and the phase margin from 80 to 68 degrees at tt. Since attempt 15 (section Start-up row) it
+has 6 (10:1, about 70 nS) with Rx at 195 kohm, for a crossover of 1.43, 1.01 and 2.07 kHz and a phase
+margin of 67.4, 70.0 and 65.2 degrees at tt, ss_3v0_m20 and ff_3v6_85 (stability bench). The fast state's loop is opened at vload by
 the stability_fast bench with the latch held set by a source. It gives 88.5 and 77.1 degrees at tt and
 ff, and its operating point fails at ss (below).
 
@@ -237,7 +239,7 @@ State                     Output units  x1 servo
 ========================  ============  ==================================
 Hold (first 35 us)        100           vload preset by the replica, Cl on
 Fast (to about 300 us)    100           Cl on, crossover near 13 kHz
-Run                       2             Cl off, crossover near 0.9 kHz
+Run                       6             Cl off, crossover 1.0 to 2.1 kHz
 ========================  ============  ==================================
 
 x1 collapsed after the supply ramp
@@ -269,6 +271,15 @@ x1 offset from leakage on vload
    moves x1's target when the gain changes. The 30:1 run mirror halves it (26, 30 and 20 mV between
    the fast and the run state at tt, ss and ff, from operating points), which is still above the
    15 mV aimed for.
+
+   The 0.68 nA at ss (operating point, the output devices' currents) is four shunts of 0.17 nA at
+   vload's 1.70 V: vload's own, the series node inside the cmim models of Cv and Xck, whose first pin
+   was vload, and the inner gate node of the load device. After the fast state cl floated with Cl
+   from vload and its own two shunts drew another 0.44 nA through Cl, which the operating point does
+   not have, so x1 went on rising 15 mV past its operating point at 1 ms. Cv and Xck now have vdd and
+   fast_n as their first pin, and Cl's switch sits on vload's side, so that cl floats from x1. That
+   leaves 0.34 nA and run-state offsets of 19.7, 21.9 and 16.5 mV at tt, ss and ff with the 30:1
+   mirror (attempt 14), and 8.9, 9.7 and 7.9 mV with the 10:1 mirror of attempt 15.
 
 Fade switch became a cascode
    The planned fade put a PMOS switch, its gate on a slow ramp, between the extra outputs and vload.
@@ -482,10 +493,8 @@ ff), the edge shift from 0.080 and 0.109 % to 0.073 and 0.102 % at ss and ff, th
 up to 0.7 degrees and the coupling time constant by up to 1.6 us. The cause of these moves was not
 traced.
 
-The start-up bench of that time stopped at 510 us and met the row at every corner. Run to 1.5 ms
-(``signoff sim`` on the blocks of b63d089), out at ss_3v0_m20 passes through the band at 382 us, leaves
-it again after 505 us (18.2 mV off at 675 us) and stays in it only from 908 us, while at tt and
-ff_3v6_85 it moves 8.0 and 6.2 mV away after 500 us. The row is also not met under mismatch, where the x1 servo's offset moves its
+With attempt 13 the start-up bench of that time, which stopped at 510 us, met the row at every corner
+(the same design run to 1.5 ms follows the mismatch runs below). The row was not met under mismatch, where the x1 servo's offset moves its
 run-state value by some 50 to 75 mV and the balance no longer holds. ``make startup-mismatch`` on the
 design of attempt 13 (e29dccd, five samples at tt, schematic blocks with nt_th extracted):
 
@@ -522,6 +531,44 @@ and grows with temperature. A run without the shunt and with an explicit leak wa
 remove both is a fast state that does not change the servo's offset, for example one that speeds the
 loop by switching part of Cv out rather than by raising the OTA's output current. That changes the
 servo loop and waits for its own review.
+
+Run to 1.5 ms on the blocks of b63d089 (``signoff sim`` of the start-up bench), out at ss_3v0_m20
+passed through the band at 382 us, left it again after 505 us and stayed within 10 mV only from 908 us,
+18.2 mV off at 675 us, and at tt and
+ff_3v6_85 it moved 8.0 and 6.2 mV away after 500 us. A hand-made copy that wrote out, x1, xref and
+vload against time at ss showed the cause. The fast state ends near 306 us with x1 8 mV below xref,
+because the sense filter lags x1 while the input stage still pulls it down. In the run state x1's
+target sits 40 mV above xref at the operating point (x1 offset from leakage on vload, above), and cl,
+floating from vload, drew another 0.44 nA, so x1 rose towards 62 mV above xref with the run-state
+servo's time constant of some 250 us, and Cc and the DC loop held out 18 mV low at 700 us. What is left
+of the input stage's settling comes from the tail: vbi is still 22.6, 7.8 and 2.8 mV low at 300, 400
+and 500 us, and at the operating point 20 mV less on vbi moves vload 0.88 mV, all of it through the
+tail transistor's V_DS (the same 0.88 mV with the 20 mV put in series with its drain alone). The
+start-up bench now runs to 1 ms and takes settle_us from the last exit from the band. Attempts 14 and
+15 were screened at ss in hand-made copies to 1 ms, attempts 15 to 17 ran as the start-up bench
+(``signoff sim``, 1.5 ms for attempt 15, 1 ms after) at the three corners.
+
+14. Cv and Xck turned so that their cmim models' series node sits on vdd and fast_n, and Cl's switch
+    moved to vload's side. The run-state offset fell from 35.8, 40.1 and 29.6 mV to 19.7, 21.9 and
+    16.5 mV (tt, ss, ff, operating points), and x1 no longer rose past its operating point. At ss out
+    stayed within 10 mV from 834 us: after the fast state x1 fell 15 mV with the input stage's last
+    settling, which the run-state servo follows only with its 250 us. Kept as part of attempt 15.
+15. Rx halved to 195 kohm and the run-state output mirrors from 2 to 6 units (94 extra units in the
+    fast state, 100 in all as before). x1 moves half as far for a current from the input stage, the
+    offset falls to 8.9, 9.7 and 7.9 mV and the crossover rises to 1.43, 1.01 and 2.07 kHz with 67.4,
+    70.0 and 65.2 degrees of margin. out stays within 10 mV from 448.3, 456.6 and 417.4 us at tt, ss
+    and ff, and moves at most 7.2, 8.0 and 6.3 mV away after 500 us. The coupling time constant falls
+    to 57.4 us at ss and 38.9 us at ff (lowfreq bench), and the pulse, pileup, edge, noise and pedestal
+    benches meet their rows at the three corners (residue at most 0.257 %).
+16. The fast state ended later, with Xcr of 5.4 and 6.0 pF in place of 4.5 pF. With 5.4 pF out stayed
+    within 10 mV from 472.1, 428.9 and 446.2 us, at most 5.8, 8.7 and 3.3 mV away after 500 us; with
+    6.0 pF from 511.7, 476.9 and 497.8 us, because the hand-over's own step then falls too near 500 us.
+    Not kept.
+17. Xck, the kick's return, at 0.035 and 0.055 pF in place of 0.045 pF, on attempt 15. With 0.035 pF
+    out stays within 10 mV from 455.8, 467.5 and 422.4 us and moves at most 6.7, 7.2 and 6.0 mV away
+    after 500 us; with 0.055 pF from 440.3, 445.9 and 411.8 us, at most 7.7, 8.9 and 6.5 mV away. A
+    larger kick leaves x1 higher when the input stage's last settling pulls it down, so out strays less
+    after 500 us and settles later. nt_couple keeps 0.035 pF, for the larger margin to the band.
 
 Runs outside CI
 ---------------

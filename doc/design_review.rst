@@ -746,8 +746,9 @@ plan's figures by hand. The plan was changed as the fix column says before the m
      - The run-state offset of x1 comes from a leak on vload that is mostly the simulator's 10 Gohm
        shunt, so a timing or balance tuned to it may not hold on silicon at 85 C.
      - Risk to start-up
-     - Not mended. Xck balances the kick against the run-state offset at today's leak. A run without the
-       shunt and with an explicit leak swept to its 85 C value was not made.
+     - Partly mended: Cv, Xck and Cl keep four node shunts off vload, and 10:1 run mirrors with Rx at 195
+       kohm cut the offset to 8 to 10 mV (design notes, Start-up row, attempts 14 and 15). The
+       explicit-leak run was not made.
      - ``startup_mismatch`` in ``signoff/pending``
    * - 68
      - Two 3 us filters in series delay a channel's reference by 20 to 36 us after its supply ramp.
