@@ -166,7 +166,7 @@ pin has a 100 nF ceramic beside it on the board. The pin map puts the inputs, ir
 edge, each channel's vss, out and vdd on the north edge, clk between two vss0 leads on the west edge and
 the chain's pins on the east edge.
 
-The CI run on b63d089 (schematic blocks with nt_th extracted, the macro in its package on the board)
+The CI run on ec322ea (schematic blocks with nt_th extracted, the macro in its package on the board)
 gives:
 
 .. list-table::
@@ -196,7 +196,7 @@ gives:
      - 0.0050
      - 0.0075
    * - Channel 3 unpowered: channel 1's held value (V), its residue (%) and the crosstalk (%)
-     - 0.967, 0.107, 0.047
+     - 0.967, 0.067, 0.047
      -
      -
 
@@ -224,14 +224,14 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit b63d089, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
+commit ec322ea, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
 layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
 the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
 3.6 V, 85 C, bcs). Mismatch runs 20 fixed-seed samples at each corner for the residue. The noise figure
 is an estimate from ``.noise`` plus kT/C, because ngspice has no periodic noise analysis. The noise
 figure is that of a held sample less the sample one clock period before it, which the readout
-subtracts. Against a fixed pedestal the held sample carries 6020, 5660 and 5915 uV rms at tt,
+subtracts. Against a fixed pedestal the held sample carries 5382, 5033 and 5390 uV rms at tt,
 ss_3v0_m20 and ff_3v6_85 (``noise.noise_raw_uv``, printed without a limit), many times the limit,
 because the buffer's low-frequency noise current is integrated on Cf with only the DC loop's 10 us
 leak. The model
@@ -251,22 +251,24 @@ Curves
 
    Held value against charge at the code that the trim procedure picked at each corner, transistors
    (points, extracted nt_th) and model (lines), and the transistors' deviation from a straight line,
-   from the model bench of ``make model-runs`` on b63d089.
+   from the model bench of ``make model-runs`` on b63d089, before the start-up change of nt_couple.
 
 .. figure:: crossings.png
 
    A full-scale crossing and another one 25 ns later at tt, from the waveform bench (extracted nt_th,
-   ``make plots`` on b63d089). The second crossing is held as the first, 0.21 % larger.
+   ``make plots`` on b63d089, before the start-up change of nt_couple). The second crossing is held as
+   the first, 0.21 % larger.
 
 .. figure:: gain_code.png
 
    Gain against trim code, from the model with each corner's block parameters (model bench of
-   ``make model-runs`` on b63d089).
+   ``make model-runs`` on b63d089, before the start-up change of nt_couple).
 
 .. figure:: noise.png
 
    Noise density at vo while tracking and on the ADC's capacitor while holding, at tt (``.noise``
-   estimate, extracted nt_th, the noise bench of ``make plots`` on b63d089).
+   estimate, extracted nt_th, the noise bench of ``make plots`` on b63d089, before the start-up change
+   of nt_couple).
 
 .. figure:: nt_th_layout.png
 
@@ -277,34 +279,37 @@ Limits of use
 -------------
 
 - No hv device sees more than 3.6 V as V_GS, V_GD or V_DS in a full-scale crossing at any corner
-  (ratings bench, extracted nt_th, largest 3.300, 3.000 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
-  the CI run on b63d089). The clock driver, the trim-bit buffers and the start-up hold chain run on
-  rails inside the supply for this. The level shifters and the detector that ends the fast start-up
+  (ratings bench, extracted nt_th, largest 3.441, 3.136 and 3.600 V at tt, ss_3v0_m20 and ff_3v6_85, in
+  the CI run on ec322ea). The clock driver, the trim-bit buffers and the start-up hold chain run on
+  rails inside the supply for this. At tt and ss_3v0_m20 the largest is the V_GS of the start-up
+  switch Xmsl in nt_couple, whose far node cl floats in the run state: the bench's operating point
+  leaves cl at 0 V through the simulator's node shunt, and a crossing takes it 0.14 V below. After a
+  start-up cl holds vload's value instead, which was not run through a crossing. The level shifters and the detector that ends the fast start-up
   state still see the whole supply between gate and source, 3.6 V at the highest supply against the
   3.3 V of the process specification.
   Against the substrate the switch's gate reaches 3.84 V at tt, and at ff the bootstrap's pgate and
   trk_boot dip 0.18 and 0.21 V below vss at the track edge (drain- and gate-to-bulk figures of the
   same run).
-- After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (the same
-  run). The overload saturates the integrator, and the offset is expected to decay with the DC loop
+- After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (``make
+  stress`` on 971aa22, outside CI, not run since). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- The start-up row is not met at ss_3v0_m20. After a 10 us supply ramp the output settles to within
-  10 mV of its pedestal 381 and 430 us after the ramp at tt and ff_3v6_85, but at ss_3v0_m20 it passes
-  through the band near 382 us, leaves it again after 505 us (18 mV off at 675 us) and stays in it
-  only from 908 us (the start-up bench run to 1.5 ms, ``signoff sim`` on the blocks of b63d089,
-  outside CI; the CI bench stops at 510 us). At tt and ff_3v6_85 out still moves 8.0 and 6.2 mV away after 500 us.
-  Under mismatch three of five
-  samples at tt settle (the other two are 23 and 18 mV off at 505 us) and all five at ss_3v0_m20
-  (``make startup-mismatch`` and its ss run on e29dccd). The fast start-up state's end is balanced
-  against a leak on the servo's output node that is mostly the simulator's node shunt, so the settling
-  time on silicon may differ (design notes, Start-up row).
+- After a 10 us supply ramp the output settles to within 10 mV of its pedestal 455.8, 467.5 and
+  422.4 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 6.7, 7.2
+  and 6.0 mV off after 500 us (start-up bench, CI run on ec322ea). The margin to the band is thus 2.8
+  mV at ss_3v0_m20. The start-up was not run under mismatch on this design. On the earlier design of
+  e29dccd, with a bench that stopped at 510 us, three of five samples at tt settled (the other two
+  were 23 and 18 mV off at 505 us) and all five at ss_3v0_m20. The fast start-up state's end is
+  balanced against a run-state offset of some 10 mV from a leak on the servo's output node that is
+  mostly the simulator's node shunt, so the settling time on silicon may differ (design notes,
+  Start-up row).
 - The baseline follows the rate. Each crossing leaves a fast positive residue at the next crossing
-  (+0.06 to +0.16 % of full scale in the model bench's channel runs, CI run on b63d089) and then a slow
-  negative tail (-0.22 to -0.30 % at 1 us) that the DC loop restores in about 10 us. In the model, whose tail agrees
+  (+0.01 to +0.13 % of full scale in the model bench's channel runs, CI run on ec322ea) and then a slow
+  negative tail (-0.24 to -0.34 % at 1 us) that the DC loop restores in about 10 us. In the model, whose tail agrees
   with the transistors' within a third at 25 ns, 1 us and 5 us at every corner, a 40 MHz train with
   30 % of the crossings filled with a uniform charge settles 14.1 to 14.8 % of full scale below the
   pedestal, and the held values keep their gain against the last empty crossing before them within
-  0.14 to 0.18 % of full scale rms (``make model-runs`` on b63d089, Model runs outside CI). The train
+  0.14 to 0.18 % of full scale rms (``make model-runs`` on b63d089, before the start-up change of
+  nt_couple, Model runs outside CI). The train
   itself was not run on transistors.
 - The zero-input pedestal follows the resistor corner. At three crossings of the supply, temperature
   and resistor ranges outside the table it leaves a 1.35 to 1.75 V window (1.30 to 1.77 V, ``make

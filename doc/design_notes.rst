@@ -570,6 +570,15 @@ start-up bench now runs to 1 ms and takes settle_us from the last exit from the 
     larger kick leaves x1 higher when the input stage's last settling pulls it down, so out strays less
     after 500 us and settles later. nt_couple keeps 0.035 pF, for the larger margin to the band.
 
+The CI run on ec322ea (attempts 14, 15 and 17 in nt_couple, the start-up bench to 1 ms) gives the
+same start-up figures as attempt 17 and SIGNOFF PASS. Two figures moved that the plan did not aim at.
+The coupling time constant fell to 49.3, 57.4 and 38.9 us (from 78.1, 95.3 and 55.5 us), still above
+its 20 us, and the residue to 0.134, 0.257 and 0.040 %. The ratings bench's largest V_GS rose from the
+supply, 3.300 and 3.000 V at tt and ss_3v0_m20, to 3.441 and 3.136 V, on Xmsl, whose far node cl now
+floats in the run state: the operating point leaves it at 0 V through the simulator's node shunt, and
+a crossing moves it with x1 to 0.14 V below vss. After a start-up cl holds vload's value, some 1 V
+below its gate. The row (3.6 V) holds, and a defined run-state voltage on cl was not tried.
+
 Runs outside CI
 ---------------
 

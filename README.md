@@ -42,7 +42,7 @@ time constant and decay from the whole channel's AC deck. The datasheet is
 ## Results
 
 The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
-b63d089 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+ec322ea (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
 layout, with its wiring capacitance and its fingers merged, and the other blocks, the level shifters
 included, from their schematics with their wire estimates. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C,
 resistors, capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at
@@ -52,34 +52,34 @@ same run.
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.973 | 0.853 | 1.108 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.175 | 0.291 | 0.089 | met (stretch 0.5 met) |
-| Residue, worst of 20 mismatch samples (%) | 1 | 0.426 | 0.544 | 0.364 | met |
-| Held value change, sampling edge moved 2 ns (%) | 1 | 0.059 | 0.053 | 0.065 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.134 | 0.257 | 0.040 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | 0.385 | 0.508 | 0.314 | met |
+| Held value change, sampling edge moved 2 ns (%) | 1 | 0.062 | 0.056 | 0.069 | met |
 | Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.41 | 0.53 | 0.41 | met (stretch 0.5 missed at ss) |
-| Gain error after trim (%), code chosen | 1 | 0.15, 14 | 0.27, 5 | 0.56, 25 | met |
-| Gain error before trim, mid code (%) | reported | -2.4 | -14.3 | +11.0 | |
-| Noise, held sample less the one a clock period before, estimate (uV rms) | 300 | 218.4 | 179.5 | 264.9 | met |
+| Gain error after trim (%), code chosen | 1 | 0.125, 14 | 0.285, 5 | 0.591, 25 | met |
+| Gain error before trim, mid code (%) | reported | -2.4 | -14.4 | +10.9 | |
+| Noise, held sample less the one a clock period before, estimate (uV rms) | 300 | 218.5 | 179.5 | 264.9 | met |
 | Pedestal drift, -20 to 85 C (mV) | 30 | 2.5 | 6.9 | 1.9 | met |
 | Power at idle (mW) | 65 at tt | 56.1 | | | met |
-| Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.2 | 71.2 | 72.3 | met |
-| DC loop phase margin (deg) | 60 | 90.1 | 90.1 | 91.0 | met |
-| x1 servo phase margin (deg) | 60 | 70.5 | 72.1 | 71.0 | met |
-| x1 servo phase margin, start-up state (deg) | 60 | 89.5 | 94.2 | 78.3 | met |
-| x1 servo crossover, start-up state (kHz) | at least 1 | 12.8 | 12.1 | 13.2 | met |
+| Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.1 | 71.2 | 72.3 | met |
+| DC loop phase margin (deg) | 60 | 90.3 | 90.3 | 91.4 | met |
+| x1 servo phase margin (deg) | 60 | 67.4 | 70.0 | 65.2 | met |
+| x1 servo phase margin, start-up state (deg) | 60 | 96.7 | 100.4 | 86.1 | met |
+| x1 servo crossover, start-up state (kHz) | at least 1 | 12.4 | 11.8 | 12.6 | met |
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 68.0 | met |
-| Coupling time constant (us) | at least 20 | 78.1 | 95.3 | 55.5 | met |
+| Coupling time constant (us) | at least 20 | 49.3 | 57.4 | 38.9 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal (us) | 500 | 381 | fails | 430 | not met at ss: out leaves the band again after 505 us and stays in it only from 908 us, 18 mV off at 675 us (the start-up bench run to 1.5 ms, `signoff sim` on the blocks of b63d089, outside CI). The CI bench stops at 510 us and reads 382 us there |
+| Start-up to within 10 mV of the pedestal, staying within it to 1 ms (us) | 500 | 456 | 467 | 422 | met (out at most 6.7, 7.2, 6.0 mV off after 500 us; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.571 | 1.611 | 1.434 | met |
-| Second crossing 25 ns later against the first (%) | 1 | 0.21 | 0.27 | 0.18 | met |
+| Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.24 | 0.13 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
-| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.300 | 3.000 | 3.600 | met |
-| Model against transistors, worst of the linearity sweep (%) | 2 | 0.38 | 0.32 | 0.45 | met (model with block parameters) |
+| Largest hv V_GS, V_GD or V_DS in a crossing (V) | 3.6 | 3.441 | 3.136 | 3.600 | met |
+| Model against transistors, worst of the linearity sweep (%) | 2 | 0.36 | 0.30 | 0.43 | met (model with block parameters) |
 | Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.1, 0.015 | 0, 3.3, 0.0003 | 0, 3.0, 2.2 | met |
 | nt_th alone, linearity over 1 V (% FS) | 1 | 0.035 | 0.030 | 0.064 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
 | Four channels: a quiet channel's held value while a neighbour holds full scale (%) | 0.5 | 0.047 | 0.042 | 0.049 | met (macro in its package, upper bound) |
 | Four channels: pedestal drift, -20 to 85 C, neighbours at 3.0 and 3.6 V (mV) | 30 | 0.22 | 11.23 | 0.30 | met (out following the integrator) |
-| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.967, 0.107, 0.047 | | | met (tt only) |
+| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.967, 0.067, 0.047 | | | met (tt only) |
 | Reference copy against another channel's supply (%/V), with that supply off (%) | 0.33, 0.33 | 0.0061, 0 | 0.0050, 0 | 0.0075, 0 | met |
 
 The trim chain's rows sit at one corner: the logic bench around the model gave 0 failures and 0
@@ -89,9 +89,8 @@ fast Liberty with a 5 % derate).
 
 Every row that is not met and every part of the specification that is not built stands in
 `signoff/pending` with its reason. That run ended in SIGNOFF PASS for natis.toml, with every one of its
-44 spec items met, but its start-up bench stops at 510 us, and run to 1.5 ms the start-up row fails at
-ss_3v0_m20 (table above). signoff/pending still lists what lies outside its rows: the start-up under
-mismatch (two of five samples at tt do not settle), the pedestal window at three crossings of the ranges
+44 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
+mismatch (not run on the present x1 servo; two of five samples at tt did not settle on an earlier one), the pedestal window at three crossings of the ranges
 outside the corners, the overload, the start-up and noise of a channel behind the macro's reference
 (the noise only estimated by hand), and a supply dip in operation, which were not run. The four planted faults of natis.toml are caught: a long
 termination by the residue row, the DC loop's degeneration drawn short by the decay row, a shift
@@ -100,22 +99,27 @@ also by the logic bench. The nt_th row is from `signoff run
 signoff/nt_th.toml` in the same CI run (SIGNOFF PASS), which also catches the planted layout fault in LVS.
 The noise figure is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis.
 The noise figure is that of a held sample less the sample one clock period before it, which the readout
-subtracts. Against a fixed pedestal the held sample carries 6020, 5660 and 5915 uV rms at tt, ss and ff
+subtracts. Against a fixed pedestal the held sample carries 5382, 5033 and 5390 uV rms at tt, ss and ff
 (`noise.noise_raw_uv`, printed without a limit), many times the limit, because the buffer's
 low-frequency noise current is integrated on Cf with only the DC loop's 10 us leak. The transient benches step trapezoidally at 40 ps.
 Against gear at 5 ps on the same blocks with nt_th extracted (`make converged` on the blocks of 1886b45, with every held value then read 12 ns after its edge) that reads the residue 0.0037 and 0.0052 % of
 the held value low at tt and ff and 0.0002 % high at ss (0.148, 0.194 and 0.070 % converged), the held
 value within 0.2 mV and the edge shift within 0.02 % (design notes, Trapezoidal steps). No hv device sees more than 3.6 V as V_GS, V_GD or
 V_DS in a full-scale crossing at any corner, because the clock driver, the trim-bit buffers and the
-start-up hold chain run on rails inside the supply. At ss the largest is 3.000 V, the corner's supply
-(3.008 V before the redraw of nt_th). The gate-, drain- and source-to-bulk
+start-up hold chain run on rails inside the supply. The largest are 3.441, 3.136 and 3.600 V at tt, ss
+and ff. At tt and ss it is the V_GS of the start-up switch Xmsl in nt_couple, whose far node cl floats
+in the run state: the bench's operating point leaves cl at 0 V through the simulator's node shunt, and
+a crossing takes it 0.14 V below. The gate-, drain- and source-to-bulk
 voltages are printed without a limit (design notes, Device voltages).
 
-The whole `.ci/run` of 279bbdb (the blocks and benches of b63d089 with these documents), on a clean clone
-beside `../shared` with an empty HOME and the machine's PYTHON_EXE, took 40.4 minutes of wall time on the
-8-core machine here and 237.8 core-minutes of user and system time (236.5 and 1.4), over the 180 that a
-2-core machine needs to finish inside CI's two hours (`ci_run_cost` in `signoff/pending`). Its figures
-and verdicts equal those of the run on b63d089. On the same machine a pulse run at tt alone took 24 s
+The whole `.ci/run` of ec322ea, whose figures the tables above give, on a clean clone beside `../shared`
+with an empty HOME and the machine's PYTHON_EXE, took 36.0 minutes of wall time on the 8-core machine
+here and 206.6 core-minutes of user and system time (205.3 and 1.2), over the 180 that a 2-core machine
+needs to finish inside CI's two hours (`ci_run_cost` in `signoff/pending`). The largest shares of
+run-folder time were the model bench (43 minutes), the pulse runs (38), the start-up bench, now run to
+1 ms (29), crosstalk (20) and linearity (16). The same run of 279bbdb (the blocks and benches of b63d089
+with documents) took 40.4 minutes and 237.8 core-minutes (236.5 and 1.4), with its start-up bench
+still stopping at 510 us, and gave the figures of b63d089's run. On the same machine a pulse run at tt alone took 24 s
 and the CI's 63 pulse runs 41 s each on average, seven runs at a time, so part of the rise is the
 machine's; the rest was not separated. The whole `.ci/run` of 9d07030, on a clean clone beside
 `../shared` with an empty HOME and the machine's PYTHON_EXE, took 15.8 minutes of wall time on the 8-core
@@ -156,15 +160,15 @@ the trim chain's pins on the east edge. The floorplan's routes that pass another
 substrate between the channels' grounds (2.5 to 3.3 kohm between neighbours, 50 ohm cm) are estimates
 in natis_quad. The design notes (Four-channel macro) give the pin map, the floorplan and every estimate.
 
-The figures of the CI run on b63d089 (schematic blocks with nt_th extracted, the macro in its package):
+The figures of the CI run on ec322ea (schematic blocks with nt_th extracted, the macro in its package):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Largest change of a quiet channel's held value while channel 1 holds full scale, share of that held value (%) | 0.047 | 0.042 | 0.049 |
-| Channel 1's held full-scale value in the macro (V) | 0.967 | 0.847 | 1.102 |
+| Channel 1's held full-scale value in the macro (V) | 0.967 | 0.847 | 1.101 |
 | Channel 1's pedestal drift, -20 to 85 C, neighbours at 3.0 V and at 3.6 V, the larger (mV) | 0.22 | 11.23 | 0.30 |
 | Change of channel 1's pedestal between neighbours at 3.0 and 3.6 V (mV) | 0.0006 | 0.0017 | 0.0015 |
-| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.967, 0.107, 0.047 | | |
+| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.967, 0.067, 0.047 | | |
 
 The crosstalk figure also holds each quiet channel's own drift from one crossing to the next after the
 clock starts (0.20 mV a crossing at tt). Less that drift the aggressor moved a neighbour by at most
