@@ -88,7 +88,8 @@ Operating conditions
      - 0.4 ns edges from 50 ohm in the benches
    * - Sampling edge
      - 19 ns after the crossing reaches in_d
-     - held value valid from 10.4 ns after the edge (pulse bench, the latest over the corners); the
+     - held value valid from 10.4 ns after the edge (pulse bench, the latest over the corners, CI run on
+       ec322ea, schematic blocks with nt_th extracted); the
        benches read it 11.7 ns after the edge
    * - ADC load
      - 2 pF behind a transmission gate

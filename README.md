@@ -119,7 +119,9 @@ needs to finish inside CI's two hours (`ci_run_cost` in `signoff/pending`). The 
 run-folder time were the model bench (43 minutes), the pulse runs (38), the start-up bench, now run to
 1 ms (29), crosstalk (20) and linearity (16). The same run of 279bbdb (the blocks and benches of b63d089
 with documents) took 40.4 minutes and 237.8 core-minutes (236.5 and 1.4), with its start-up bench
-still stopping at 510 us, and gave the figures of b63d089's run. On the same machine a pulse run at tt alone took 24 s
+still stopping at 510 us, and gave the figures of b63d089's run. A clean clone of 3e58e6f (documents on ec322ea) in a temporary
+folder, where the lock check has no `../shared` and is not applicable, gave the same figures and
+SIGNOFF PASS in 36.4 minutes and 205.3 core-minutes (204.1 and 1.1), also over the 180. On the same machine a pulse run at tt alone took 24 s
 and the CI's 63 pulse runs 41 s each on average, seven runs at a time, so part of the rise is the
 machine's; the rest was not separated. The whole `.ci/run` of 9d07030, on a clean clone beside
 `../shared` with an empty HOME and the machine's PYTHON_EXE, took 15.8 minutes of wall time on the 8-core
