@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 comma := ,
 CROSSING_CORNERS := ss_3v6_m20,ff_3v0_85,ss_3v0_m20_rcbcs,ff_3v6_85_rcwcs
 
-.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch layout extract nodeset layout_png logic \
+.PHONY: all test unit signoff pulse bench crossings stress startup-mismatch startup-line layout extract nodeset layout_png logic \
 	flow model model-parameters model-runs plots clean
 
 all: test
@@ -66,6 +66,12 @@ stress: extract
 # outside CI: start-up from a supply ramp on five fixed mismatch draws at typical
 startup-mismatch: extract
 	signoff sim signoff/natis.toml startup --corner tt --samples 5 -j 3 --out build/startup_mismatch
+
+# outside CI: the start-up bench with a delayed line that loses 0.1 % of the pulse area, beside the
+# 0.29 % line of the start-up row
+startup-line: extract
+	signoff sim signoff/natis.toml startup --corner tt,ss_3v0_m20,ff_3v6_85 --samples 0 --at rsec_l=1m \
+		-j 3 --out build/startup_line
 
 # outside CI: the held zero-input output against the replica on ten fixed mismatch draws at typical,
 # on Magic's netlist of nt_th and on the merged one

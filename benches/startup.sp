@@ -1,13 +1,17 @@
 Natis start-up bench: supply ramp with the clock stopped, then a crossing
 .include benches/parts/fixture.spice
 .param vdd=3.3 vddd=1.2 tstart=1000u ramp=1
+* The 26 ns line loses 0.29 % of the pulse area, near the 0.3 % that the board requirements allow:
+* while the blocking capacitors still charge, its series loss turns their current into a difference
+* between the pair's inputs.
+.param rsec_l=2.79m
 Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
 
 * The clock stays low (tracking) until tstart, so out follows vo and the DC
 * loop alone must bring vo to vrdc. The run goes on well past the 500 us of
 * the row, so that out is seen to stay in its band. Then the clock runs and
 * a full-scale crossing arrives one period later.
-Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse={tstart+8n} tclk={tstart+3n} code=16
+Xfix out vdd 0 natis_fixture amp=1 amp2=0 tpulse={tstart+8n} tclk={tstart+3n} code=16 rsec_l={rsec_l}
 
 .control
 save v(out) v(xfix.xdut.x1) v(xfix.xdut.vo) v(xfix.xdut.vrdc) v(xfix.in_l) v(xfix.xdut.xcore.xinbuf.cl)
