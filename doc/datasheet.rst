@@ -296,8 +296,11 @@ Limits of use
   (about 9 us), but the number of crossings to recover was not counted.
 - After a 10 us supply ramp the output settles to within 10 mV of its pedestal 455.8, 467.5 and
   422.4 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 6.7, 7.2
-  and 6.0 mV off after 500 us (start-up bench, CI run on ec322ea). The margin to the band is thus 2.8
-  mV at ss_3v0_m20. The start-up was not run under mismatch on this design. On the earlier design of
+  and 6.0 mV off after 500 us (start-up bench, CI run on ec322ea). The start-up row fails at
+  ss_3v0_m20 with a delayed line that loses 0.29 % of the pulse area, which the board requirements
+  allow: out then stays within 10 mV from 479.1, 734.0 and 432.7 us at tt, ss_3v0_m20 and ff_3v6_85
+  (start-up bench on a6f7740, schematic blocks with nt_th extracted). The figures above are for the
+  benches' 0.1 % line. The start-up was not run under mismatch on this design. On the earlier design of
   e29dccd, with a bench that stopped at 510 us, three of five samples at tt settled (the other two
   were 23 and 18 mV off at 505 us) and all five at ss_3v0_m20. The fast start-up state's end is
   balanced against a run-state offset of some 10 mV from a leak on the servo's output node that is

@@ -69,7 +69,7 @@ same run.
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 68.0 | met |
 | Coupling time constant (us) | at least 20 | 49.3 | 57.4 | 38.9 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal, staying within it to 1 ms (us) | 500 | 456 | 467 | 422 | met (out at most 6.7, 7.2, 6.0 mV off after 500 us; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
+| Start-up to within 10 mV of the pedestal, staying within it to 1 ms (us) | 500 | 456 | 467 | 422 | met with the 0.1 % line (out at most 6.7, 7.2, 6.0 mV off after 500 us; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`). The start-up row fails at ss_3v0_m20 with a delayed line that loses 0.29 % of the pulse area, which the board requirements allow: out stays within 10 mV from 734.0 us there (start-up bench on a6f7740). The figures of this row are for the benches' 0.1 % line. |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.571 | 1.611 | 1.434 | met |
 | Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.24 | 0.13 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
