@@ -17,7 +17,7 @@ Xll al in_l 0 line_26ns
 Xiref iref vdd iref_source
 
 * BLOCKS
-Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vdd vss nt_bias
+Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vbg vbg vdd vss nt_bias
 Xinbuf in_d in_l vbi x1 vload_i ib_inbuf vdd vss nt_inbuf
 Xcouple x1 vg vload_c ib_couple vdd vss nt_couple
 

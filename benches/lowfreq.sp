@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 
 Vclk clksrc 0 0
 Rclk clksrc clk 50
-Xch clk out vo vo vo vload vload vrdc vrdc x1 vg_cc vg vdd 0 natis_probed code=16
+Xch clk out vo vo vo vload vload vrdc vrdc x1 vg_cc vg vbg vbg vdd 0 natis_probed code=16
 Vcc vg vg_cc 0
 Ix 0 x1 dc 0 ac 0
 Ivg 0 vg dc 0 ac 0

@@ -6,7 +6,7 @@ Vdd vdd 0 PWL(0 0 10u {vdd})
 * clock held low, loops joined as in the stability_fast bench
 Vclk clksrc 0 0
 Rclk clksrc clk 50
-Xch clk out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vdd 0 natis_probed code={code}
+Xch clk out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vbg vbg vdd 0 natis_probed code={code}
 Vcc vg vg_cc 0
 Vbr_integ vf vo 0
 Vbr_dc vo_dc vo 0

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 * clock held low, so the switch tracks and vo sees its full load
 Vclk clksrc 0 0
 Rclk clksrc clk 50
-Xch clk out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vdd 0 natis_probed code={code}
+Xch clk out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vbg vbg_in vdd 0 natis_probed code={code}
 Vcc vg vg_cc 0
 
 * BREAK POINTS
@@ -18,6 +18,8 @@ Vbr_servo vload_in vload dc 0 ac 0
 Ibr_servo 0 vload_in dc 0 ac 0
 Vbr_rep vrdc_fb vrdc dc 0 ac 0
 Ibr_rep 0 vrdc_fb dc 0 ac 0
+Vbr_vbi vbg_in vbg dc 0 ac 0
+Ibr_vbi 0 vbg_in dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -46,7 +48,7 @@ while k < length(codes)
   let k = k + 1
 end
 
-* DC loop, x1 servo and replica loop at mid code
+* DC loop, x1 servo, replica and vbi loops at mid code
 alterparam code = 16
 reset
 alter vbr_dc acmag=1
@@ -86,5 +88,18 @@ ac dec 20 1k 10g
 let idrv = -i(vbr_rep)
 let iinj = 1+0*idrv
 wrdata replica_i.txt idrv iinj
+alter ibr_rep acmag=0
+
+alter vbr_vbi acmag=1
+ac dec 20 1 1g
+let vdrv = v(vbg)
+let vload = v(vbg_in)
+wrdata vbi_v.txt vdrv vload
+alter vbr_vbi acmag=0
+alter ibr_vbi acmag=1
+ac dec 20 1 1g
+let idrv = -i(vbr_vbi)
+let iinj = 1+0*idrv
+wrdata vbi_i.txt idrv iinj
 .endc
 .end

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 * clock held low, as in the stability bench
 Vclk clksrc 0 0
 Rclk clksrc clk 50
-Xch clk out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vdd 0 natis_probed code={code}
+Xch clk out vo vf vo_dc vload vload_in vrdc vrdc_fb x1 vg_cc vg vbg vbg vdd 0 natis_probed code={code}
 Vcc vg vg_cc 0
 Vbr_integ vf vo 0
 Vbr_dc vo_dc vo 0

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 
 * BIAS
 Xiref iref vdd iref_source
-Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vdd 0 nt_bias
+Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vbg vbg vdd 0 nt_bias
 * The other blocks' bias currents end in diodes, as they do in those blocks.
 Xdinbuf ib_inbuf ib_inbuf 0 0 sg13_hv_nmos w=12.5u l=0.5u
 Xdcouple ib_couple ib_couple 0 0 sg13_hv_nmos w=10u l=1u

@@ -69,7 +69,10 @@ Xmhn2 hold hold_n vsl vss sg13_hv_nmos w=1u l=10u  ; slow release edge
 Xmfs fp ib vss vss sg13_hv_nmos w=1u l=40u
 Xmfp fp fp vdd vdd sg13_hv_pmos w=4u l=10u
 Xmfo ramp fp vdd vdd sg13_hv_pmos w=1u l=10u
-Xcr ramp vss cap_cmim w=55u l=55u  ; 4.5 pF, trips near 300 us
+* The fast state lasts until the board's blocking capacitors have nearly stopped charging, because the
+* two lines' unequal loss turns their current into a difference at the pair that the run state follows
+* too slowly. Ended near 300 us, it left out 15 mV off after 500 us at ss with a 0.29 % line.
+Xcr ramp vss cap_cmim w=63.2u l=63.2u  ; 6.0 pF
 Xmcp clr_n ramp vdd vdd sg13_hv_pmos w=4u l=1u  ; trips near vdd - 1.2 V
 Xmcn clr_n ramp vss vss sg13_hv_nmos w=1u l=4u
 Xmdp clr clr_n vdd vdd sg13_hv_pmos w=2u l=1u
@@ -108,11 +111,10 @@ Xcl x1 cl cap_cmim w=169u l=169u  ; 43 pF
 Xmsl vload fast_n cl vdd sg13_hv_pmos w=2u l=0.4u
 * The extra outputs' gates step by some 0.8 V as the fast state ends, and their overlap kicks vload
 * some 2.3 mV down at every corner, which sent x1 some 30 mV past its run-state value. Xck from
-* fast_n returns about 40 % of it. The rest moves x1 towards its run-state value, which sits some
-* 10 mV above the fast state's because vload loses a fixed current, and ahead of the input stage's
-* last settling, which pulls x1 down after the fast state. 0.045 pF left out 8.0 mV off after 500 us
-* at ss, 0.035 pF 7.2 mV.
-Xck fast_n vload cap_cmim w=4.85u l=4.85u  ; 0.035 pF
+* fast_n returns most of it, so that x1 moves little more than to its run-state value, which sits
+* some 10 mV above the fast state's because vload loses a fixed current. With vbi held by its loop
+* nothing else pulls x1 down after the fast state, and 0.035 pF let x1 rise 30 mV at tt.
+Xck fast_n vload cap_cmim w=7.53u l=7.53u  ; 0.085 pF
 
 * VLOAD PRESET
 * A 1:4 replica of the load holds vload where the load carries the mirror deficit, because Cv

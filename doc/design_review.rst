@@ -764,3 +764,86 @@ plan's figures by hand. The plan was changed as the fix column says before the m
        bench counts unknowns on all 20 code bits, 20 complements and sdo right after rst_n, before any
        sclk edge.
      - logic ``reset_unknowns``
+
+Review of the vbi loop
+----------------------
+
+A slow loop around the vbi follower of nt_bias sets the follower's base so that vbi equals a 1:16
+replica, and the board's blocking capacitors then charge with the board's own 49 us after a supply
+ramp. A review that saw only the specification and the changed plan worked the cases below with hand
+figures and small ngspice runs of its own (the kit's transistors, ideal resistors and capacitors, the
+lines as their loss alone). One screening run of the start-up bench at ss_3v0_m20, with the loop but
+without the limiter of case 85, was made before the review. The limiter was added before any other run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 85
+     - Between the crossings of a full-scale 40 MHz train each blocking capacitor returns some 4 mA into
+       vbi against the follower's 1 mA sink, so the follower turns off and vbi rises. The loop
+       integrated that and pulled vbb from 2.75 to 1.05 V within 40 us at ss, and vbi fell to 1.10 V
+       during the pulses.
+     - Breaks function in trains
+     - Mlim (72u/2u on iref) caps Msb near 360 uA, so the loop can raise vbb but hardly lower it. In the
+       review's run vbi then stayed at 1.76 to 1.81 V during the pulses. Without any loop the mean of
+       vbi still rose 0.13 V in 120 us, because nothing sinks the returning current. A train on the
+       channel was not run.
+     - ``vbi_train`` in ``signoff/pending``
+   * - 86
+     - A supply dip leaves vbi on the blocking capacitors above a falling vbr, and the loop winds up. vbb
+       fell to 0.5 V and the follower's V_BE reached 1.46 to 2.20 V of reverse bias, against the
+       model card's 1.6 V.
+     - Risk to the follower
+     - The same limiter. In the review's run the reverse bias stayed under 0.25 V and the pair saw half
+       the disturbance. No dip bench was run on the channel.
+     - ``supply_dip`` in ``signoff/pending``
+   * - 87
+     - With vbi stiff, a mismatch of the two blocking capacitors acts like the delayed line's loss.
+       1 % gives 239 uV at the pair at 300 us against 45 uV from the 0.29 % line (review run, ss).
+     - Risk to start-up on a board
+     - None in the channel. The datasheet's board requirements give the match that the start-up figures
+       assume.
+     - ``startup_capacitor_match`` in ``signoff/pending``
+   * - 88
+     - With a stiff vbi the pair's input only falls from 50 to 45 uV at 300 us, because the two paths'
+       time constants differ by the line's loss, and the loop stays railed to some 57 us after the ramp.
+     - Overstated gain
+     - The fast state ends at 373 us at tt instead of near 300 us, where that difference has mostly
+       decayed.
+     - startup bench at three corners
+   * - 89
+     - Two overlapping full-scale crossings: vbi dips 187 mV as before, and the amplifier's kick leaves
+       a 0.77 mV tail on vbi for about 2 us.
+     - None
+     - Common mode; worth some 0.035 % of full scale at 0.143 % conversion.
+     - pileup ``pileup_pct`` at three corners
+   * - 90
+     - Stability: about 90 degrees and 78 to 257 kHz in the review's runs without the limiter, with or
+       without the board and at 0 or 10 mA of load.
+     - None
+     - The limiter degenerates Msb, and the channel's loop crosses at 24 to 37 kHz with 87.0 to 88.6
+       degrees.
+     - stability ``vbi_pm_deg`` at three corners
+   * - 91
+     - Noise: the loop raises vbi's noise to 159 nV/rtHz at 10 kHz (24 before), 0.23 nV/rtHz at the pair
+       after common-mode rejection, against 2.2 nV/rtHz of the emitter resistors.
+     - None
+     - Under 1 % of the pair's noise power.
+     - noise ``noise_uv`` at three corners
+   * - 92
+     - Offset: vbi's spread is some 7 mV (one sigma), mostly the replica's 3.75u/2u sink, and the
+       systematic vbi - vbr is 1.2 mV.
+     - None
+     - Common mode, and no row depends on it.
+     - pulse rows under mismatch
+   * - 93
+     - Power: 93 uA more, 0.31 mW at 3.3 V.
+     - None
+     - Within the 65 mW.
+     - pulse ``power_mw`` at tt

@@ -245,6 +245,7 @@ def test_stability_subcommand_takes_worst_code_in_either_order(tmp_path):
     write_loop(tmp_path, "dcloop", gain(1e5, 1e7), 1.0, 1e9, frequencies)
     write_loop(tmp_path, "servo", gain(1e3, 1e5), 1.0, 1e9, frequencies)
     write_loop(tmp_path, "replica", gain(1e7, 1e9), 1.0, 1e9, frequencies)
+    write_loop(tmp_path, "vbi", gain(2e5, 2e5), 1.0, 1e9, frequencies)
     write_loop(tmp_path, "integ0", gain(1e6 * math.sqrt(2), 1e6), 1.0, 1e9, frequencies)
     write_loop(tmp_path, "integ31", gain(1e5, 1e6), 1.0, 1e9, frequencies)
     figures = measure.bench_stability(str(tmp_path))
@@ -254,6 +255,9 @@ def test_stability_subcommand_takes_worst_code_in_either_order(tmp_path):
     figures = measure.bench_stability(str(tmp_path))
     assert figures["integ_pm_deg"] == pytest.approx(45, abs=0.5)
     assert figures["dcloop_pm_deg"] == pytest.approx(90 - math.degrees(math.atan(0.01)), abs=0.5)
+    # unity gain near 0.786 of the pole: the margin is 90 - atan(0.786)
+    assert figures["vbi_pm_deg"] == pytest.approx(51.8, abs=0.5)
+    assert figures["vbi_fc_mhz"] == pytest.approx(0.157, rel=0.02)
 
 
 def test_stability_fast_known_margin_and_missing_file(tmp_path):

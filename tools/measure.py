@@ -270,7 +270,7 @@ def loop_margin(folder, loop):
 
 def bench_stability(folder):
     figures = {}
-    for loop in ("integ0", "integ31", "dcloop", "servo", "replica"):
+    for loop in ("integ0", "integ31", "dcloop", "servo", "replica", "vbi"):
         margin, crossing = loop_margin(folder, loop)
         figures[f"{loop}_pm_deg"] = margin
         figures[f"{loop}_fc_mhz"] = crossing / 1e6

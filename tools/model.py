@@ -474,7 +474,7 @@ HEAD = """* Natis model: {title}
 .param vdd={vdd}
 Vdd vdd 0 {{vdd}}
 Xiref iref vdd iref_source
-Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vdd 0 nt_bias
+Xbias iref vbi vref vped vboot ib_inbuf ib_couple ib_integ ib_dcloop ib_th vbg vbg vdd 0 nt_bias
 """
 
 # The pair and the coupling into vg held at vref, so the charge that reaches vg is measured
