@@ -104,11 +104,15 @@ Board requirements
 - Both inputs must be driven from sources matched to their 25 ohm lines, so that a dip of the input bias
   and a termination off its value act alike on the direct and the delayed copy and move only the gain.
 - Each source needs a series blocking capacitor of at least 1 uF behind its back termination. The
-  undershoot of the coupling then stays below 0.05 % of the held value.
+  undershoot of the coupling then stays below 0.05 % of the held value. The two capacitors must be
+  equal for the start-up figures below. Their difference acts on the start-up like the delayed line's
+  loss: with the delayed side's capacitor 1 % larger, out stays within 10 mV of its pedestal only
+  from 792.6 us after the ramp at ss_3v0_m20 (hand-made copy of the start-up bench on 009c4ee's
+  blocks). The match that keeps the start-up under 500 us was not found.
 - The delayed line must be 25 ns longer than the direct one and lose under 0.3 % of the pulse area. The
   benches use a 1 ns line and a 26 ns lumped LC ladder of 52 sections. The ladder loses 0.1 % of the
-  pulse area. The residue, second-crossing and rate figures are for that line and grow with the line's
-  loss.
+  pulse area in every bench but the start-up bench, whose ladder loses 0.29 %. The residue,
+  second-crossing and rate figures are for the 0.1 % line and grow with the line's loss.
 - In the four-channel macro, the pad protection of the shared pins (clk, iref, vssr and the trim chain's
   pins) must return to a rail that no single channel owns, so that a channel whose supply is off does
   not clamp the clock or take the reference current. The benches carry no pad protection.
@@ -294,18 +298,18 @@ Limits of use
 - After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (``make
   stress`` on 971aa22, outside CI, not run since). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- After a 10 us supply ramp the output settles to within 10 mV of its pedestal 455.8, 467.5 and
-  422.4 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 6.7, 7.2
-  and 6.0 mV off after 500 us (start-up bench, CI run on ec322ea). The start-up row fails at
-  ss_3v0_m20 with a delayed line that loses 0.29 % of the pulse area, which the board requirements
-  allow: out then stays within 10 mV from 479.1, 734.0 and 432.7 us at tt, ss_3v0_m20 and ff_3v6_85
-  (start-up bench on a6f7740, schematic blocks with nt_th extracted). The figures above are for the
-  benches' 0.1 % line. The start-up was not run under mismatch on this design. On the earlier design of
-  e29dccd, with a bench that stopped at 510 us, three of five samples at tt settled (the other two
-  were 23 and 18 mV off at 505 us) and all five at ss_3v0_m20. The fast start-up state's end is
-  balanced against a run-state offset of some 10 mV from a leak on the servo's output node that is
-  mostly the simulator's node shunt, so the settling time on silicon may differ (design notes,
-  Start-up row).
+- After a 10 us supply ramp the output settles to within 10 mV of its pedestal 397.7, 452.6 and
+  388.1 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 4.2, 2.8
+  and 3.2 mV off after 500 us (start-up bench with a delayed line that loses 0.29 % of the pulse
+  area, CI run on 009c4ee, schematic blocks with nt_th extracted). With a line that loses 0.1 % the
+  same bench gives 411.6, 458.6 and 400.3 us, at most 1.3, 3.5 and 1.5 mV off after 500 us
+  (``make startup-line``, run as ``signoff sim`` on 009c4ee's blocks). Both are for equal blocking
+  capacitors (Board requirements). The start-up was not run under mismatch on this design. On the
+  earlier design of e29dccd, with a bench that stopped at 510 us, three of five samples at tt settled
+  (the other two were 23 and 18 mV off at 505 us) and all five at ss_3v0_m20. The fast start-up
+  state's end is balanced against a run-state offset of some 10 mV from a leak on the servo's output
+  node that is mostly the simulator's node shunt, so the settling time on silicon may differ (design
+  notes, Start-up row).
 - The baseline follows the rate. Each crossing leaves a fast positive residue at the next crossing
   (+0.01 to +0.13 % of full scale in the model bench's channel runs, CI run on ec322ea) and then a slow
   negative tail (-0.24 to -0.34 % at 1 us) that the DC loop restores in about 10 us. In the model, whose tail agrees

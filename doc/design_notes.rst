@@ -15,6 +15,19 @@ vbi follower base at ss
    current source can drive it. The base is now pulled up from vdd through rppd with a sink from iref,
    so vbi hangs a fixed drop below vdd (2.0 V at ss, 2.3 V at tt, 2.7 V at ff).
 
+vbi sagging while the blocking capacitors charge
+   After a supply ramp the board's two 1 uF blocking capacitors charge from vbi through the back
+   termination, the line and the on-chip termination (about 49 ohm, 49 us). The follower alone has some
+   25 ohm at its 1 mA, and its V_BE rises with the charging current, so vbi was still 85 mV low at
+   100 us and 13 mV low at 300 us at ss_3v0_m20, the capacitors charged with 70 to 90 us, and each still
+   drew 0.40 mA at 300 us (start-up bench with waveforms written out, hand-made copy). Raising the
+   follower's current to 3 mA left 0.33 mA. An amplifier now compares vbi with a 1:16 replica of the
+   follower and sets the follower's sink, so vbi is within 0.5 mV of its final value from 100 us and the
+   capacitors charge with 53 us (0.16 mA at 300 us). The loop crosses over at 24 to 37 kHz with 87 to
+   89 degrees (stability bench). A limiter under the sink keeps the loop from pulling the base down when
+   vbi sits above its target, as between the crossings of a full-scale train, where the capacitors'
+   returning current turns the follower off, or after a supply dip (design review, cases 85 and 86).
+
 Direct-side headroom
    A plain diode-connected mirror input left the direct side's cascode without drain voltage at ss. The
    mirror is a low-drop cascoded mirror and the collectors were moved down against vbi.
@@ -222,7 +235,7 @@ vload on Cv and x1 itself. nt_couple sets them as follows.
   without carrying DC current. Cv stays the only integrator, so the servo's state carries over when
   the fast state ends.
 - The fast state is held by a latch that only the supply ramp sets (0.5 pF from its node to vdd, held
-  by a 31 nA source). A ramp capacitor charged from vss by a 31 nA copy of ib clears it near 300 us at
+  by a 31 nA source). A ramp capacitor charged from vss by a 31 nA copy of ib clears it at 373 us at
   tt, and the extra devices and Cl leave in one step.
 - In every DC solution the ramp sits at vdd and the latch is cleared, so the other benches see the run
   state. A supply dip in operation cannot set the latch again.
@@ -238,7 +251,7 @@ ff, and its operating point fails at ss (below).
 State                     Output units  x1 servo
 ========================  ============  ==================================
 Hold (first 35 us)        100           vload preset by the replica, Cl on
-Fast (to about 300 us)    100           Cl on, crossover near 13 kHz
+Fast (to about 370 us)    100           Cl on, crossover near 13 kHz
 Run                       6             Cl off, crossover 1.0 to 2.1 kHz
 ========================  ============  ==================================
 
@@ -315,8 +328,22 @@ Input stage still settling after the fast state
    (hand-made runs at tt and ss), while vload moves the way that should raise it. vbi and the board's
    1 uF blocking capacitors settle with a time constant near 110 us (vbi 68 mV short at 160 us and
    29 mV at 255 us at ff), which changes the input stage's currents into x1. The run-state servo
-   (0.9 kHz) cannot follow it. The fast state now lasts to about 300 us, and x1 was then within 5 mV
-   of its settled value at 505 us at all three corners (attempt 7 below).
+   (0.9 kHz) cannot follow it. The fast state then lasted to about 300 us, and x1 was within 5 mV
+   of its settled value at 505 us at all three corners (attempt 7 below). With vbi held by its loop
+   (section Front end) this settling is gone.
+
+Blocking capacitors' current through the line's loss
+   The start-up row was first met with a delayed line that loses 0.1 % of the pulse area. With 0.29 %,
+   which the board requirements allow, out stayed within 10 mV only from 734.0 us at ss_3v0_m20
+   (start-up bench on a6f7740). The charging current of the two blocking capacitors flows through the
+   lines' loss, 0.145 ohm on the delayed line against 2 mohm on the direct one, and the two paths'
+   time constants differ by the same share, so the pair saw 55 uV at 300 us and the run-state servo
+   let x1 follow it. The vbi loop (section Front end) and a fast state that lasts to 373 us at tt,
+   where the current has mostly decayed, mend it (Start-up row, attempts 18 to 21). A mismatch of the
+   two capacitors acts the same way. With the delayed side's capacitor 1 % larger, out stays within
+   10 mV only from 792.6 us at ss_3v0_m20, at most 17.3 mV off after 500 us (hand-made copy of the
+   start-up bench on 009c4ee's blocks with the 0.29 % line). That is not mended and stands in
+   ``signoff/pending`` (``startup_capacitor_match``).
 
 vload preset
    The replica's 10 uA follows ib, while the load current it stands for follows the input stage, so the
@@ -578,6 +605,31 @@ supply, 3.300 and 3.000 V at tt and ss_3v0_m20, to 3.441 and 3.136 V, on Xmsl, w
 floats in the run state: the operating point leaves it at 0 V through the simulator's node shunt, and
 a crossing moves it with x1 to 0.14 V below vss. After a start-up cl holds vload's value, some 1 V
 below its gate. The row (3.6 V) holds, and a defined run-state voltage on cl was not tried.
+
+From here the start-up bench measures the row with a delayed line that loses 0.29 % of the pulse area
+(section Blocking capacitors' current through the line's loss). Attempts 18 and 19 were screened at
+ss_3v0_m20 with ``signoff sim``, attempts 20 and 21 ran at tt and ss_3v0_m20 and the kept ones at all
+three corners, with the 0.1 % line beside them (``signoff sim --at rsec_l=1m``, as ``make startup-line``
+runs it).
+
+18. The follower's quiescent current from 1 to 3 mA (Xmse 600u wide): 707.9 us at ss, x1 24.2 mV low at
+    500 us. Not kept.
+19. The vbi loop without its limiter and with Cc to vss, a screening run made before the loop's review:
+    460.9 us at ss, at most 6.7 mV off after 500 us, x1 11.0 mV low. The review added the limiter
+    (design review, cases 85 and 86).
+20. The loop with its limiter and Xck at 0.035 pF: 504.1, 460.6 and 436.0 us at tt, ss and ff, at most
+    11.0, 6.7 and 5.7 mV off after 500 us, and with the 0.1 % line 490.5, 375.6 and 430.3 us. At tt x1
+    rose 29 mV after the fast state, because nothing pulls it down any more (hand-made copy with
+    waveforms). Xck at 0.065 pF gave 485.5 and 426.0 us at tt and ss (6.8 and 9.8 mV), and at 0.045 pF
+    the run at ss stopped at 9.2 us with "timestep too small" in the follower, at the ramp's end, where
+    the loop had raised vbb to the supply. Cc was turned to vdd.
+21. Cc to vdd, with Xck and the fast state's length. Xck 0.085 and 0.11 pF with Xcr at 4.5 pF gave
+    455.1 and 431.1 us at tt but 681.3 and 698.6 us at ss. Xck 0.085 pF with Xcr 5.4 pF gave 373.2,
+    407.5 and 404.5 us (6.3, 6.0 and 6.4 mV), Xck 0.065 pF with 5.4 pF 448.5 and 422.6 us at tt and ss
+    (4.4 and 3.4 mV), and a vg hold of some 100 us (Xct2 9 pF) with Xck 0.085 pF 616.9 and 689.5 us.
+    Xck 0.085 pF with Xcr 6.0 pF, which nt_couple keeps, gives 397.7, 452.6 and 388.1 us at tt, ss and
+    ff, at most 4.2, 2.8 and 3.2 mV off after 500 us, and with the 0.1 % line 411.6, 458.6 and 400.3 us
+    (1.3, 3.5 and 1.5 mV). The fast state ends at 373 us at tt.
 
 Runs outside CI
 ---------------

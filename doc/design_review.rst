@@ -807,8 +807,9 @@ without the limiter of case 85, was made before the review. The limiter was adde
      - With vbi stiff, a mismatch of the two blocking capacitors acts like the delayed line's loss.
        1 % gives 239 uV at the pair at 300 us against 45 uV from the 0.29 % line (review run, ss).
      - Risk to start-up on a board
-     - None in the channel. The datasheet's board requirements give the match that the start-up figures
-       assume.
+     - Not mended. With the delayed side's capacitor 1 % larger the channel stays within 10 mV only
+       from 792.6 us at ss_3v0_m20 (hand-made copy of the start-up bench). The datasheet says that its
+       start-up figures are for equal capacitors.
      - ``startup_capacitor_match`` in ``signoff/pending``
    * - 88
      - With a stiff vbi the pair's input only falls from 50 to 45 uV at 300 us, because the two paths'

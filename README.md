@@ -20,7 +20,7 @@ supply, with one clock, one reference current and one trim chain.
   nt_dcloop  1.5 uS transconductor from vo against vrdc into vg (pedestal, 10 us decay)
   nt_thclk   clk --> trk, trk_n (the rising clk edge samples)
   nt_th      bootstrapped switch, Ch 2 pF, PMOS follower, replica follower --> out --> ADC
-  nt_bias    iref --> block bias currents, vbi, vref, vped, vboot
+  nt_bias    iref --> block bias currents, vbi (follower in a slow loop), vref, vped, vboot
   nt_lvlsh   five 1.2 V to 3.3 V level shifters, code from the trim register --> b0..b4
   nt_trimreg serial trim register on vddd (rtl/nt_trimreg.sv): sclk, sdi, load, rst_n --> code, sdo
 
@@ -69,7 +69,7 @@ same run.
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 68.0 | met |
 | Coupling time constant (us) | at least 20 | 49.3 | 57.4 | 38.9 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal, staying within it to 1 ms (us) | 500 | 456 | 467 | 422 | met with the 0.1 % line (out at most 6.7, 7.2, 6.0 mV off after 500 us; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`). The start-up row fails at ss_3v0_m20 with a delayed line that loses 0.29 % of the pulse area, which the board requirements allow: out stays within 10 mV from 734.0 us there (start-up bench on a6f7740). The figures of this row are for the benches' 0.1 % line. |
+| Start-up to within 10 mV of the pedestal, staying within it to 1 ms, 0.29 % line (us) | 500 | 398 | 453 | 388 | met (out at most 4.2, 2.8, 3.2 mV off after 500 us; with the 0.1 % line 412, 459, 400 us from `make startup-line` on 009c4ee's blocks; equal blocking capacitors, `startup_capacitor_match` in `signoff/pending`; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.571 | 1.611 | 1.434 | met |
 | Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.24 | 0.13 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
@@ -92,7 +92,9 @@ Every row that is not met and every part of the specification that is not built 
 44 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
 mismatch (not run on the present x1 servo; two of five samples at tt did not settle on an earlier one), the pedestal window at three crossings of the ranges
 outside the corners, the overload, the start-up and noise of a channel behind the macro's reference
-(the noise only estimated by hand), and a supply dip in operation, which were not run. The four planted faults of natis.toml are caught: a long
+(the noise only estimated by hand), a supply dip in operation and a full-scale 40 MHz train on vbi,
+which were not run, and the start-up with unequal blocking capacitors, which misses its row (792.6 us
+at ss_3v0_m20 with a 1 % difference). The four planted faults of natis.toml are caught: a long
 termination by the residue row, the DC loop's degeneration drawn short by the decay row, a shift
 register that shifts the wrong way by the logic bench, and a model that adds each Cf trim bit twice,
 also by the logic bench. The nt_th row is from `signoff run
