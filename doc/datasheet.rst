@@ -95,7 +95,7 @@ Operating conditions
      - 2 pF behind a transmission gate
      - reset to mid-span after each sampling edge in the benches
    * - Supply power
-     - 56.1 mW at typical
+     - 56.4 mW at typical
      - idle, from a transient (results table, extracted nt_th)
 
 Board requirements
@@ -171,7 +171,7 @@ pin has a 100 nF ceramic beside it on the board. The pin map puts the inputs, ir
 edge, each channel's vss, out and vdd on the north edge, clk between two vss0 leads on the west edge and
 the chain's pins on the east edge.
 
-The CI run on ec322ea (schematic blocks with nt_th extracted, the macro in its package on the board)
+The CI run on 3be95c8 (schematic blocks with nt_th extracted, the macro in its package on the board)
 gives:
 
 .. list-table::
@@ -184,24 +184,24 @@ gives:
      - ff_3v6_85
    * - Largest change of a quiet channel's held value while channel 1 holds a full-scale crossing, at
        its hold and one crossing later, share of that held value (%), limit 0.5
-     - 0.047
-     - 0.042
      - 0.049
+     - 0.044
+     - 0.050
    * - Channel 1's pedestal drift from -20 to 85 C with its neighbours at 3.0 V and at 3.6 V, the
        larger (mV), limit 30
      - 0.22
      - 11.23
      - 0.30
    * - Channel 1's pedestal change between neighbours at 3.0 and 3.6 V (mV)
-     - 0.0006
-     - 0.0017
-     - 0.0015
+     - 0.0002
+     - 0.0008
+     - 0.0008
    * - A reference copy against another channel's supply, 1 and 100 kHz (% of iref per V)
      - 0.0061
      - 0.0050
      - 0.0075
    * - Channel 3 unpowered: channel 1's held value (V), its residue (%) and the crosstalk (%)
-     - 0.967, 0.067, 0.047
+     - 0.967, 0.072, 0.049
      -
      -
 
@@ -229,7 +229,7 @@ Results
 -------
 
 Every figure below is from ``signoff run signoff/natis.toml`` as ``.ci/run`` made it on a clean clone of
-commit ec322ea, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
+commit 3be95c8, which ended in SIGNOFF PASS for natis.toml and nt_th.toml. Every channel bench simulates nt_th extracted from its
 layout with its wiring capacitance and with each device's fingers merged into m copies of one finger, and
 the other blocks from their schematics with their wire estimates. The corners are tt
 (3.3 V, 27 C), ss_3v0_m20 (ss, 3.0 V, -20 C, resistors, capacitors and HBTs at wcs) and ff_3v6_85 (ff,
@@ -301,7 +301,7 @@ Limits of use
 - After a 10 us supply ramp the output settles to within 10 mV of its pedestal 397.7, 452.6 and
   388.1 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 4.2, 2.8
   and 3.2 mV off after 500 us (start-up bench with a delayed line that loses 0.29 % of the pulse
-  area, CI run on 009c4ee, schematic blocks with nt_th extracted). With a line that loses 0.1 % the
+  area, CI run on 3be95c8, schematic blocks with nt_th extracted). With a line that loses 0.1 % the
   same bench gives 411.6, 458.6 and 400.3 us, at most 1.3, 3.5 and 1.5 mV off after 500 us
   (``make startup-line``, run as ``signoff sim`` on 009c4ee's blocks). Both are for equal blocking
   capacitors (Board requirements). The start-up was not run under mismatch on this design. On the

@@ -28,6 +28,13 @@ vbi sagging while the blocking capacitors charge
    vbi sits above its target, as between the crossings of a full-scale train, where the capacitors'
    returning current turns the follower off, or after a supply dip (design review, cases 85 and 86).
 
+Operating points lost with the vbi loop
+   The first CI run with the loop (009c4ee) found no operating point in the stability_fast bench at
+   tt and in one mismatch sample of the pulse bench at ss_3v0_m20 (gmin and source stepping failed,
+   and the transient's fallback held 1.5 % of residue at 122 mW), and the quad_pedestal bench at tt had
+   not finished after 30 minutes. The nodesets had no guess for the loop's nodes. ``make nodeset``
+   remade them, and all three ran (``signoff sim`` on b38fc27).
+
 Direct-side headroom
    A plain diode-connected mirror input left the direct side's cascode without drain voltage at ss. The
    mirror is a low-drop cascoded mirror and the collectors were moved down against vbi.

@@ -42,7 +42,7 @@ time constant and decay from the whole channel's AC deck. The datasheet is
 ## Results
 
 The figures below come from `signoff run signoff/natis.toml` as `.ci/run` made it on a clean clone of commit
-ec322ea (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
+3be95c8 (ngspice 45, the kit's models). In that run every channel bench simulates nt_th extracted from its
 layout, with its wiring capacitance and its fingers merged, and the other blocks, the level shifters
 included, from their schematics with their wire estimates. Corners: tt (3.3 V, 27 C), ss (3.0 V, -20 C,
 resistors, capacitors and HBTs at wcs) and ff (3.6 V, 85 C, bcs). Mismatch is 20 fixed-seed samples at
@@ -52,24 +52,25 @@ same run.
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Held full-scale crossing, mid code (V) | 0.95 to 1.05 at tt, 0.85 to 1.15 | 0.973 | 0.853 | 1.108 | met |
-| Residue 25 ns after the sampling point (%) | 1 | 0.134 | 0.257 | 0.040 | met (stretch 0.5 met) |
-| Residue, worst of 20 mismatch samples (%) | 1 | 0.385 | 0.508 | 0.314 | met |
+| Residue 25 ns after the sampling point (%) | 1 | 0.134 | 0.257 | 0.038 | met (stretch 0.5 met) |
+| Residue, worst of 20 mismatch samples (%) | 1 | 0.250 | 0.380 | 0.172 | met |
 | Held value change, sampling edge moved 2 ns (%) | 1 | 0.062 | 0.056 | 0.069 | met |
 | Linearity over the 1 V range at the trimmed code (% FS) | 1 | 0.41 | 0.53 | 0.41 | met (stretch 0.5 missed at ss) |
-| Gain error after trim (%), code chosen | 1 | 0.125, 14 | 0.285, 5 | 0.591, 25 | met |
+| Gain error after trim (%), code chosen | 1 | 0.135, 14 | 0.272, 5 | 0.587, 25 | met |
 | Gain error before trim, mid code (%) | reported | -2.4 | -14.4 | +10.9 | |
 | Noise, held sample less the one a clock period before, estimate (uV rms) | 300 | 218.5 | 179.5 | 264.9 | met |
 | Pedestal drift, -20 to 85 C (mV) | 30 | 2.5 | 6.9 | 1.9 | met |
-| Power at idle (mW) | 65 at tt | 56.1 | | | met |
+| Power at idle (mW) | 65 at tt | 56.4 | | | met |
 | Integrator phase margin, codes 0 and 31 (deg) | 60 | 71.1 | 71.2 | 72.3 | met |
 | DC loop phase margin (deg) | 60 | 90.3 | 90.3 | 91.4 | met |
 | x1 servo phase margin (deg) | 60 | 67.4 | 70.0 | 65.2 | met |
 | x1 servo phase margin, start-up state (deg) | 60 | 96.7 | 100.4 | 86.1 | met |
 | x1 servo crossover, start-up state (kHz) | at least 1 | 12.4 | 11.8 | 12.6 | met |
 | Replica loop phase margin (deg) | 60 | 69.0 | 70.1 | 68.0 | met |
+| vbi loop phase margin (deg) | 60 | 88.0 | 88.6 | 87.0 | met |
 | Coupling time constant (us) | at least 20 | 49.3 | 57.4 | 38.9 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal, staying within it to 1 ms, 0.29 % line (us) | 500 | 398 | 453 | 388 | met (out at most 4.2, 2.8, 3.2 mV off after 500 us; with the 0.1 % line 412, 459, 400 us from `make startup-line` on 009c4ee's blocks; equal blocking capacitors, `startup_capacitor_match` in `signoff/pending`; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
+| Start-up to within 10 mV of the pedestal, staying within it to 1 ms, 0.29 % line (us) | 500 | 398 | 453 | 388 | met (out at most 4.2, 2.8, 3.2 mV off after 500 us; with the 0.1 % line 412, 459, 400 us from `make startup-line` run on 009c4ee's blocks; equal blocking capacitors, `startup_capacitor_match` in `signoff/pending`; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.571 | 1.611 | 1.434 | met |
 | Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.24 | 0.13 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
@@ -77,9 +78,9 @@ same run.
 | Model against transistors, worst of the linearity sweep (%) | 2 | 0.36 | 0.30 | 0.43 | met (model with block parameters) |
 | Level shifters: bits that fail, slowest delay (ns), static current (nA) | 0, 20, 1000 | 0, 3.1, 0.015 | 0, 3.3, 0.0003 | 0, 3.0, 2.2 | met |
 | nt_th alone, linearity over 1 V (% FS) | 1 | 0.035 | 0.030 | 0.064 | met (`signoff run signoff/nt_th.toml`, DRC, LVS and extraction clean) |
-| Four channels: a quiet channel's held value while a neighbour holds full scale (%) | 0.5 | 0.047 | 0.042 | 0.049 | met (macro in its package, upper bound) |
+| Four channels: a quiet channel's held value while a neighbour holds full scale (%) | 0.5 | 0.049 | 0.044 | 0.050 | met (macro in its package, upper bound) |
 | Four channels: pedestal drift, -20 to 85 C, neighbours at 3.0 and 3.6 V (mV) | 30 | 0.22 | 11.23 | 0.30 | met (out following the integrator) |
-| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.967, 0.067, 0.047 | | | met (tt only) |
+| Four channels, one unpowered: held value (V), residue (%), crosstalk (%) | 0.85 to 1.15, 1, 0.5 | 0.967, 0.072, 0.049 | | | met (tt only) |
 | Reference copy against another channel's supply (%/V), with that supply off (%) | 0.33, 0.33 | 0.0061, 0 | 0.0050, 0 | 0.0075, 0 | met |
 
 The trim chain's rows sit at one corner: the logic bench around the model gave 0 failures and 0
@@ -89,7 +90,7 @@ fast Liberty with a 5 % derate).
 
 Every row that is not met and every part of the specification that is not built stands in
 `signoff/pending` with its reason. That run ended in SIGNOFF PASS for natis.toml, with every one of its
-44 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
+45 spec items met. signoff/pending still lists what lies outside its rows: the start-up under
 mismatch (not run on the present x1 servo; two of five samples at tt did not settle on an earlier one), the pedestal window at three crossings of the ranges
 outside the corners, the overload, the start-up and noise of a channel behind the macro's reference
 (the noise only estimated by hand), a supply dip in operation and a full-scale 40 MHz train on vbi,
@@ -114,7 +115,13 @@ in the run state: the bench's operating point leaves cl at 0 V through the simul
 a crossing takes it 0.14 V below. The gate-, drain- and source-to-bulk
 voltages are printed without a limit (design notes, Device voltages).
 
-The whole `.ci/run` of ec322ea, whose figures the tables above give, on a clean clone beside `../shared`
+The whole `.ci/run` of 3be95c8, whose figures the tables above give, on a clean clone beside `../shared`
+with an empty HOME and no PYTHON_EXE, took 51.6 minutes of wall time on the 8-core machine here and
+282.3 core-minutes of user and system time (281.3 and 1.1), far over the 180 that a 2-core machine
+needs (`ci_run_cost` in `signoff/pending`). The run before it, on 009c4ee, took 61.5 minutes and 320.2
+core-minutes with a 30-minute time-out of the macro's pedestal bench, and failed three items on
+operating points that b38fc27 mends. The shares of this rise were not traced.
+The whole `.ci/run` of ec322ea on a clean clone beside `../shared`
 with an empty HOME and the machine's PYTHON_EXE, took 36.0 minutes of wall time on the 8-core machine
 here and 206.6 core-minutes of user and system time (205.3 and 1.2), over the 180 that a 2-core machine
 needs to finish inside CI's two hours (`ci_run_cost` in `signoff/pending`). The largest shares of
@@ -164,15 +171,15 @@ the trim chain's pins on the east edge. The floorplan's routes that pass another
 substrate between the channels' grounds (2.5 to 3.3 kohm between neighbours, 50 ohm cm) are estimates
 in natis_quad. The design notes (Four-channel macro) give the pin map, the floorplan and every estimate.
 
-The figures of the CI run on ec322ea (schematic blocks with nt_th extracted, the macro in its package):
+The figures of the CI run on 3be95c8 (schematic blocks with nt_th extracted, the macro in its package):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest change of a quiet channel's held value while channel 1 holds full scale, share of that held value (%) | 0.047 | 0.042 | 0.049 |
+| Largest change of a quiet channel's held value while channel 1 holds full scale, share of that held value (%) | 0.049 | 0.044 | 0.050 |
 | Channel 1's held full-scale value in the macro (V) | 0.967 | 0.847 | 1.101 |
 | Channel 1's pedestal drift, -20 to 85 C, neighbours at 3.0 V and at 3.6 V, the larger (mV) | 0.22 | 11.23 | 0.30 |
-| Change of channel 1's pedestal between neighbours at 3.0 and 3.6 V (mV) | 0.0006 | 0.0017 | 0.0015 |
-| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.967, 0.067, 0.047 | | |
+| Change of channel 1's pedestal between neighbours at 3.0 and 3.6 V (mV) | 0.0002 | 0.0008 | 0.0008 |
+| Channel 3 unpowered: channel 1's held value (V), residue (%), crosstalk (%) | 0.967, 0.072, 0.049 | | |
 
 The crosstalk figure also holds each quiet channel's own drift from one crossing to the next after the
 clock starts (0.20 mV a crossing at tt). Less that drift the aggressor moved a neighbour by at most
