@@ -71,7 +71,7 @@ Xmfp fp fp vdd vdd sg13_hv_pmos w=4u l=10u
 Xmfo ramp fp vdd vdd sg13_hv_pmos w=1u l=10u
 * The fast state lasts until the board's blocking capacitors have nearly stopped charging, because the
 * two lines' unequal loss turns their current into a difference at the pair that the run state follows
-* too slowly. Ended near 300 us, it left out 15 mV off after 500 us at ss with a 0.29 % line.
+* too slowly. Ended near 300 us, it left out 15 mV off after 500 us at ss with a 0.24 % line.
 Xcr ramp vss cap_cmim w=63.2u l=63.2u  ; 6.0 pF
 Xmcp clr_n ramp vdd vdd sg13_hv_pmos w=4u l=1u  ; trips near vdd - 1.2 V
 Xmcn clr_n ramp vss vss sg13_hv_nmos w=1u l=4u

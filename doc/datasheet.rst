@@ -298,10 +298,11 @@ Limits of use
 - After a 5x overload at ff_3v6_85 the held values were still 76 % low twelve crossings later (``make
   stress`` on 971aa22, outside CI, not run since). The overload saturates the integrator, and the offset is expected to decay with the DC loop
   (about 9 us), but the number of crossings to recover was not counted.
-- After a 10 us supply ramp the output settles to within 10 mV of its pedestal 397.7, 452.6 and
-  388.1 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 4.2, 2.8
-  and 3.2 mV off after 500 us (start-up bench with a delayed line that loses 0.29 % of the pulse
-  area, CI run on 3be95c8, schematic blocks with nt_th extracted). With a line that loses 0.1 % the
+- After a 10 us supply ramp the output settles to within 10 mV of its pedestal 398.0, 450.5 and
+  384.4 us after the ramp at tt, ss_3v0_m20 and ff_3v6_85 and stays there to 1 ms, at most 4.9, 3.4
+  and 4.2 mV off after 500 us (start-up bench with a delayed line that loses 0.29 % of the pulse
+  area, ``signoff sim`` at the three corners after the CI run on 3be95c8, schematic blocks with nt_th
+  extracted; that CI run's ladder lost 0.24 % and gave 397.7, 452.6 and 388.1 us). With a line that loses 0.1 % the
   same bench gives 411.6, 458.6 and 400.3 us, at most 1.3, 3.5 and 1.5 mV off after 500 us
   (``make startup-line``, run as ``signoff sim`` on 009c4ee's blocks). Both are for equal blocking
   capacitors (Board requirements). The start-up was not run under mismatch on this design. On the

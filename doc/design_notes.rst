@@ -340,17 +340,27 @@ Input stage still settling after the fast state
    (section Front end) this settling is gone.
 
 Blocking capacitors' current through the line's loss
-   The start-up row was first met with a delayed line that loses 0.1 % of the pulse area. With 0.29 %,
-   which the board requirements allow, out stayed within 10 mV only from 734.0 us at ss_3v0_m20
-   (start-up bench on a6f7740). The charging current of the two blocking capacitors flows through the
+   The start-up row was first met with a delayed line that loses 0.1 % of the pulse area. With a more
+   lossy line, which the board requirements allow, out stayed within 10 mV only from 734.0 us at
+   ss_3v0_m20 (start-up bench on a6f7740). That bench was meant to lose 0.29 %, but the lines part
+   left the first section of every 2 ns group at 1 mohm, so its ladder lost 0.24 % (Line loss slip,
+   below). The charging current of the two blocking capacitors flows through the
    lines' loss, 0.145 ohm on the delayed line against 2 mohm on the direct one, and the two paths'
    time constants differ by the same share, so the pair saw 55 uV at 300 us and the run-state servo
    let x1 follow it. The vbi loop (section Front end) and a fast state that lasts to 373 us at tt,
    where the current has mostly decayed, mend it (Start-up row, attempts 18 to 21). A mismatch of the
    two capacitors acts the same way. With the delayed side's capacitor 1 % larger, out stays within
    10 mV only from 792.6 us at ss_3v0_m20, at most 17.3 mV off after 500 us (hand-made copy of the
-   start-up bench on 009c4ee's blocks with the 0.29 % line). That is not mended and stands in
+   start-up bench on 009c4ee's blocks with the 0.24 % ladder). That is not mended and stands in
    ``signoff/pending`` (``startup_capacitor_match``).
+
+Line loss slip
+   The start-up bench's ladder was to lose 0.29 % of the pulse area, but a text edit of the lines part
+   left one section in four at 1 mohm, so from a6f7740 to e1d3b39 it lost 0.24 % (13 of 52 sections
+   at 1 mohm and 39 at 2.79 mohm, 0.122 ohm in all). Attempts 18 to 21 and the CI run on 3be95c8 ran
+   with that ladder. The slip was found by reading the diff and the section now takes rsec. With the
+   0.29 % ladder the kept design settles at 398.0, 450.5 and 384.4 us at tt, ss_3v0_m20 and ff_3v6_85,
+   at most 4.9, 3.4 and 4.2 mV off after 500 us (``signoff sim`` of the start-up bench, no mismatch).
 
 vload preset
    The replica's 10 uA follows ib, while the load current it stands for follows the input stage, so the
@@ -613,8 +623,9 @@ floats in the run state: the operating point leaves it at 0 V through the simula
 a crossing moves it with x1 to 0.14 V below vss. After a start-up cl holds vload's value, some 1 V
 below its gate. The row (3.6 V) holds, and a defined run-state voltage on cl was not tried.
 
-From here the start-up bench measures the row with a delayed line that loses 0.29 % of the pulse area
-(section Blocking capacitors' current through the line's loss). Attempts 18 and 19 were screened at
+From here the start-up bench measures the row with a more lossy delayed line (section Blocking
+capacitors' current through the line's loss). Attempts 18 to 21 ran with a ladder that lost 0.24 %, not
+the 0.29 % meant (section Line loss slip). Attempts 18 and 19 were screened at
 ss_3v0_m20 with ``signoff sim``, attempts 20 and 21 ran at tt and ss_3v0_m20 and the kept ones at all
 three corners, with the 0.1 % line beside them (``signoff sim --at rsec_l=1m``, as ``make startup-line``
 runs it).

@@ -11,7 +11,7 @@ Csec b vss 20p
 .ends line_section
 
 .subckt line_2ns a b vss rsec=1m
-X1 a n1 vss line_section
+X1 a n1 vss line_section rsec={rsec}
 X2 n1 n2 vss line_section rsec={rsec}
 X3 n2 n3 vss line_section rsec={rsec}
 X4 n3 b vss line_section rsec={rsec}

@@ -70,7 +70,7 @@ same run.
 | vbi loop phase margin (deg) | 60 | 88.0 | 88.6 | 87.0 | met |
 | Coupling time constant (us) | at least 20 | 49.3 | 57.4 | 38.9 | met |
 | DC loop decay (us) | 7 to 14 | 10.1 | 11.9 | 8.8 | met |
-| Start-up to within 10 mV of the pedestal, staying within it to 1 ms, 0.29 % line (us) | 500 | 398 | 453 | 388 | met (out at most 4.2, 2.8, 3.2 mV off after 500 us; with the 0.1 % line 412, 459, 400 us from `make startup-line` run on 009c4ee's blocks; equal blocking capacitors, `startup_capacitor_match` in `signoff/pending`; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
+| Start-up to within 10 mV of the pedestal, staying within it to 1 ms, 0.29 % line (us) | 500 | 398 | 451 | 384 | met (out at most 4.9, 3.4, 4.2 mV off after 500 us, `signoff sim` of the start-up bench after the fix of the lines part, not the CI run on 3be95c8, whose ladder lost 0.24 % and gave 398, 453, 388 us; with the 0.1 % line 412, 459, 400 us from `make startup-line` run on 009c4ee's blocks; equal blocking capacitors, `startup_capacitor_match` in `signoff/pending`; not run under mismatch on this design, `startup_mismatch` in `signoff/pending`) |
 | Pedestal at zero input (V) | 1.35 to 1.75 | 1.571 | 1.611 | 1.434 | met |
 | Second crossing 25 ns later against the first (%) | 1 | 0.18 | 0.24 | 0.13 | met |
 | Largest npn V_CE in a crossing (V) | 1.2 | 1.09 | 1.13 | 1.04 | met |
